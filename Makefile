@@ -1,0 +1,48 @@
+# lizboostsizer
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
+
+MAGIC := magic -dnull -noconsole -rcfile layout/magicrc
+CONFIG := signoff/boost_ota.toml
+LAYOUTS := pair_unit dummy_unit guard_segment_n guard_segment_p input_pair
+
+.PHONY: all layout netlist check unit test signoff clean
+
+all: layout netlist signoff
+
+# Paint the leaf cells and tile the pair into build/gds
+layout:
+	@mkdir -p build
+	@SECONDS=0; $(MAGIC) layout/make.tcl < /dev/null > build/layout.log 2>&1; status=$$?; \
+	grep '^layout:' build/layout.log; \
+	if [ $$status -ne 0 ]; then tail -20 build/layout.log; exit $$status; fi; \
+	for cell in $(LAYOUTS); do [ -s build/gds/$$cell.gds ] || { echo "layout: build/gds/$$cell.gds is missing"; exit 1; }; done; \
+	echo "stage layout: $${SECONDS} s"
+
+# Type the schematic netlists
+netlist:
+	@SECONDS=0; tclsh netlist/make.tcl && echo "stage netlist: $${SECONDS} s"
+
+# Guard rings and dummies of the built pair, and the tap pieces
+check: layout
+	@SECONDS=0; \
+	$(PYTHON_EXE) layout/check_layout.py pair build/gds/input_pair.gds && \
+	$(PYTHON_EXE) layout/check_layout.py segment build/gds/guard_segment_n.gds guard_segment_n vdd && \
+	$(PYTHON_EXE) layout/check_layout.py segment build/gds/guard_segment_p.gds guard_segment_p vss && \
+	echo "stage check: $${SECONDS} s"
+
+# Tcltest suite
+unit: layout netlist
+	@SECONDS=0; tclsh tests/all.tcl && echo "stage unit: $${SECONDS} s"
+
+# The whole sign-off on what was just built
+signoff: layout netlist
+	@SECONDS=0; signoff run $(CONFIG); status=$$?; echo "stage signoff: $${SECONDS} s"; exit $$status
+
+test: layout netlist check unit signoff
+
+clean:
+	rm -rf build
