@@ -9,7 +9,7 @@
 .param fcm=50e6 g1=1m r1=10k
 .param tedge=20n
 
-* clocks: sample then hold, 0.1 ns apart
+* drive sample and hold clocks 0.1 ns apart
 vphi1 phi1 0 pulse(1.3 0 19.8n 0.1n 0.1n 10u 20u)
 vphi2 phi2 0 pulse(0 1.3 {tedge} 0.1n 0.1n 10u 20u)
 vvcm vcm 0 {vcm}
@@ -19,8 +19,8 @@ vinn inn 0 {vin_cm - vstep/2}
 
 .model switch sw vt=0.65 vh=0 ron=10 roff=1e12
 
-* flip-around hold network with a CMFB loop of phase margin pm
-* The load mismatch is the only path from common to differential mode.
+* build the flip-around hold network and its CMFB loop
+* Load mismatch is the only path from common to differential mode in this model.
 .subckt hold outp outn inp inn vcm vamp phi1 phi2 params: pm=5 mismatch=0
 .param pole={fcm/tan((90-pm)*3.14159265358979/180)}
 .param g2={2*3.14159265358979*fcm*ccm*sqrt(1+(fcm/pole)**2)/(g1*r1)}
@@ -55,7 +55,7 @@ gcp outp 0 err 0 {g2}
 gcn outn 0 err 0 {g2}
 .ends
 
-* CMFB loop opened for the AC probe
+* open the CMFB loop for the AC probe
 .subckt probe drive ret params: pm=5
 .param pole={fcm/tan((90-pm)*3.14159265358979/180)}
 .param g2={2*3.14159265358979*fcm*ccm*sqrt(1+(fcm/pole)**2)/(g1*r1)}
@@ -110,7 +110,7 @@ meas tran cmend1 find ocm1 at=tend
 meas tran cmend2 find ocm2 at=tend
 meas tran cmend3 find ocm3 at=tend
 
-* band 0.4 mV on the differential output, 1 mV on the common mode
+* find the last exit from 0.4 mV (differential) and 1 mV (common mode)
 let band1 = abs(vod1 - final1)
 let band2 = abs(vod2 - final2)
 let band3 = abs(vod3 - final3)
@@ -128,7 +128,7 @@ meas tran kick3 max cmband3 from=20n to=120n
 meas tran late1 max cmband1 from=60n to=80n
 
 * compare ringing once the differential band is met
-* Each damped copy has the same load mismatch as its ringing copy, so the difference is only leaked common-mode ringing.
+* Each damped copy has the load mismatch of its ringing copy, and the difference between them is the leaked common-mode ringing.
 let leak = vod2 - vod3
 let leaksym = vod1 - vod4
 meas tran cmpp1 pp ocm1 from=60n to=220n
@@ -136,9 +136,9 @@ meas tran cmpp2 pp ocm2 from=60n to=220n
 meas tran leakpp pp leak from=60n to=220n
 meas tran leakmax max leak from=20n to=1.02u
 meas tran leakmin min leak from=20n to=1.02u
-meas tran leaksympp pp leaksym from=20n to=1.02u
+meas tran leaksympp pp leaksym from=60n to=220n
 
-echo "symmetric, pm 5 deg"
+echo "-- symmetric, pm 5 deg"
 let settling_ns = (ts1 - t0)*1e9
 let cm_settling_ns = (tc1 - t0)*1e9
 let cm_kick_mv = kick1*1e3
@@ -147,7 +147,7 @@ let cm_error_40ns_mv = late1*1e3
 let dm_ring_pp_uv = leaksympp*1e6
 print settling_ns cm_settling_ns cm_kick_mv cm_ring_pp_mv cm_error_40ns_mv dm_ring_pp_uv
 
-echo "1% load mismatch, pm 5 deg"
+echo "-- 1% load mismatch, pm 5 deg"
 let settling_ns = (ts2 - t0)*1e9
 let cm_settling_ns = (tc2 - t0)*1e9
 let cm_ring_pp_mv = cmpp2*1e3
@@ -156,7 +156,7 @@ let dm_ring_peak_uv = max(abs(leakmax), abs(leakmin))*1e6
 let dm_to_cm_db = 20*log10(leakpp/cmpp2)
 print settling_ns cm_settling_ns cm_ring_pp_mv dm_ring_pp_uv dm_ring_peak_uv dm_to_cm_db
 
-echo "1% load mismatch, pm 60 deg"
+echo "-- 1% load mismatch, pm 60 deg"
 let settling_ns = (ts3 - t0)*1e9
 let cm_settling_ns = (tc3 - t0)*1e9
 let cm_kick_mv = kick3*1e3

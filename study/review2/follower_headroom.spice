@@ -7,9 +7,9 @@
 vdd vdd 0 {supply}
 vg g 0 0.6
 
-* followers at 1 and 0.1 uA/um, at 5 um and at 50 um
+* bias followers at 1 and 0.1 uA/um, 5 um and 50 um wide
 * PMOS drains go to ground with the body at vdd, NMOS drains to vdd with the body at ground.
-* Each ideal current source has unlimited compliance, so the source voltage shows the headroom a real one would need.
+* The ideal current sources have unlimited compliance. A source voltage beyond a rail therefore means that a real current source would be off.
 xp35a 0 g s_p35a vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
 xp35b 0 g s_p35b vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
 xp35c 0 g s_p35c vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35
@@ -47,10 +47,10 @@ inat90c s_nat90c 0 50u
 inat90d s_nat90d 0 5u
 
 .control
-echo "sweeping the follower gates"
+echo "-- sweeping the follower gates"
 dc vg -0.5 1.3 0.005
 
-* gate-source magnitude at the common-mode point
+* read the gate-source magnitude at 0.6 V
 * Suffixes: a 5 um at 1 uA/um, b 5 um at 0.1 uA/um, c 50 um at 1 uA/um, d 50 um at 0.1 uA/um.
 foreach follower p35a p35b p35c p35d
   meas dc vs find v(s_$follower) at=0.6
@@ -63,7 +63,7 @@ foreach follower n50a n50b n50c n50d nat50a nat50b nat50c nat50d nat90a nat90b n
   print vgs_{$follower}
 end
 
-* headroom over the output range, gate in mV
+* read the headroom over the output range
 foreach gate 350 450 500 550 600 650 700 750 800 900
   foreach follower p35a p35b p35c p35d
     meas dc vs find v(s_$follower) at={$gate}m
@@ -77,12 +77,16 @@ foreach gate 350 450 500 550 600 650 700 750 800 900
   end
 end
 
-* gate limits for a current source needing 0.15 V
+* find the gate limits for 0.15 V of headroom
 foreach follower p35a p35b p35c p35d
-  meas dc gate_max_$follower when v(s_$follower)=1.15
+  meas dc limit when v(s_$follower)=1.15
+  let gate_max_{$follower} = limit
+  print gate_max_{$follower}
 end
 foreach follower n50a n50b n50c n50d nat50a nat50b nat50c nat50d nat90a nat90b nat90c nat90d
-  meas dc gate_min_$follower when v(s_$follower)=0.15
+  meas dc limit when v(s_$follower)=0.15
+  let gate_min_{$follower} = limit
+  print gate_min_{$follower}
 end
 .endc
 .end

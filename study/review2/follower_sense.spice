@@ -8,13 +8,13 @@ vdd vdd 0 {supply}
 vd vd 0 0
 vref ref 0 {vcm}
 
-* mirror bias at 1 uA/um
+* bias the mirrors at 1 uA/um
 xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1
 ipref pbias 0 5u
 xnref nbias nbias 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1
 inref vdd nbias 5u
 
-* single followers, 5 um at 5 uA
+* define followers, 5 um at 5 uA
 .subckt pfollow g s vdd pbias
 vdrain drain 0 0
 xf drain g s vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
@@ -39,8 +39,8 @@ xf drain g s 0 sky130_fd_pr__nfet_03v3_nvt w=5 l={l}
 xs s nbias 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1
 .ends
 
-* sensing networks, each output and vcm through matched followers
-* The sense port is the mean follower source minus its vcm replica, so it is zero when sensing is exact.
+* define sensing networks with matched followers on each output and on vcm
+* The sense port carries the mean follower source minus its vcm replica and is zero for exact sensing.
 .subckt comp outp outn ref sense sense_p sense_n vdd pbias nbias
 xpp outp sp vdd pbias pfollow
 xpn outn sn vdd pbias pfollow
@@ -70,7 +70,7 @@ xr ref sr vdd nbias natfollow l={l}
 bs sense 0 v=(v(sp)+v(sn))/2 - v(sr)
 .ends
 
-* outputs held at vcm
+* hold the outputs about vcm
 bop outp 0 v={vcm} + v(vd)/2
 bon outn 0 v={vcm} - v(vd)/2
 xcomp outp outn ref sense_comp sense_comp_p sense_comp_n vdd pbias nbias comp
@@ -78,7 +78,7 @@ xideal outp outn ref sense_ideal sense_ideal_p sense_ideal_n vdd comp_ideal
 xnat50 outp outn ref sense_nat50 vdd nbias native l=0.5
 xnat90 outp outn ref sense_nat90 vdd nbias native l=0.9
 
-* outputs moved by an ideal servo until the sensed error is zero
+* move the outputs by an ideal servo until the sensed error is zero
 bvc1 vc1 0 v={vcm} - {servo}*v(loop_comp)
 bcp1 cp1 0 v=v(vc1) + v(vd)/2
 bcn1 cn1 0 v=v(vc1) - v(vd)/2
@@ -93,7 +93,7 @@ bcn3 cn3 0 v=v(vc3) - v(vd)/2
 xloop3 cp3 cn3 ref loop_nat90 vdd nbias native l=0.9
 
 .control
-echo "operating point at vd = 0"
+echo "-- operating point at vd = 0"
 op
 let p_current_pct = i(v.xcomp.xpr.vdrain)/5u*100
 let n_current_pct = i(v.xcomp.xnr.vdrain)/5u*100
@@ -106,15 +106,17 @@ let nat90_source_v = v(xnat90.sr)
 print p_current_pct n_current_pct nat50_current_pct nat90_current_pct
 print p_source_v n_source_v nat50_source_v nat90_source_v
 
-echo "sweeping vd from -0.4 to 0.4 V"
+echo "-- sweeping vd from -0.4 to 0.4 V"
 dc vd -0.4 0.4 0.01
 
-* sensed error at the follower sources, mV
-* Both networks are symmetric in outp and outn, so the error is even in vd and only vd >= 0 is printed.
+* read the sensed error at the follower sources in mV
+* Every network is symmetric in outp and outn. The error is even in vd, and only vd >= 0 is printed.
 foreach net comp comp_p comp_n ideal ideal_p ideal_n nat50 nat90
   let sensed = v(sense_$net)*1e3
   let magnitude = abs(sensed)
-  meas dc worst_sensed_mv_$net max magnitude
+  meas dc worst max magnitude
+  let worst_sensed_mv_{$net} = worst
+  print worst_sensed_mv_{$net}
   foreach step 100 200 300 400
     meas dc value find sensed at={$step}m
     let sensed_mv_{$net}_vd{$step} = value
@@ -122,12 +124,14 @@ foreach net comp comp_p comp_n ideal ideal_p ideal_n nat50 nat90
   end
 end
 
-* output common-mode error with the servo closed, mV
+* read the output common-mode error with the servo closed
 * Loops: 1 complementary, 2 native at 0.5 um, 3 native at 0.9 um.
 foreach loop 1 2 3
   let error = (v(vc$loop) - v(ref))*1e3
   let magnitude = abs(error)
-  meas dc worst_cm_error_mv_$loop max magnitude
+  meas dc worst max magnitude
+  let worst_cm_error_mv_{$loop} = worst
+  print worst_cm_error_mv_{$loop}
   foreach step 100 200 300 400
     meas dc value find error at={$step}m
     let cm_error_mv_{$loop}_vd{$step} = value

@@ -23,7 +23,8 @@ run_deck() {
         echo "$name has errors, see $scratch/$name.log" >&2
         exit 1
     fi
-    grep -E "^[a-z][a-z0-9_]* *= *[-+0-9.e]+$" "$scratch/$name.log" | sed -E 's/ *= */ = /'
+    # Print the section lines and the figures from print commands, not the padded output of each measure.
+    grep -E "^-- |^[a-z][a-z0-9_]* = [-+0-9.e]+$" "$scratch/$name.log"
     echo "   $((SECONDS - started)) s"
 }
 

@@ -15,7 +15,7 @@ vinn inn 0 {vcm - vstep/2}
 
 .model switch sw vt=0.65 vh=0 ron=10 roff=1e12
 
-* flip-around hold network around a one-pole amplifier with a lead-lag doublet
+* build the hold network around a one-pole amplifier with a doublet
 * The zero sits below the pole, as in a boosted cascode whose booster fades above its own bandwidth.
 * ro is raised by the doublet ratio so that the dc gain stays at gain_db while f_u stays at fu.
 .subckt hold outp outn inp inn vcm vamp phi1 phi2 params: gain_db=70 zero=2e6 ratio=1
@@ -41,6 +41,7 @@ cln outn 0 {cl}
 ein drive 0 xp xn 1
 rlead drive lead {rlead}
 cdoublet drive lead {cd}
+* A ratio of 1 leaves a 1 GOhm shunt, which removes the doublet without a zero-valued resistor.
 rshunt lead 0 {rlead/(ratio-1+1u)}
 gap outp 0 lead 0 {gm/2}
 gan outn 0 0 lead {gm/2}
@@ -70,7 +71,7 @@ meas tran at40_1 find vod1 at=t40
 meas tran at40_2 find vod2 at=t40
 meas tran at40_3 find vod3 at=t40
 
-* place the 0.4 mV band on the own final value and on the ideal value
+* centre the 0.4 mV band on the final value and on the ideal value
 let own1 = abs(vod1 - final1)
 let own2 = abs(vod2 - final2)
 let own3 = abs(vod3 - final3)
@@ -87,7 +88,7 @@ meas tran ts_true3 when true3=0.4m cross=last
 let ideal_held_mv = ideal*1e3
 print ideal_held_mv
 
-echo "70 dB, no doublet"
+echo "-- 70 dB, no doublet"
 let settling_own_ns = (ts_own1 - t0)*1e9
 let settling_ideal_ns = (ts_true1 - t0)*1e9
 let static_error_pct = (ideal - final1)/ideal*100
@@ -95,7 +96,7 @@ let held_error_40ns_mv = (ideal - at40_1)*1e3
 let held_error_40ns_pct = (ideal - at40_1)/ideal*100
 print settling_own_ns settling_ideal_ns static_error_pct held_error_40ns_mv held_error_40ns_pct
 
-echo "70 dB, doublet at the given spacing"
+echo "-- 70 dB, doublet 3.3% apart"
 let settling_own_ns = (ts_own2 - t0)*1e9
 let settling_ideal_ns = (ts_true2 - t0)*1e9
 let static_error_pct = (ideal - final2)/ideal*100
@@ -104,7 +105,7 @@ let held_error_40ns_mv = (ideal - at40_2)*1e3
 let held_error_40ns_pct = (ideal - at40_2)/ideal*100
 print settling_own_ns settling_ideal_ns static_error_pct tail_40ns_mv held_error_40ns_mv held_error_40ns_pct
 
-echo "70 dB, doublet 10% apart"
+echo "-- 70 dB, doublet 10% apart"
 let settling_own_ns = (ts_own3 - t0)*1e9
 let settling_ideal_ns = (ts_true3 - t0)*1e9
 let static_error_pct = (ideal - final3)/ideal*100
