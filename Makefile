@@ -9,9 +9,17 @@ MAGIC := magic -dnull -noconsole -rcfile layout/magicrc
 CONFIG := signoff/boost_ota.toml
 LAYOUTS := pair_unit dummy_unit guard_segment_n guard_segment_p input_pair
 
-.PHONY: all layout netlist check unit test signoff clean
+DEVICES := pfet_01v8_lvt nfet_01v8_lvt nfet_03v3_nvt
+CORNERS := tt ss ff sf fs
+TABLES := build/tables/sky130
+TABLE_STAMPS := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),$(TABLES)/$(device)/$(corner)/done)) \
+	$(foreach device,$(DEVICES),$(TABLES)/$(device)/avt.txt)
+TABLE_SOURCES := design/devices.tcl characterise/common.tcl
+JOBS ?= $(shell nproc)
 
-all: layout netlist signoff
+.PHONY: all layout netlist check tables plots size unit test signoff clean
+
+all: tables size layout netlist plots signoff
 
 # Paint the leaf cells and tile the pair into build/gds
 layout:
@@ -21,6 +29,10 @@ layout:
 	if [ $$status -ne 0 ]; then tail -20 build/layout.log; exit $$status; fi; \
 	for cell in $(LAYOUTS); do [ -s build/gds/$$cell.gds ] || { echo "layout: build/gds/$$cell.gds is missing"; exit 1; }; done; \
 	echo "stage layout: $${SECONDS} s"
+
+# Size the amplifier from the limits and the tables
+size: tables
+	@SECONDS=0; tclsh sizer/size.tcl && echo "stage size: $${SECONDS} s"
 
 # Type the schematic netlists
 netlist:
@@ -34,15 +46,33 @@ check: layout
 	$(PYTHON_EXE) layout/check_layout.py segment build/gds/guard_segment_p.gds guard_segment_p vss && \
 	echo "stage check: $${SECONDS} s"
 
+# gm/ID tables, one ngspice run a device and corner, as many at once as
+# there are cores
+tables:
+	@SECONDS=0; $(MAKE) --no-print-directory -j$(JOBS) table-runs && echo "stage tables: $${SECONDS} s"
+
+.PHONY: table-runs
+table-runs: $(TABLE_STAMPS)
+
+$(TABLES)/%/done: characterise/tables.tcl $(TABLE_SOURCES)
+	@tclsh characterise/tables.tcl $(subst /, ,$*)
+
+$(TABLES)/%/avt.txt: characterise/mismatch.tcl $(TABLE_SOURCES)
+	@tclsh characterise/mismatch.tcl $*
+
+# gm/ID plots of every device at tt, ss and ff
+plots: tables
+	@SECONDS=0; tclsh sizer/plots.tcl && echo "stage plots: $${SECONDS} s"
+
 # Tcltest suite
-unit: layout netlist
+unit: layout netlist tables
 	@SECONDS=0; tclsh tests/all.tcl && echo "stage unit: $${SECONDS} s"
 
 # The whole sign-off on what was just built
 signoff: layout netlist
 	@SECONDS=0; signoff run $(CONFIG); status=$$?; echo "stage signoff: $${SECONDS} s"; exit $$status
 
-test: layout netlist check unit signoff
+test: tables size layout netlist check plots unit signoff
 
 clean:
 	rm -rf build

@@ -24,22 +24,22 @@ Findings of the first review
      - At ss, -40 C, 1.3 V an lvt transmission gate passing 0.6 to 0.65 V has 116 to 321 kOhm*um. A 20 um gate with about 0.25 pF puts a pole at 40 to 100 MHz, next to the loop crossover.
      - high
      - The sizer sizes the S/H switches from the tables at that corner over the output range, keeps their pole at least five times beta w_u, and adds their capacitance to C_Leff and Cp. The loop bench holds the switches in their hold state.
-     - Not built yet. The sizer's switch test (``plan:sizer:budget``) and the step bench at ss_cold (``boost_ota:spec:settling*``).
+     - Partly built. ``sizer/switch.tcl`` sizes the gates at ss, -40 C, 1.3 V over outputs from 0.35 to 0.9 V, and ``sizer-switch-second-simulation`` in ``tests/sizer.test`` finds the sizer's 2708 Ohm within 0.2% of a direct ngspice run of the same gate (``make unit``). The step bench at ss_cold (``boost_ota:spec:settling*``) is not built yet.
    * - R3
      - With gm = 1.05 mS on each input device and the sinks at 166 uA, the sinks give about 70% of the noise power, and the input noise is 15.6 to 16.2 nV/rtHz at ss, 85 C against 15.
      - high
      - The pair's gm comes from the larger of the speed and noise needs at the worst corner, every device class's noise is predicted from the tables, and the sinks run at low gm/ID. The pair's layout tiles any even finger count of 5 um fingers, so 22 to 28 fingers give the 110 to 140 um per side that the sizer may ask for.
-     - Partly built. ``tests/pair_pattern.test`` checks the common centroid at 22, 24 and 28 fingers. The noise row at every corner (``boost_ota:spec:input_noise*``) and the sizer's noise prediction (``plan:sizer:main_ota``) are not built yet.
+     - Partly built. ``tests/pair_pattern.test`` checks the common centroid at 22, 24 and 28 fingers. The sizer predicts the thermal and flicker noise of the pair, sinks and sources at every corner (13.6 nV/rtHz at fs_hot in ``make size``), and ``sizer-noise-hand`` checks the pair's part against 4kT gamma/gm. The noise row (``boost_ota:spec:input_noise*``) is not built yet.
    * - R4
      - For nfet_01v8_lvt at L = 0.5 um and 2 uA/um, gds/ID is 0.86, 0.49 and 0.23 /V at VDS = 0.15, 0.2 and 0.5 V. Interpolating between 0.2 and 0.5 V reads 30 to 48% high, so the sizer_gds row fails for the sinks.
      - high
      - VDS in 10 mV steps up to 0.4 V, VSB up to 0.7 V, log interpolation of gds, and every device read at its own solved VDS and VSB.
-     - Not built yet. The lookup's test against a direct ngspice operating point at off-grid points (``plan:sizer:gmid_tables``) and the sizer_gds row (``boost_ota:spec:sizer_gds*``).
+     - Partly built. ``tests/second_simulation.test`` compares the lookup with direct ngspice operating points at 18 off-grid points (worst ID -1.05%, gm -2.88%, gds -2.17%, in ``make unit``), and the sizer reads every device at its own VDS and VSB. The sizer_gds row (``boost_ota:spec:sizer_gds*``) is not built yet.
    * - R5
      - At 1.3 V each output can move from 0.35 to 0.9 V, whose middle is 0.625 V. With vcm = vdd/2 the symmetric swing is 1.0 Vpp, not 1.2 Vpp, and the 0.4 V step takes an output to 0.85 V, where the PMOS cascode's gds is 1.7 times its value at 0.5 V.
      - medium
      - The sizer states vcm at the middle of the output range, about vdd/2 - 0.05 V, and the benches apply it. The 1.6 Vpp stretch row is expected to stay unmet.
-     - Not built yet. The swing bench (``boost_ota:spec:swing*``) prints the range bounds beside the sizer's prediction (``plan:sizer:main_ota``).
+     - Partly built. The sizer puts vcm at 0.645 V, the middle of the narrowest output range of the locked corners, and predicts 0.81 to 1.38 Vpp of swing (``make size``). The swing bench (``boost_ota:spec:swing*``) is not built yet.
    * - R6
      - The folding node carries 185 to 220 fF, so the booster window is about 16 to 20 wide. A low-current booster gets a Cc near zero, so deleting it changes nothing, and deleting its sizes entry stops the netlist script, which is a crash and not a catch.
      - high
@@ -54,11 +54,86 @@ Findings of the first review
      - Each ngspice start loads the models in about 3.9 s. One run per table is 180 runs and about 10 minutes on 2 cores, against a 6 minute stage.
      - medium
      - One ngspice run per device and corner, looping temperature, L and VSB inside. The budget was cut again with 12 minutes of slack, and every CI stage prints its wall time.
-     - Partly built. ``.ci/run`` prints a ``stage NAME: N s`` line for setup, layout, netlist, check, unit and signoff. The table stage comes with ``plan:sizer:gmid_tables``.
+     - Built. ``.ci/run`` prints a ``stage NAME: N s`` line for every stage. The table stage took 291 s with two jobs on the development machine (``make tables JOBS=2``).
    * - R9
      - With A_VT of 10.9 mV*um (pfet_01v8_lvt) and 5.5 mV*um (nfet_01v8_lvt), the pair gives 2.5 mV, the sinks 3.2 mV and the PMOS sources 2.1 mV, about 4.6 mV in all against 2 mV. Five times the area would push the input capacitance past Cs.
      - medium
      - No design change. The sizer prints its estimate, the offset bench measures it, and the row stays printed as unmet with the best figure.
-     - Not built yet. The offset row with 40 samples (``boost_ota:spec:offset*``) and 500 samples by make target (``plan:study:mc500``), beside the sizer's estimate (``plan:sizer:main_ota``).
+     - Partly built. The project's mismatch run gives A_VT of 8.1 to 9.4 mV um for pfet_01v8_lvt and 4.6 to 5.4 mV um for nfet_01v8_lvt (``make tables``, 100 samples at two lengths, seed 20261225), and the sizer estimates 2.86 to 2.96 mV of offset sigma with the larger constant of each device (``make size``). The offset row with 40 samples (``boost_ota:spec:offset*``) and 500 samples by make target (``plan:study:mc500``) are not built yet.
 
 The first review also named one watch item that it did not show to fail: the p-booster output needs about 0.87 V at ss, -40 C, 1.3 V against a ceiling near 0.9 V.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan raised three cases. Each was run as a short behavioural or device-level study in ``study/review2`` (``bash study/review2/run.sh``, about 40 s), and each held. None of the parts it concerns is built yet, so the rule that each case sets is written into the part's row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule
+     - Status
+   * - S1
+     - A common-mode loop with 5 deg of margin rings behind a settled differential output. In ``cm_ringing`` the differential output settles in 27.05 ns either way, while the output common mode is still 11.7 mV off at 40 ns and needs 212.9 ns to come within 1 mV. With 1% load mismatch only 127 uV peak to peak (-44.6 dB) of the ringing reaches the differential output.
+     - high
+     - The step bench kicks the common mode at the hold edge and fails settling unless the output common mode is within 1 mV at 40 ns. The cmloop bench probes the CMFB and both boosters' common-mode loops at every corner and fails below 45 deg.
+     - Not built yet (``plan:bench:cmloop``, ``boost_ota:spec:settling*``).
+   * - S2
+     - A band centred on the output's own final value leaves out the static error. In ``static_band``, with 70 dB, 80 MHz and a doublet at 2 MHz 3.3% apart, settling passes at 35.9 ns on the own value but takes 108.6 ns on the ideal held value, and the output holds 0.614 mV (0.154%) short at 40 ns. The study also found that a doublet 10% apart leaves 1.05 mV at 40 ns, not 0.36 mV.
+     - high
+     - The step bench centres the 0.4 mV band on the value that the same S/H network holds with an ideal high-gain amplifier, so that finite gain counts in settling.
+     - Not built yet (``boost_ota:spec:settling*``).
+   * - S3
+     - The PMOS half of the complementary CMFB followers has no headroom at 1.3 V. In ``follower_headroom`` at sf, -40 C a pfet_01v8_lvt follower at 1 uA/um leaves 59 mV for its current source with its gate at 0.6 V and is off above 0.61 V. An nfet_01v8_lvt follower leaves 2 to 107 mV at 0.6 V over five corners. In ``follower_sense`` the complementary network leaves 18.6 to 35.3 mV of output common-mode error at 0.4 V differential, and matched nfet_03v3_nvt followers at L = 0.9 um leave at most 0.63 mV.
+     - high
+     - The CMFB senses outp, outn and vcm with matched nfet_03v3_nvt followers only, and each follower's current source keeps at least 0.15 V for outputs from 0.35 to 0.9 V at 1.3 V and every corner. This is a change to the plan, reviewed below.
+     - Not built yet (``plan:cell:cmfb``, ``plan:sizer:nvt_followers``).
+
+Review of the native-follower CMFB
+----------------------------------
+
+The change of case S3 was given to one reviewer with the requirements and the plan only. The reviewer ran short device studies at 1.3 V, and its findings are below with what the project does about each. The sink headroom of the change held (at least 0.176 V at 1 uA/um at every corner, 26 mV of margin at fs, -40 C), as did the followers' linearity (under 0.9 mV of sensed error at 0.55 V differential), their loading (6.6 fF at W = 10 um) and their body effect (gain 0.83, shared with the reference follower).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Status
+   * - C1
+     - Native followers pass the outputs almost unshifted (0.18 to 0.82 V over the corners, 0.38 to 0.57 V at vcm). An nfet_01v8_lvt error pair keeps 0.15 V on its tail only above 0.72 V of input at sf, -40 C, so the kept error amplifier's NMOS half draws 2.3 of 10 uA at 0.5 V.
+     - high
+     - The error amplifier takes PMOS inputs only, and a headroom row keeps the reference follower's output below vdd - 0.15 V - VSG at sf, -40 C, 1.3 V. The cmfb bench runs at that corner.
+     - Not built yet (``plan:cell:cmfb``).
+   * - C2
+     - The followers run at VGS from -0.02 to 0.27 V and VSB up to 0.82 V, outside a table that starts at VGS = 0 and stops at VSB = 0.7 V.
+     - medium
+     - The nfet_03v3_nvt tables are swept from VGS = -0.3 V and out to VSB = 0.9 V.
+     - Fixed in ``design/devices.tcl``, built by ``make tables``.
+   * - C3
+     - Follower mismatch alone nearly fills the 10 mV cmfb_error row: with A_VT of about 8 mV um the sensed common mode has a sigma of 3.7 mV at W = 5 um and 3.1 mV at W = 10 um (L = 0.9 um, 40 samples).
+     - medium
+     - The followers get at least 20 um2 of gate each and a common-centroid placement with the reference in the middle, and the offset run prints the output common mode. The project's own mismatch run gives A_VT of 6.9 to 8.4 mV um for nfet_03v3_nvt (``make tables``, 100 samples at L = 0.5 and 0.905 um, seed 20261225).
+     - Not built yet (``plan:cell:cmfb``, ``boost_ota:spec:offset*``).
+   * - C4
+     - A 3.3 V native device needs thick-oxide diffusion and gate rules, an MV tap, and 0.825 um from MV diffusion to every low-voltage n-well. None of the leaf cells has these.
+     - medium
+     - A follower unit and an MV tap segment are drawn as leaf cells, the three followers share one HVI island clear of the pair's n-well ring, and full DRC runs on the CMFB as soon as it is drawn.
+     - Not built yet (``plan:cell:cmfb``).
+   * - C5
+     - L = 0.9 um is 8 nm below the end of the native models (0.9079999 um), so a 1% longer cascode-style fault or one grid step more leaves the models.
+     - low
+     - The lookup refuses a length outside a device's models and names the bins, and the nfet_03v3_nvt tables include L = 0.8 um so that the sizer has a length with margin.
+     - Fixed in ``sizer/gmid.tcl``, tested in ``tests/gmid.test``.
+   * - C6
+     - The requirements ask that the native follower be evaluated, and the change settles it without a side-by-side record.
+     - low
+     - The native, pfet_01v8_lvt and nfet_01v8_lvt figures stand side by side in the headroom and sensing tables of ``study/review2``.
+     - Already handled by the follower_headroom and follower_sense runs.

@@ -1,0 +1,56 @@
+# Table format shared by the characteriser and the lookup
+
+set lib [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
+    sky130A libs.tech combined sky130.lib.spice]
+
+# Operating-point parameters saved by the DC deck, in wrdata order
+set dc_parameters {id gm gds gmbs cgg cgs cgd cdd capbd cgso cgdo cgbo vth vdsat}
+
+# Columns of a DC table. Voltages and currents are magnitudes, cgs and cgd
+# are positive, and cdd includes the drain junction.
+set table_columns {vgs vds id gm gds gmb cgg cgs cgd cdd vth vdsat}
+
+# Columns of a noise table, both densities of the drain current in A^2/Hz
+set noise_columns {vgs vds id gm gds gmb thermal flicker}
+
+# Where the tables of one device and corner live
+proc table_folder {device corner} {
+    file join $::table_root $::kit $device $corner
+}
+
+proc dc_table_path {device corner temperature length vsb} {
+    file join [table_folder $device $corner] [format "dc_t%d_l%.3f_vsb%.1f.txt.gz" $temperature $length $vsb]
+}
+
+proc noise_table_path {device corner temperature length vsb} {
+    file join [table_folder $device $corner] [format "noise_t%d_l%.3f_vsb%.1f.txt.gz" $temperature $length $vsb]
+}
+
+# Body biases of the noise tables: none, the middle and the largest
+proc noise_biases {device} {
+    set biases [dict get $::devices $device body_biases]
+    list [lindex $biases 0] 0.4 [lindex $biases end]
+}
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc write_gzip {path text} {
+    set channel [open $path wb]
+    puts -nonewline $channel [zlib gzip [encoding convertto utf-8 $text]]
+    close $channel
+}
+
+if {![info exists table_root]} {
+    set table_root [file join [file normalize [file join [file dirname [info script]] ..]] build tables]
+}

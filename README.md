@@ -2,21 +2,24 @@
 
 lizboostsizer takes a written specification to signed-off silicon on SKY130. A Tcl sizer, driven by gm/ID tables that ngspice sweeps, sizes each block, and Magic Tcl scripts draw its layout from hand-painted leaf cells. The first block is `boost_ota`, the gain-boosted folded-cascode fully differential OTA of a pipeline ADC's sample-and-hold, at 1.3 to 1.5 V with low-threshold devices.
 
-Only the input pair of `boost_ota` is built so far. The gm/ID tables, the sizer, the boosters, bias, CMFB and the benches follow, and `signoff/pending` lists every part that is not built yet.
+So far the project builds the gm/ID tables of every device, sizes the main amplifier and the sample-and-hold switches of `boost_ota`, and lays out its input pair at the sized width. The boosters, bias, CMFB and the benches follow, and `signoff/pending` lists every part that is not built yet.
 
 ## What you need
 
 | Tool | Used for |
 |---|---|
 | Magic 8.3 with the sky130A technology under `$PDK_ROOT` (default `/opt/pdk`) | painting and tiling the layouts |
-| tclsh 8.6 with tcltest | netlist writer and the test suite |
+| ngspice 45 | the gm/ID tables and the second simulations of the tests |
+| tclsh 8.6 with tcltest and tcllib | the sizer, the netlist writer and the test suite |
+| `/usr/bin/python3` 3.11 or later | reading the limits file with tomllib, because Tcl has no TOML reader |
 | Python with the `klayout` module, as `$PYTHON_EXE` (default `/opt/eda/bin/python3`) | the layout check |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification and the faults |
 | GNU make, patch, git | the build, and planting faults in copies |
+| gnuplot (Debian package gnuplot-nox) | the gm/ID plots |
 
 `signoff` is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the expected result while parts of the block are still missing.
 
-On a fresh Debian machine, `bash .ci/run` installs make, tcl, patch and git with apt-get if they are missing, and stops with a message if one of the EDA tools above is absent.
+On a fresh Debian machine, `bash .ci/run` installs make, tcl, tcllib, python3, patch, git and gnuplot-nox with apt-get if they are missing, and stops with a message if one of the EDA tools above is absent.
 
 ## Commands
 
@@ -24,7 +27,7 @@ Run both from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and netlist from source into `build/` and runs `signoff run signoff/boost_ota.toml` |
+| `make` | builds the tables, the sizes, every layout and netlist from source and runs `signoff run signoff/boost_ota.toml` |
 | `make test` | what CI runs: the build, the layout check, the tcltest suite and the whole sign-off |
 
 The steps can also be run one at a time.
@@ -34,6 +37,9 @@ The steps can also be run one at a time.
 | `make layout` | GDS of every cell in `build/gds/`, painted by `layout/make.tcl` |
 | `make netlist` | schematic netlists in `netlist/`, typed by `netlist/make.tcl` |
 | `make check` | the guard ring and dummy check of the input pair, and the tap piece check |
+| `make tables` | gm/ID, noise and mismatch tables of every device in `build/tables/sky130/` |
+| `make size` | `design/boost_ota.sizes` and `build/sizing/report.md`, written by `sizer/size.tcl` |
+| `make plots` | gm/ID, gain and fT plots of every device in `build/plots/` |
 | `make unit` | the tcltest suite, which ends with the line `N passed, N failed` |
 | `make signoff` | `signoff run signoff/boost_ota.toml` on what was built |
 
@@ -51,7 +57,7 @@ The input pair is a pfet_01v8_lvt differential pair in two rows. Row 1 repeats A
 | vdd | metal1 | n-well ring, the body of both devices |
 | vss | metal1 | substrate ring |
 
-The finger is 5 um wide and 0.35 um long, on a 1.25 um pitch. The finger count per side is set in `design/input_pair.tcl` until the sizer writes `design/boost_ota.sizes`. At 24 fingers per side (120 um) `make layout` draws the pair with its rings in 44.0 um by 26.8 um, and `signoff run signoff/boost_ota.toml` reports a bounding box of 1197.8 um2 (input_pair.area_um2), which includes the implants around the outer ring.
+The finger is 5 um wide and 0.35 um long, on a 1.25 um pitch. The length and the finger count per side come from `design/boost_ota.sizes`, which the sizer writes. At 24 fingers per side (120 um) `make layout` draws the pair with its rings in 44.0 um by 26.8 um, and `signoff run signoff/boost_ota.toml` reports a bounding box of 1197.8 um2 (input_pair.area_um2), which includes the implants around the outer ring.
 
 | Leaf cell | File | Contents |
 |---|---|---|
@@ -67,6 +73,87 @@ Extraction cannot see a guard ring with a gap, nor a row that lost its end dummy
 
 Two planted faults in `tests/faults/` prove that the check sees what extraction cannot: `guard_ring_removed` leaves one segment out of the n-well ring, and `dummy_removed` leaves out the left dummy of the first row. `signoff run` applies each to a copy and requires `make check` to fail.
 
+## Device tables
+
+The sizer reads every device from gm/ID tables, which ngspice sweeps from the SKY130 models at the device's finger width. `make tables` runs one ngspice job for each device and corner, as many at once as there are cores, and writes gzipped tables to `build/tables/sky130/DEVICE/CORNER/`. A corner folder holds one DC table for every temperature, length and body bias (`dc_t27_l0.350_vsb0.0.txt.gz`) and one noise table at 1 MHz for every temperature, length and the body biases of the noise column below (`noise_t27_l0.350_vsb0.0.txt.gz`). A mismatch run of 100 samples at the shortest and longest table length writes A_VT of each device to `build/tables/sky130/DEVICE/avt.txt`. On the development machine the whole set took 291 s with two jobs at once (`make tables JOBS=2`) and takes 418 MB. Make runs it again when `characterise/` or `design/devices.tcl` changes.
+
+| Device | Finger width | Table lengths | VSB of the DC tables | VSB of the noise tables |
+|---|---|---|---|---|
+| pfet_01v8_lvt | 5 um | 0.35, 0.5, 0.75, 1.0 um | 0, 0.2, 0.4, 0.7, 1.0, 1.2 V | 0, 0.4, 1.2 V |
+| nfet_01v8_lvt | 4 um | 0.25, 0.5, 0.75, 1.0 um | 0, 0.2, 0.4, 0.7, 1.0 V | 0, 0.4, 1.0 V |
+| nfet_03v3_nvt | 5 um | 0.5, 0.7, 0.8, 0.905 um | 0, 0.2, 0.4, 0.7, 0.9 V | 0, 0.4, 0.9 V |
+
+Every device is swept at the corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, with VGS from 0 V (-0.5 V for nfet_03v3_nvt) to 1.5 V in 10 mV steps and VDS from 10 mV to 0.4 V in 10 mV steps and on to 1.5 V in 50 mV steps. The noise tables step VGS by 0.1 V and hold VDS of 0.01, 0.05, 0.1, 0.2, 0.3, 0.5, 0.9 and 1.5 V. Voltages are magnitudes, so a p-channel device is described with positive values. The pfet tables go out to 1.2 V of body bias because the input pair's well is tied to vdd. The models of nfet_03v3_nvt end just below L = 0.908 um, so its longest length on the 5 nm grid is 0.905 um.
+
+The lookup interpolates between grid points and between body biases, in the logarithm for the current and the conductances, but not between lengths or temperatures. Noise is read at the point's own current density from the noise tables, as thermal noise over gm + gmb + gds and flicker noise over gm ID, and scaled by the point's own values. The lookup refuses a point outside the tables with a message rather than extrapolate, and it refuses the thermal noise of nfet_03v3_nvt in the parts of the triode region where the model gives NaN.
+
+### Looking up a device
+
+`sizer/lookup.tcl` prints every quantity of one operating point. You give the device, corner, temperature in C and length in um, then `vds=` and exactly one of `vgs=` (V), `gm_id=` (1/V) and `id_w=` (A/um). `vsb=` is 0 V when left out, and `kit=` selects the kit, which is sky130 by default.
+
+```
+$ tclsh sizer/lookup.tcl pfet_01v8_lvt tt 27 0.35 vds=0.5 vsb=0 gm_id=12
+sky130 pfet_01v8_lvt, tt, 27 C, L = 0.35 um, solved for gm_id
+quantity           value  unit       description
+vgs               0.3957  V          gate-source voltage
+vds               0.5000  V          drain-source voltage
+vsb               0.0000  V          source-bulk voltage
+id_w              0.9656  uA/um      drain current per width
+gm_id             12.000  1/V        transconductance efficiency
+gds_id            0.9945  1/V        output conductance per current
+gm_gds              12.1  V/V        intrinsic gain
+gmb_id             2.350  1/V        body transconductance per current
+gm_cgg             10.69  Grad/s     gm/Cgg
+ft                 1.702  GHz        transit frequency, gm/(2 pi Cgg)
+cgg_w              1.084  fF/um      gate capacitance per width
+cgs_w             0.5534  fF/um      gate-source capacitance per width
+cgd_w          0.0002158  fF/um      gate-drain capacitance per width
+cdd_w              0.376  fF/um      drain capacitance per width, with junction
+vth               0.3361  V          threshold voltage
+vdsat             0.1101  V          saturation voltage
+thermal_w     1.3787e-25  A^2/Hz/um  thermal drain noise per width
+flicker_w     8.5629e-26  A^2/Hz/um  flicker drain noise per width at 1 MHz
+vn_thermal         32.05  nV/rtHz    thermal gate noise of 1 um of width
+vn_flicker         25.26  nV/rtHz    flicker gate noise of 1 um of width at 1 MHz
+avt                9.807  mV um      threshold mismatch constant A_VT
+Voltages are magnitudes. Divide vn_thermal and vn_flicker by sqrt(W/um) for a device W um wide.
+```
+
+Capacitances and noise densities are per micron of width, and the capacitances include the overlap capacitances of the finger. `vn_thermal` and `vn_flicker` refer the drain noise to the gate of a device 1 um wide.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | the point was printed |
+| 1 | the tables cannot serve the point, and the reason follows `lookup:` on stderr |
+| 2 | the command is malformed, and the usage is printed |
+
+From Tcl, `source sizer/gmid.tcl` and call `gmid::lookup sky130 DEVICE CORNER TEMP L VDS VSB BY VALUE`, where BY is vgs, gm_id or id_w. It returns the same quantities as a dict, in SI units, and raises an error where the command would exit with 1.
+
+### Plots
+
+`make plots` runs `sizer/plots.tcl`, which draws the curves of every device at tt, ss and ff, 27 C, VDS = 0.5 V and VSB = 0 V against ID/W on a logarithmic axis. Each table length has its own colour, and the corners are drawn solid (tt), dashed (ss) and dotted (ff). The files go to `build/plots/`, and the run takes under 10 s.
+
+| File | Contents |
+|---|---|
+| `DEVICE_gm_id.png` | gm/ID |
+| `DEVICE_gain.png` | intrinsic gain gm/gds, on a logarithmic axis |
+| `DEVICE_ft.png` | fT = gm/(2 pi Cgg) in GHz, on a logarithmic axis |
+| `DEVICE_CORNER_lL.dat` (`pfet_01v8_lvt_tt_l0.350.dat`) | one curve: VGS (V), ID/W (A/um), gm/ID (1/V), gm/gds and fT (Hz) |
+| `plots.gp` | the gnuplot script that draws the PNGs |
+
+The plots need gnuplot with the pngcairo or png terminal. `sizer/plots.tcl` stops with a `plots:` message and exit status 1 when gnuplot is not on the PATH, when a table is missing, or when gnuplot fails or leaves a PNG unwritten.
+
+## Sizer
+
+`make size` runs `sizer/size.tcl`. It reads the specification rows and corners from `signoff/boost_ota.limits.toml` and the design targets from `sizer/targets.tcl` (the S/H capacitors, margins, the gm/ID and length of each device class, and for now the booster gain and the currents of the blocks that are not sized yet). It then sizes the amplifier in four steps.
+
+1. The settling budget after "A Low-Power Low-Voltage High-Performance Fully Differential OTA in 65-nm CMOS Process", section III.A, takes the static error 1/(beta A) at the gain row's limit, leaves the rest of the 0.1% to linear settling in the time left after 5 ns of slewing and 2 ns for the clock edge, and gives the least unity-gain frequency. The sizer designs for the larger of that and the unity-gain row, times the margin in the targets.
+2. The hold switches are transmission gates sized at ss, -40 C, 1.3 V over outputs from 0.35 to 0.9 V, so that their pole into Cs (1 - beta) is at least five times beta w_u at the weakest level. Their on-resistance is the chord over the first 10 mV.
+3. The main amplifier's widths follow from the gm/ID targets at the design corner (tt). The pair current is then scaled until the slowest corner meets the f_u target and the noisiest meets the noise target. Every device is read at its own VDS and VSB, the folding and cascode source nodes are placed so that the sinks and sources stay saturated at every corner, and vcm is put at the middle of the narrowest output range. Cp is chosen so that beta is 0.5 with the pair's gate and the open reset switch.
+4. Every width is rounded up to whole unit fingers (an even count for the pair), and the figures are predicted again at every corner. A binding row that misses at any corner, or a device that leaves saturation, stops the sizer with a message that names the row, the corner and the figure, and no file is written.
+
+`design/boost_ota.sizes` holds the sizes, currents and node voltages of every device class, the switches, Cs, Cp and vcm. It is committed, and CI fails when `make size` writes it differently. `build/sizing/report.md` lists the predicted figures at every locked corner beside their limits. The effective load of equation 12 includes the cascodes' drains and the hold switch, and the phase margin counts the folding-node pole and the switch pole. In the run behind the committed sizes (`make size`, 14 s of CPU), the worst corners predict f_u of 91.9 MHz (fs_hot), 13.6 nV/rtHz at 1 MHz (fs_hot) and 0.434 mA from vdd (every corner, with the bias, boosters and CMFB estimated).
+
 ## Tests
 
-The suite in `tests/` runs with `make unit`. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
+The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, and `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
