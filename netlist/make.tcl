@@ -4,7 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root design input_pair.tcl]
 
-set header "* Written by netlist/make.tcl from design/input_pair.tcl; edit those, not this file."
+set header "* Written by netlist/make.tcl from design/input_pair.tcl and design/boost_ota.sizes; edit those, not this file."
 
 proc write_netlist {path text} {
     set channel [open $path w]

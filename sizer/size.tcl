@@ -1,0 +1,329 @@
+#!/usr/bin/env tclsh
+# boost_ota sizer
+
+set sizer_folder [file dirname [file normalize [info script]]]
+source [file join $sizer_folder gmid.tcl]
+source [file join $sizer_folder spec.tcl]
+source [file join $sizer_folder budget.tcl]
+source [file join $sizer_folder switch.tcl]
+source [file join $sizer_folder main_ota.tcl]
+source [file join $sizer_folder targets.tcl]
+
+namespace eval sizer {
+    variable binding {
+        dc_gain gain_db min
+        unity_gain_frequency ugf_mhz min
+        phase_margin phase_margin_deg min
+        settling settling_ns max
+        input_noise noise_nv max
+        supply_current supply_ma max
+    }
+}
+
+# Corner dict of one locked corner
+proc sizer::corner {spec name} {
+    if {![dict exists $spec corners $name]} {
+        error "the limits have no corner $name"
+    }
+    dict replace [dict get $spec corners $name] name $name
+}
+
+# Classes with widths for one pair current, at the design corner
+proc sizer::size_classes {kit targets corner nodes pair_current} {
+    set currents [ota::currents $targets $pair_current]
+    set classes [dict create]
+    dict for {name class} [dict get $targets classes] {
+        dict set classes $name [dict replace $class name $name current [dict get $currents $name] width 1.0]
+    }
+    set pair_vsg 0.45
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set voltages [ota::terminals $targets $corner $nodes $pair_vsg]
+        dict for {name class} $classes {
+            lassign [dict get $voltages $name] vds vsb
+            dict set classes $name width [ota::width_for $kit $class $corner [dict get $currents $name] $vds $vsb]
+        }
+        lassign [dict get $voltages pair] vds vsb
+        set point [ota::device_point $kit [dict get $classes pair] $corner $pair_current $vds $vsb]
+        set pair_vsg [dict get $point vgs]
+    }
+    return $classes
+}
+
+# Snap every class to whole unit fingers
+proc sizer::snap {classes} {
+    dict for {name class} $classes {
+        set device [dict get $class device]
+        set count [ota::fingers $device [dict get $class width] [expr {$name eq "pair"}]]
+        dict set classes $name fingers $count
+        dict set classes $name width [expr {$count * [dict get $::devices $device width]}]
+    }
+    return $classes
+}
+
+# Predictions at every locked corner
+proc sizer::predict_all {kit targets spec classes switches nodes} {
+    set results [dict create]
+    foreach name [dict keys [dict get $spec corners]] {
+        dict set results $name [ota::predict $kit $targets $classes $switches [corner $spec $name] $nodes]
+    }
+    return $results
+}
+
+# Figure of every corner
+proc sizer::column {results figure} {
+    set values [dict create]
+    dict for {name result} $results {
+        dict set values $name [dict get $result $figure]
+    }
+    return $values
+}
+
+# Node voltages that keep the sinks, sources and cascodes saturated at the
+# worst corner, and vcm at the middle of the narrowest output range
+proc sizer::place_nodes {targets results} {
+    set margin [dict get $targets saturation_margin]
+    set folding 0.0
+    set drop 0.0
+    set low 0.0
+    set high 10.0
+    dict for {name result} $results {
+        set points [dict get $result points]
+        set folding [expr {max($folding, [dict get $points sink vdsat] + $margin)}]
+        set drop [expr {max($drop, [dict get $points source vdsat] + $margin)}]
+        set low [expr {max($low, [dict get $result output_low])}]
+        set high [expr {min($high, [dict get $result output_high])}]
+    }
+    dict create \
+        folding [expr {ceil($folding * 100 - 1e-6) / 100.0}] \
+        drop [expr {ceil($drop * 100 - 1e-6) / 100.0}] \
+        vcm [expr {round(($low + $high) / 2 * 200) / 200.0}]
+}
+
+# Input side of the S/H: Cp brings beta to its target with the pair's gate
+# and the open reset switch at the design corner
+proc sizer::with_cp {targets switches cin} {
+    set cs [dict get $targets cs]
+    set beta [dict get $targets beta]
+    set cp [expr {$cs * (1 / $beta - 1) - $cin - [dict get $switches input_cap]}]
+    if {$cp <= 0} {
+        error [format "beta cannot reach %g: the pair's %.0f fF and the switch's %.0f fF exceed Cs (1/beta - 1)" \
+            $beta [expr {$cin * 1e15}] [expr {[dict get $switches input_cap] * 1e15}]]
+    }
+    dict replace $switches cp $cp
+}
+
+# Refuse a sizing that misses a binding row at any corner
+proc sizer::check_rows {spec results} {
+    variable binding
+    foreach {row figure sense} $binding {
+        set limit [spec::limit $spec $row]
+        lassign [ota::worst_corner [column $results $figure] $sense] corner value
+        if {($sense eq "min" && $value < $limit) || ($sense eq "max" && $value > $limit)} {
+            error [format "row %s misses at %s: %s = %.4g against %s %g" $row $corner $figure $value \
+                [expr {$sense eq "min" ? "at least" : "at most"}] $limit]
+        }
+    }
+    dict for {corner result} $results {
+        dict for {name headroom} [dict get $result headroom] {
+            if {$headroom < 0} {
+                error [format "the %s devices leave saturation at %s: VDS is %.0f mV below vdsat" \
+                    $name $corner [expr {-$headroom * 1e3}]]
+            }
+        }
+    }
+}
+
+# The whole sizing: budget, switches, main amplifier
+proc sizer::run {limits_path} {
+    global targets
+    set kit [dict get $targets kit]
+    set spec [spec::read $limits_path]
+    set design [corner $spec [dict get $targets design_corner]]
+    set pi [expr {acos(-1)}]
+    set beta [dict get $targets beta]
+
+    # settling budget at the gain row's limit
+    set budget [budget::settling [spec::limit $spec dc_gain] $beta [dict get $targets settling_error] \
+        [expr {[spec::limit $spec settling] * 1e-9}] [dict get $targets slew_allowance] [dict get $targets edge_allowance]]
+    set ugf_target [expr {[dict get $targets ugf_margin] \
+        * max([spec::limit $spec unity_gain_frequency] * 1e6, [dict get $budget ugf_min])}]
+    set noise_target [expr {[dict get $targets noise_margin] * [spec::limit $spec input_noise]}]
+    puts [format "sizer: budget %.2f time constants, f_u at least %.1f MHz, designing for %.1f MHz and %.2f nV/rtHz" \
+        [dict get $budget time_constants] [expr {[dict get $budget ugf_min] / 1e6}] [expr {$ugf_target / 1e6}] $noise_target]
+
+    # switches at their weakest corner
+    set switches [switch::size $kit [dict get $targets switch] $beta [expr {2 * $pi * $ugf_target}] \
+        [dict get $targets switch_pole_ratio] [dict get $targets cs]]
+    puts [format "sizer: switches %d + %d fingers, %.0f Ohm at %.2f V, pole %.0f MHz" \
+        [dict get $switches nfet_fingers] [dict get $switches pfet_fingers] [dict get $switches ron] \
+        [dict get $switches level] [expr {[dict get $switches pole] / (2 * $pi) / 1e6}]]
+
+    # main amplifier: scale the pair current until the slowest and noisiest
+    # corners meet their targets, and move the nodes with it
+    set nodes [dict create folding 0.2 drop 0.2 vcm 0.625]
+    set current [dict get $targets start_current]
+    for {set pass 1} {$pass <= 30} {incr pass} {
+        set classes [size_classes $kit $targets $design $nodes $current]
+        set cin [dict get [ota::operating_points $kit $targets $classes $design $nodes] pair cgg]
+        set trial [with_cp $targets $switches $cin]
+        set results [predict_all $kit $targets $spec $classes $trial $nodes]
+        lassign [ota::worst_corner [column $results ugf_mhz] min] slowest ugf
+        lassign [ota::worst_corner [column $results noise_nv] max] noisiest noise
+        set scale [expr {max($ugf_target / ($ugf * 1e6), ($noise / $noise_target) ** 2)}]
+        set moved [place_nodes $targets $results]
+        puts [format "sizer: pass %d, %.1f uA a side, f_u %.1f MHz at %s, noise %.2f nV/rtHz at %s, nodes %s" \
+            $pass [expr {$current * 1e6}] $ugf $slowest $noise $noisiest $moved]
+        if {abs($scale - 1) < 0.002 && $moved eq $nodes} {
+            break
+        }
+        if {$pass == 30} {
+            error "the main amplifier did not converge in 30 passes"
+        }
+        set current [expr {$current * $scale}]
+        set nodes $moved
+    }
+
+    # whole fingers, then the final figures
+    set classes [snap $classes]
+    set cin [dict get [ota::operating_points $kit $targets $classes $design $nodes] pair cgg]
+    set switches [with_cp $targets $switches $cin]
+    set results [predict_all $kit $targets $spec $classes $switches $nodes]
+    check_rows $spec $results
+    dict create spec $spec budget $budget classes $classes switches $switches nodes $nodes results $results \
+        ugf_target $ugf_target noise_target $noise_target
+}
+
+# Sizes file, read by the netlist and layout scripts
+proc sizer::sizes_text {sizing} {
+    dict with sizing {}
+    set design [dict get $results [dict get $::targets design_corner]]
+    set lines [list "# boost_ota sizes" \
+        "# Written by sizer/size.tcl from sizer/targets.tcl, the limits file and the gm/ID tables; edit those, not this file." \
+        "# Voltages are magnitudes at the design corner [dict get $::targets design_corner]." \
+        "set sizes \{"]
+    dict for {name class} $classes {
+        set point [dict get $design points $name]
+        lappend lines [format "    %-7s {device %s length %s fingers %d width %.2f current %.4g vgs %.3f vds %.3f vsb %.3f}" \
+            $name [dict get $class device] [dict get $class length] [dict get $class fingers] [dict get $class width] \
+            [dict get $class current] [dict get $point vgs] [dict get $point vds] [dict get $point vsb]]
+    }
+    lappend lines [format "    switch_n {device nfet_01v8_lvt length %s fingers %d width %.2f}" \
+        [dict get $switches nfet_length] [dict get $switches nfet_fingers] [dict get $switches nfet_width]]
+    lappend lines [format "    switch_p {device pfet_01v8_lvt length %s fingers %d width %.2f}" \
+        [dict get $switches pfet_length] [dict get $switches pfet_fingers] [dict get $switches pfet_width]]
+    lappend lines [format "    capacitors {cs %.4g cp %.4g cl %.4g}" \
+        [dict get $::targets cs] [dict get $switches cp] [dict get $::targets cl]]
+    lappend lines [format "    nodes {folding %.3f drop %.3f vcm %.3f input_cm %.3f}" \
+        [dict get $nodes folding] [dict get $nodes drop] [dict get $nodes vcm] [dict get $::targets input_cm]]
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# Report of the predicted figures at every corner
+proc sizer::report_text {sizing} {
+    dict with sizing {}
+    set corners [dict keys $results]
+    set lines [list "# boost_ota sizing report" "" \
+        "Written by sizer/size.tcl. Every figure is the sizer's prediction from the gm/ID tables, at the corners of the limits file." \
+        "The boosters, bias and CMFB are not sized yet: the booster gain is the target's [dict get $::targets booster_gain_db] dB, and their currents are estimates." \
+        "" \
+        [format "The settling budget leaves %.2f time constants in %.1f ns and asks for f_u of at least %.1f MHz. The sizer designs for %.1f MHz and %.2f nV/rtHz at the worst corner." \
+            [dict get $budget time_constants] [expr {[dict get $budget linear_time] * 1e9}] \
+            [expr {[dict get $budget ugf_min] / 1e6}] [expr {$ugf_target / 1e6}] $noise_target] \
+        "" \
+        "| Figure | Limit | [join $corners { | }] |" \
+        "|---|---|[string repeat ---| [llength $corners]]"]
+    set figures {
+        gain_db "DC gain (dB)" dc_gain %.1f
+        ugf_mhz "f_u (MHz)" unity_gain_frequency %.1f
+        phase_margin_deg "phase margin from w_p2 (deg)" phase_margin %.1f
+        wp2_mhz "w_p2 / 2 pi (MHz)" {} %.0f
+        settling_ns "settling (ns)" settling %.1f
+        static_pct "static error (%)" {} %.4f
+        slew_ns "slewing (ns)" {} %.2f
+        noise_nv "input noise at 1 MHz (nV/rtHz)" input_noise %.2f
+        supply_ma "supply current (mA)" supply_current %.3f
+        main_ma "main branches (mA)" {} %.3f
+        swing_vpp "differential swing (Vpp)" swing %.2f
+        offset_mv "offset sigma (mV)" offset %.2f
+        beta "beta" {} %.3f
+        input_low "input common mode, lowest (V)" {} %.2f
+        input_high "input common mode, highest (V)" {} %.2f
+        ncas_gate "NMOS cascode gate (V)" {} %.3f
+        pcas_gate "PMOS cascode gate (V)" {} %.3f
+    }
+    foreach {figure label row format} $figures {
+        set limit ""
+        if {$row ne ""} {
+            set entry [dict get $spec rows $row]
+            set limit [expr {[dict exists $entry min] ? ">= [dict get $entry min]" : "<= [dict get $entry max]"}]
+            if {[dict get $entry stretch]} {
+                append limit " (stretch)"
+            }
+        }
+        set cells {}
+        foreach corner $corners {
+            lappend cells [format $format [dict get $results $corner $figure]]
+        }
+        lappend lines "| $label | $limit | [join $cells { | }] |"
+    }
+    foreach name {pair sink source} {
+        foreach part {thermal flicker} {
+            set cells {}
+            foreach corner $corners {
+                lappend cells [format %.2f [expr {[dict get $results $corner noise ${name}_$part] * 1e9}]]
+            }
+            lappend lines "| noise of the $name, $part (nV/rtHz) | | [join $cells { | }] |"
+        }
+    }
+    foreach name [dict keys $classes] {
+        foreach quantity {gm gds} unit {mS uS} factor {1e3 1e6} {
+            set cells {}
+            foreach corner $corners {
+                lappend cells [format %.3g [expr {[dict get $results $corner points $name $quantity] * $factor}]]
+            }
+            lappend lines "| $quantity of one $name device ($unit) | | [join $cells { | }] |"
+        }
+    }
+    lappend lines "" "The noise of the cascodes and the tail is not counted: the cascodes are degenerated by the sinks and sources, and the tail's noise is common mode." \
+        "The phase margin counts the folding-node pole and the hold switch's pole only."
+    return "[join $lines \n]\n"
+}
+
+# Write a file through a temporary copy
+proc sizer::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.part
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    set root [file dirname $sizer_folder]
+    set limits [file join $root signoff boost_ota.limits.toml]
+    set sizes [file join $root design boost_ota.sizes]
+    set report [file join $root build sizing report.md]
+    foreach {option value} $argv {
+        switch -- $option {
+            -limits { set limits $value }
+            -sizes { set sizes $value }
+            -report { set report $value }
+            default {
+                puts stderr "usage: size.tcl ?-limits FILE? ?-sizes FILE? ?-report FILE?"
+                exit 2
+            }
+        }
+    }
+    set started [clock milliseconds]
+    if {[catch {sizer::run $limits} sizing]} {
+        puts stderr "sizer: refused: $sizing"
+        exit 1
+    }
+    set sizes_text [sizer::sizes_text $sizing]
+    set report_text [sizer::report_text $sizing]
+    sizer::write_atomic $sizes $sizes_text
+    sizer::write_atomic $report $report_text
+    puts "sizer: wrote [file tail $sizes] and [file tail $report] in [expr {([clock milliseconds] - $started) / 1000.0}] s"
+}

@@ -1,0 +1,178 @@
+# Sizer
+
+source [file join $root sizer size.tcl]
+set sizer_limits [file join $root signoff boost_ota.limits.toml]
+set sizer_scratch [file join $root build tests sizer]
+file delete -force $sizer_scratch
+file mkdir $sizer_scratch
+
+# Copy of the limits file with one edit
+proc sizer_limits_with {name command} {
+    set text [{*}$command [read_file $::sizer_limits]]
+    set path [file join $::sizer_scratch $name.toml]
+    write_file $path $text
+    return $path
+}
+
+# Error of the sizer on a limits file, or ok
+proc sizer_refusal {path} {
+    if {[catch {sizer::run $path} message]} {
+        return $message
+    }
+    return ok
+}
+
+# Budget against the hand calculation
+puts "tests: sizer budget"
+
+# By hand: the static error 1/(0.5 x 3162) is 0.063%, which leaves 0.037%,
+# or ln(1/0.000368) = 7.91 time constants in 40 - 5 - 2 = 33 ns. Then tau
+# is 4.17 ns and f_u = 1/(2 pi x 0.5 x 4.17 ns) = 76 MHz.
+test sizer-budget-hand {the budget at 70 dB asks for 76 MHz, as by hand} -body {
+    set budget [budget::settling 70 0.5 1e-3 40e-9 5e-9 2e-9]
+    expr {abs([dict get $budget ugf_min] / 76e6 - 1) < 0.02}
+} -result 1
+
+test sizer-budget-gain-edge {a gain whose static error fills the budget is refused} -body {
+    list [catch {budget::settling 66.0 0.5 1e-3 40e-9 5e-9 2e-9} message] \
+        [string match "budget: the static error*" $message] \
+        [catch {budget::settling 66.1 0.5 1e-3 40e-9 5e-9 2e-9}]
+} -result {1 1 0}
+
+test sizer-budget-window-edge {allowances that use up the window are refused} -body {
+    list [catch {budget::settling 70 0.5 1e-3 40e-9 38e-9 2e-9}] \
+        [catch {budget::settling 70 0.5 1e-3 40e-9 37.9e-9 2e-9}]
+} -result {1 0}
+
+test sizer-budget-garbled {a budget input that is not a number is refused} -body {
+    catch {budget::settling 70dB 0.5 1e-3 40e-9 5e-9 2e-9} message
+    set message
+} -result {budget: gain_db '70dB' is not a number}
+
+# Worst corner in both orders
+puts "tests: sizer worst corner"
+
+test sizer-worst-max {the largest value is the worst of a max row, in either order} -body {
+    list [ota::worst_corner {ss_hot 15.2 tt 12.1} max] [ota::worst_corner {tt 12.1 ss_hot 15.2} max]
+} -result {{ss_hot 15.2} {ss_hot 15.2}}
+
+test sizer-worst-min {the least value is the worst of a min row, in either order} -body {
+    list [ota::worst_corner {ss_cold 81.0 ff_hot 95.5} min] [ota::worst_corner {ff_hot 95.5 ss_cold 81.0} min]
+} -result {{ss_cold 81.0} {ss_cold 81.0}}
+
+test sizer-worst-empty {no corner at all is refused} -body {
+    catch {ota::worst_corner {} max} message
+    set message
+} -result {no corner to pick the worst of}
+
+# Limits file
+puts "tests: sizer limits"
+
+test sizer-limits-missing-row {a limits file without the noise row is refused} -body {
+    set path [sizer_limits_with no_noise {apply {{text} {
+        regsub {\[\[spec\]\]\nname = "input_noise"[^\[]*} $text {}
+    }}}]
+    catch {spec::read $path} message
+    string match "limits file * has no input_noise row" $message
+} -result 1
+
+test sizer-limits-garbled {a garbled limits file is refused} -body {
+    set path [sizer_limits_with garbled {apply {{text} {string map {{max = 40} {max = = 40}} $text}}}]
+    catch {spec::read $path} message
+    string match "limits file * cannot be read*" $message
+} -result 1
+
+test sizer-limits-missing {a missing limits file is refused} -body {
+    catch {spec::read [file join $sizer_scratch none.toml]} message
+    string match "limits file * is missing" $message
+} -result 1
+
+test sizer-missing-table {a missing table stops the sizer} -body {
+    set saved $gmid::root
+    file mkdir [file join $sizer_scratch no_tables]
+    gmid::use_tables [file join $sizer_scratch no_tables]
+    set message [sizer_refusal $sizer_limits]
+    gmid::use_tables $saved
+    string match "table * is missing*" $message
+} -result 1
+
+# The committed sizing
+puts "tests: sizer run on the locked limits"
+set sizer_result [sizer::run $sizer_limits]
+set sizer_design [dict get $sizer_result results tt]
+set sizer_supply [lindex [ota::worst_corner [sizer::column [dict get $sizer_result results] supply_ma] max] 1]
+
+test sizer-sizes-match {the sizes file is what the sizer writes now} -body {
+    string equal [sizer::sizes_text $sizer_result] [read_file [file join $root design boost_ota.sizes]]
+} -result 1
+
+test sizer-supply-past {a supply limit just below the sized current is refused and named} -body {
+    set limit [format %.4f [expr {$sizer_supply - 0.0005}]]
+    set path [sizer_limits_with supply_tight [list apply {{limit text} {
+        regsub {(name = "supply_current"[^\[]*max = )[0-9.]+} $text "\\1$limit"
+    }} $limit]]
+    sizer_refusal $path
+} -match glob -result "row supply_current misses at *: supply_ma = * against at most *"
+
+test sizer-supply-inside {a supply limit just above the sized current is accepted} -body {
+    set limit [format %.4f [expr {$sizer_supply + 0.0005}]]
+    set path [sizer_limits_with supply_loose [list apply {{limit text} {
+        regsub {(name = "supply_current"[^\[]*max = )[0-9.]+} $text "\\1$limit"
+    }} $limit]]
+    sizer_refusal $path
+} -result ok
+
+# Noise of the pair against 4kT gamma/gm by hand, with the long-channel
+# gamma of 2/3. Both halves count, so the input-referred density is
+# sqrt(2 x 4kT gamma / gm).
+test sizer-noise-hand {the pair's thermal noise is near 4kT gamma/gm} -body {
+    set gm [dict get $sizer_design points pair gm]
+    set hand [expr {sqrt(2 * 4 * 1.380649e-23 * 300.15 * (2.0 / 3) / $gm)}]
+    set sized [dict get $sizer_design noise pair_thermal]
+    puts [format "tests: pair thermal noise %.2f nV/rtHz, by hand %.2f nV/rtHz" [expr {$sized * 1e9}] [expr {$hand * 1e9}]]
+    expr {abs($sized / $hand - 1) < 0.3}
+} -result 1
+
+# Hold switch against a direct ngspice operating point of the same gate at
+# its weakest level, and its pole against 1/(2 pi R_on C) by hand. Each
+# device has its source on the level and 10 mV across it, as the sizer
+# reads it.
+proc sizer_switch_resistance {switches settings} {
+    dict with settings {}
+    set level [dict get $switches level]
+    set folder [file join $::sizer_scratch switch]
+    file mkdir $folder
+    write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\n"
+    set lines [list "* hold switch at its weakest level" ".lib $::lib $process" ".temp $temp" \
+        "Vdd vdd 0 $vdd" "Va a 0 $level" "Vn n 0 [expr {$level + 0.01}]" "Vp p 0 [expr {$level - 0.01}]"]
+    foreach kind {n p} device {nfet_01v8_lvt pfet_01v8_lvt} length [list $nfet_length $pfet_length] \
+            gate {vdd 0} body {0 vdd} {
+        set unit [dict get $::devices $device width]
+        set area [format %.4g [expr {$unit * $::diffusion_length}]]
+        set perimeter [format %.4g [expr {$unit + 2 * $::diffusion_length}]]
+        for {set i 0} {$i < [dict get $switches ${kind}fet_fingers]} {incr i} {
+            lappend lines "X$kind$i $kind $gate a $body sky130_fd_pr__$device w=$unit l=$length ad=$area as=$area pd=$perimeter ps=$perimeter"
+        }
+    }
+    lappend lines ".control" "op" "print i(Vn) i(Vp)" ".endc" ".end"
+    write_file [file join $folder switch.spice] "[join $lines \n]\n"
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b switch.spice < /dev/null 2>@1} output]
+    cd $here
+    if {$status || ![regexp {i\(vn\) = ([-+0-9.e]+)} $output -> n_current]
+            || ![regexp {i\(vp\) = ([-+0-9.e]+)} $output -> p_current]} {
+        error "the switch run failed: [string range $output end-300 end]"
+    }
+    expr {0.01 / (abs($n_current) + abs($p_current))}
+}
+
+test sizer-switch-second-simulation {the hold switch's resistance and pole agree with a direct run} -body {
+    set switches [dict get $sizer_result switches]
+    set direct [sizer_switch_resistance $switches [dict get $targets switch]]
+    set hand_pole [expr {1.0 / (2 * acos(-1) * $direct * [dict get $switches load])}]
+    set sized_pole [expr {[dict get $switches pole] / (2 * acos(-1))}]
+    puts [format "tests: switch %.0f Ohm by the sizer, %.0f Ohm direct; pole %.0f MHz against %.0f MHz by hand" \
+        [dict get $switches ron] $direct [expr {$sized_pole / 1e6}] [expr {$hand_pole / 1e6}]]
+    list [expr {abs([dict get $switches ron] / $direct - 1) < 0.05}] [expr {abs($sized_pole / $hand_pole - 1) < 0.05}]
+} -result {1 1}
