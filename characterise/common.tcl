@@ -51,6 +51,51 @@ proc write_gzip {path text} {
     close $channel
 }
 
+# Read the values of an ascii raw file into a dict of name and value
+proc read_raw {path} {
+    if {![file exists $path]} {
+        error "ngspice wrote no $path"
+    }
+    set text [read_file $path]
+    set names {}
+    set values {}
+    set section header
+    foreach line [split $text \n] {
+        switch -- $section {
+            header {
+                if {[string match "Variables:*" $line]} {
+                    set section variables
+                }
+            }
+            variables {
+                if {[string match "Values:*" $line]} {
+                    set section values
+                } elseif {[string trim $line] ne ""} {
+                    lappend names [lindex $line 1]
+                }
+            }
+            values {
+                set fields [string trim $line]
+                if {$fields eq ""} {
+                    continue
+                }
+                if {[llength $values] == 0} {
+                    set fields [lrange $fields 1 end]
+                }
+                lappend values {*}[split [lindex $fields 0] ,]
+            }
+        }
+    }
+    if {[llength $names] == 0 || [llength $names] != [llength $values]} {
+        error "$path: [llength $names] variables but [llength $values] values"
+    }
+    set result [dict create]
+    foreach name $names value $values {
+        dict set result $name $value
+    }
+    return $result
+}
+
 if {![info exists table_root]} {
     set table_root [file join [file normalize [file join [file dirname [info script]] ..]] build tables]
 }

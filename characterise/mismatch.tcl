@@ -49,39 +49,6 @@ proc sigma {values} {
     expr {sqrt($sum / ($count - 1))}
 }
 
-proc read_op {path} {
-    set text [read_file $path]
-    set names {}
-    set values {}
-    set section header
-    foreach line [split $text \n] {
-        switch -- $section {
-            header { if {[string match "Variables:*" $line]} { set section variables } }
-            variables {
-                if {[string match "Values:*" $line]} {
-                    set section values
-                } elseif {[string trim $line] ne ""} {
-                    lappend names [lindex $line 1]
-                }
-            }
-            values {
-                set fields [string trim $line]
-                if {$fields eq ""} { continue }
-                if {[llength $values] == 0} { set fields [lrange $fields 1 end] }
-                lappend values {*}$fields
-            }
-        }
-    }
-    if {[llength $names] == 0 || [llength $names] != [llength $values]} {
-        error "$path: [llength $names] variables but [llength $values] values"
-    }
-    set result [dict create]
-    foreach name $names value $values {
-        dict set result $name $value
-    }
-    return $result
-}
-
 # Run the deck and write the constant for each length
 proc mismatch {device} {
     global devices samples seed root current_density
@@ -105,7 +72,7 @@ proc mismatch {device} {
     if {$status} {
         error "ngspice failed on the mismatch deck: $message"
     }
-    set op [read_op [file join $folder mismatch.raw]]
+    set op [read_raw [file join $folder mismatch.raw]]
 
     set polarity [dict get $devices $device polarity]
     set lines [list "# kit $::kit device $device corner tt_mm temp 27 w $width samples $samples seed $seed current_density $current_density" \

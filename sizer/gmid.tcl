@@ -145,15 +145,21 @@ proc gmid::axis {rows column} {
 # Load a DC table into a grid: axes and one list of values for each column,
 # in the order vds outer, vgs inner. Every grid point must be present once.
 proc gmid::dc_grid {kit device corner temperature length vsb} {
+    load_grid dc [dc_table_path $device $corner $temperature $length $vsb] $::table_columns {} \
+        $kit $device $corner $temperature $length $vsb
+}
+
+# Load a table of either kind once, checking that its header names the
+# point that was asked for
+proc gmid::load_grid {kind path columns may_be_nan kit device corner temperature length vsb} {
     variable cache
-    set key [list dc $kit $device $corner $temperature $length $vsb]
+    set key [list $kind $kit $device $corner $temperature $length $vsb]
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
     }
-    set path [dc_table_path $device $corner $temperature $length $vsb]
-    lassign [read_table $path $::table_columns] header rows
+    lassign [read_table $path $columns $may_be_nan] header rows
     check_header $path $header [dict create kit $kit device $device corner $corner temp $temperature l $length vsb $vsb]
-    set grid [make_grid $path $rows $::table_columns]
+    set grid [make_grid $path $rows $columns]
     dict set grid width [dict get $header w]
     dict set cache $key $grid
     return $grid
@@ -353,18 +359,8 @@ proc gmid::solve_vgs {kit device corner temperature length vds vsb by target} {
 
 # Noise table of one length and body bias
 proc gmid::noise_grid {kit device corner temperature length vsb} {
-    variable cache
-    set key [list noise $kit $device $corner $temperature $length $vsb]
-    if {[dict exists $cache $key]} {
-        return [dict get $cache $key]
-    }
-    set path [noise_table_path $device $corner $temperature $length $vsb]
-    lassign [read_table $path $::noise_columns thermal] header rows
-    check_header $path $header [dict create kit $kit device $device corner $corner temp $temperature l $length vsb $vsb]
-    set grid [make_grid $path $rows $::noise_columns]
-    dict set grid width [dict get $header w]
-    dict set cache $key $grid
-    return $grid
+    load_grid noise [noise_table_path $device $corner $temperature $length $vsb] $::noise_columns thermal \
+        $kit $device $corner $temperature $length $vsb
 }
 
 # Normalised noise of one grid point: the thermal density over

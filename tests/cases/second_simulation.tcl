@@ -93,50 +93,6 @@ proc second_run {folder deck} {
     }
 }
 
-# Read an ascii raw file of one point into a dict of name and value
-proc second_read_raw {path} {
-    if {![file exists $path]} {
-        error "ngspice wrote no $path"
-    }
-    set names {}
-    set values {}
-    set section header
-    foreach line [split [read_file $path] \n] {
-        switch -- $section {
-            header {
-                if {[string match "Variables:*" $line]} {
-                    set section variables
-                }
-            }
-            variables {
-                if {[string match "Values:*" $line]} {
-                    set section values
-                } elseif {[string trim $line] ne ""} {
-                    lappend names [lindex $line 1]
-                }
-            }
-            values {
-                set fields [string trim $line]
-                if {$fields eq ""} {
-                    continue
-                }
-                if {[llength $values] == 0} {
-                    set fields [lrange $fields 1 end]
-                }
-                lappend values [lindex $fields 0]
-            }
-        }
-    }
-    if {[llength $names] == 0 || [llength $names] != [llength $values]} {
-        error "$path: [llength $names] variables but [llength $values] values"
-    }
-    set result [dict create]
-    foreach name $names value $values {
-        dict set result $name $value
-    }
-    return $result
-}
-
 # One positive number from a raw file
 proc second_value {raw name path} {
     if {![dict exists $raw $name]} {
@@ -160,8 +116,8 @@ proc second_simulate {device corner temperature points} {
 
     set op_path [file join $folder op.raw]
     set noise_path [file join $folder noise.raw]
-    set op [second_read_raw $op_path]
-    set noise [second_read_raw $noise_path]
+    set op [read_raw $op_path]
+    set noise [read_raw $noise_path]
     set results {}
     for {set i 1} {$i <= [llength $points]} {incr i} {
         set result [dict create]
