@@ -61,7 +61,7 @@ Findings of the first review
      - No design change. The sizer prints its estimate, the offset bench measures it, and the row stays printed as unmet with the best figure.
      - Partly built. The project's mismatch run gives A_VT of 8.1 to 9.4 mV um for pfet_01v8_lvt and 4.6 to 5.4 mV um for nfet_01v8_lvt (``make tables``, 100 samples at two lengths, seed 20261225), and the sizer estimates 2.86 to 2.96 mV of offset sigma with the larger constant of each device (``make size``). The offset row with 40 samples (``boost_ota:spec:offset*``) and 500 samples by make target (``plan:study:mc500``) are not built yet.
 
-The first review also named one watch item that it did not show to fail: the p-booster output needs about 0.87 V at ss, -40 C, 1.3 V against a ceiling near 0.9 V.
+The first review also named one watch item that it did not show to fail: the p-booster output needs about 0.87 V at ss, -40 C, 1.3 V against a ceiling near 0.9 V. With the sizes of ``make size`` the sizer predicts 0.972 V for the NMOS cascode gate at ss_cold, above that ceiling, and 0.315 V for the PMOS cascode gate at sf_cold, which the n-booster's output must reach. Both levels go to the booster sizing (``plan:sizer:boosters``), which must either fit its output stages to them or move the folding node and the cascode widths.
 
 Cases of the second review
 --------------------------

@@ -133,6 +133,15 @@ proc sizer::check_rows {spec results} {
     }
 }
 
+# Refuse a sizing whose predicted slewing outgrows the budget's allowance
+proc sizer::check_slew {targets results} {
+    set allowance [expr {[dict get $targets slew_allowance] * 1e9}]
+    lassign [ota::worst_corner [column $results slew_ns] max] corner slew
+    if {$slew > $allowance} {
+        error [format "slewing takes %.2f ns at %s, more than the budget's %.2f ns" $slew $corner $allowance]
+    }
+}
+
 # The whole sizing: budget, switches, main amplifier
 proc sizer::run {limits_path} {
     global targets
@@ -189,6 +198,7 @@ proc sizer::run {limits_path} {
     set switches [with_cp $targets $switches $cin]
     set results [predict_all $kit $targets $spec $classes $switches $nodes]
     check_rows $spec $results
+    check_slew $targets $results
     dict create spec $spec budget $budget classes $classes switches $switches nodes $nodes results $results \
         ugf_target $ugf_target noise_target $noise_target
 }

@@ -49,6 +49,13 @@ test sizer-budget-garbled {a budget input that is not a number is refused} -body
     set message
 } -result {budget: gain_db '70dB' is not a number}
 
+test sizer-slew-past {slewing just past the allowance is refused, just inside is accepted} -body {
+    set allowance [expr {[dict get $targets slew_allowance] * 1e9}]
+    list [catch {sizer::check_slew $targets [dict create tt [dict create slew_ns [expr {$allowance + 0.01}]] \
+            ss_cold [dict create slew_ns 0.5]]} message] $message \
+        [catch {sizer::check_slew $targets [dict create tt [dict create slew_ns [expr {$allowance - 0.01}]]]}]
+} -result {1 {slewing takes 5.01 ns at tt, more than the budget's 5.00 ns} 0}
+
 # Worst corner in both orders
 puts "tests: sizer worst corner"
 

@@ -150,7 +150,7 @@ The plots need gnuplot with the pngcairo or png terminal. `sizer/plots.tcl` stop
 1. The settling budget after "A Low-Power Low-Voltage High-Performance Fully Differential OTA in 65-nm CMOS Process", section III.A, takes the static error 1/(beta A) at the gain row's limit, leaves the rest of the 0.1% to linear settling in the time left after 5 ns of slewing and 2 ns for the clock edge, and gives the least unity-gain frequency. The sizer designs for the larger of that and the unity-gain row, times the margin in the targets.
 2. The hold switches are transmission gates sized at ss, -40 C, 1.3 V over outputs from 0.35 to 0.9 V, so that their pole into Cs (1 - beta) is at least five times beta w_u at the weakest level. Their on-resistance is the chord over the first 10 mV.
 3. The main amplifier's widths follow from the gm/ID targets at the design corner (tt). The pair current is then scaled until the slowest corner meets the f_u target and the noisiest meets the noise target. Every device is read at its own VDS and VSB, the folding and cascode source nodes are placed so that the sinks and sources stay saturated at every corner, and vcm is put at the middle of the narrowest output range. Cp is chosen so that beta is 0.5 with the pair's gate and the open reset switch.
-4. Every width is rounded up to whole unit fingers (an even count for the pair), and the figures are predicted again at every corner. A binding row that misses at any corner, or a device that leaves saturation, stops the sizer with a message that names the row, the corner and the figure, and no file is written.
+4. Every width is rounded up to whole unit fingers (an even count for the pair), and the figures are predicted again at every corner. A binding row that misses at any corner, a device that leaves saturation, or slewing longer than its 5 ns allowance stops the sizer with a message that names the row, the corner and the figure, and no file is written.
 
 `design/boost_ota.sizes` holds the sizes, currents and node voltages of every device class, the switches, Cs, Cp and vcm. It is committed, and CI fails when `make size` writes it differently. `build/sizing/report.md` lists the predicted figures at every locked corner beside their limits. The effective load of equation 12 includes the cascodes' drains and the hold switch, and the phase margin counts the folding-node pole and the switch pole. In the run behind the committed sizes (`make size`, 14 s of CPU), the worst corners predict f_u of 91.9 MHz (fs_hot), 13.6 nV/rtHz at 1 MHz (fs_hot) and 0.434 mA from vdd (every corner, with the bias, boosters and CMFB estimated).
 
