@@ -26,7 +26,7 @@ proc noise_table_path {device corner temperature length vsb} {
     file join [table_folder $device $corner] [format "noise_t%d_l%.3f_vsb%.1f.txt.gz" $temperature $length $vsb]
 }
 
-# Body biases of the noise tables: none, the middle and the largest
+# Body biases of the noise tables: none, 0.4 V and the largest
 proc noise_biases {device} {
     set biases [dict get $::devices $device body_biases]
     list [lindex $biases 0] 0.4 [lindex $biases end]
@@ -43,6 +43,13 @@ proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+proc read_gzip {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    encoding convertfrom utf-8 [zlib gunzip $data]
 }
 
 proc write_gzip {path text} {

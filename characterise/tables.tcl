@@ -27,7 +27,12 @@ proc instance {name drain gate body device length} {
 
 # Operating-point vector of an instance
 proc vector {name device parameter} {
-    return "@m.x$name.msky130_fd_pr__$device\[$parameter\]"
+    return "[model $name $device]\[$parameter\]"
+}
+
+# Device inside an instance of a kit subcircuit
+proc model {name device} {
+    return "@m.x$name.msky130_fd_pr__$device"
 }
 
 # Write the DC deck: one instance for each length and body bias, all on one
@@ -74,7 +79,7 @@ proc write_dc_deck {path device corner} {
         foreach {half arguments} $halves {
             lappend lines "dc $arguments"
             dict for {index point} $names {
-                set m [string range [vector $index $device id] 0 end-4]
+                set m [model $index $device]
                 lappend lines \
                     "let t_vgs = $sign * v(g)" "let t_vds = $sign * v(d)" "let t_id = abs($m\[id\])" \
                     "let t_gm = $m\[gm\]" "let t_gds = $m\[gds\]" "let t_gmb = $m\[gmbs\]" \
@@ -151,34 +156,28 @@ proc run_ngspice {folder deck} {
     }
 }
 
-# Read one wrdata file into rows of numbers
-proc read_wrdata {path columns} {
-    set rows {}
-    set text [read_file $path]
-    set lines [lrange [split [string trim $text] \n] 1 end]
-    foreach line $lines {
-        if {[llength $line] != $columns} {
-            error "$path: a row has [llength $line] columns, $columns expected"
-        }
-        lappend rows $line
-    }
-    return $rows
-}
-
-# Table of one instance: its two wrdata files without the sweep scale
+# Table of one instance: its two wrdata files without the sweep scale,
+# refused when a file is short of its sweep
 proc dc_table {folder device corner temperature index length vsb} {
-    global devices kit
+    global devices kit vgs_stop vgs_step vds_fine vds_coarse
     set header [list kit $kit device $device corner $corner temp $temperature l $length \
         w [dict get $devices $device width] vsb $vsb]
     set text "# [join $header]\n# columns [join $::table_columns]\n"
-    foreach half {fine coarse} {
+    set gates [llength [sweep [dict get $devices $device vgs_start] $vgs_stop $vgs_step]]
+    foreach half {fine coarse} sweep [list $vds_fine $vds_coarse] {
         set path [file join $folder dc_${temperature}_${index}_$half.txt]
         set body [read_file $path]
         set body [string range $body [string first \n $body]+1 end]
         regsub -all -line {^\s*\S+\s+} $body {} body
         regsub -all -line {[ \t]+$} $body {} body
         regsub -all {(^|\s)-(0\.0+e\+00)} $body {\1\2} body
-        append text [string trimright $body] \n
+        set body [string trimright $body]
+        set expected [expr {$gates * [llength [sweep {*}$sweep]]}]
+        set found [llength [split $body \n]]
+        if {$found != $expected} {
+            error "$path holds $found rows, not the $expected of its sweep"
+        }
+        append text $body \n
     }
     return $text
 }
@@ -186,10 +185,7 @@ proc dc_table {folder device corner temperature index length vsb} {
 # Rows of a DC table at zero body bias, keyed by gate and drain voltage
 proc dc_rows {path} {
     set rows [dict create]
-    set channel [open $path rb]
-    set text [encoding convertfrom utf-8 [zlib gunzip [read $channel]]]
-    close $channel
-    foreach line [split $text \n] {
+    foreach line [split [read_gzip $path] \n] {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
@@ -213,7 +209,7 @@ proc noise_table {noise dc device corner temperature length vsb points} {
             error "no DC row at VGS = $vgs V, VDS = $vds V for L = $length at $temperature C"
         }
         lassign [dict get $dc $key] - - id gm gds gmb
-        set model "m.x$index.msky130_fd_pr__$device"
+        set model [string range [model $index $device] 1 end]
         # The native device's thermal noise model gives NaN in parts of the
         # triode region, which is kept as nan for the lookup to refuse.
         foreach {part key} [list total "onoise.$model" flicker "onoise.$model.1overf"] {

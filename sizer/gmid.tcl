@@ -5,10 +5,6 @@ namespace eval gmid {
     variable root [file join [file dirname $here] build tables]
     variable cache [dict create]
     variable kits {sky130}
-
-    # Quantities of a lookup, per micron of width where a density
-    variable quantities {vgs vds vsb id_w gm_id gds_id gmb_id gm_cgg ft cgg_w cgs_w cgd_w cdd_w
-        vth vdsat thermal_w flicker_w}
 }
 
 source [file join $gmid::here .. design devices.tcl]
@@ -72,13 +68,8 @@ proc gmid::read_table {path columns {may_be_nan {}}} {
     if {![file exists $path]} {
         error "table $path is missing; make tables builds it"
     }
-    if {[catch {
-        set channel [open $path rb]
-        set data [read $channel]
-        close $channel
-        set text [encoding convertfrom utf-8 [zlib gunzip $data]]
-    } message]} {
-        error "table $path cannot be read: $message"
+    if {[catch {read_gzip $path} text]} {
+        error "table $path cannot be read: $text"
     }
     set lines [split $text \n]
     set header [lindex $lines 0]
@@ -133,7 +124,7 @@ proc gmid::check_header {path header expected} {
     }
 }
 
-# Sorted distinct values of a column, and each value's index
+# Sorted distinct values of a column
 proc gmid::axis {rows column} {
     set values {}
     foreach row $rows {
@@ -291,10 +282,6 @@ proc gmid::dc_point {kit device corner temperature length vgs vds vsb} {
         set grid [dc_grid $kit $device $corner $temperature $length $bias]
         lassign [bracket [dict get $grid vgs_axis] $vgs VGS V] vgs_cell vgs_fraction
         lassign [bracket [dict get $grid vds_axis] $vds VDS V] vds_cell vds_fraction
-        if {$vgs_cell == [llength [dict get $grid vgs_axis]] - 1} {
-            incr vgs_cell -1
-            set vgs_fraction 1.0
-        }
         set row [dict create]
         foreach name [lrange $::table_columns 2 end] {
             dict set row $name [grid_value $grid $name $vgs_cell $vgs_fraction $vds_cell $vds_fraction]
@@ -330,11 +317,9 @@ proc gmid::solve_vgs {kit device corner temperature length vds vsb by target} {
         }
     }
 
-    if {$by eq "id_w"} {
-        set goal [expr {log($target)}]
-        set start 0
-    } else {
-        set goal [expr {log($target)}]
+    set goal [expr {log($target)}]
+    set start 0
+    if {$by eq "gm_id"} {
         set peak [tcl::mathfunc::max {*}$curve]
         set start [lsearch -exact $curve $peak]
         if {$goal > $peak} {

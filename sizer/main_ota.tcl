@@ -1,7 +1,6 @@
 # Main amplifier sizing and prediction
 
 namespace eval ota {
-    variable boltzmann 1.380649e-23
     variable pi [expr {acos(-1)}]
 }
 
@@ -101,7 +100,6 @@ proc ota::operating_points {kit targets classes corner nodes} {
 
 # Figures of the amplifier at one corner
 proc ota::predict {kit targets classes switches corner nodes} {
-    variable boltzmann
     variable pi
     set points [operating_points $kit $targets $classes $corner $nodes]
     foreach name [dict keys $classes] {
@@ -217,6 +215,9 @@ proc ota::predict {kit targets classes switches corner nodes} {
 
 # Corner whose figure is worst: the largest for a max, the least for a min
 proc ota::worst_corner {figures sense} {
+    if {$sense ni {min max}} {
+        error "unknown sense $sense; give min or max"
+    }
     set worst {}
     dict for {corner value} $figures {
         if {$worst eq ""

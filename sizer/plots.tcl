@@ -40,7 +40,7 @@ proc plots::write_data {folder device corner length} {
         set point [gmid::dc_point $kit $device $corner $temperature $length $vgs $vds $vsb]
         dict with point {}
         if {$cgg <= 0} {
-            continue
+            error "the table gives Cgg = $cgg F for $device at $corner, L = $length um, VGS = $vgs V"
         }
         lappend lines [format "%.3f %.6e %.6e %.6e %.6e" $vgs [expr {$id / $width}] \
             [expr {$gm / $id}] [expr {$gm / $gds}] [expr {$gm / (2 * $pi * $cgg)}]]

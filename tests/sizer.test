@@ -183,3 +183,8 @@ test sizer-switch-second-simulation {the hold switch's resistance and pole agree
         [dict get $switches ron] $direct [expr {$sized_pole / 1e6}] [expr {$hand_pole / 1e6}]]
     list [expr {abs([dict get $switches ron] / $direct - 1) < 0.05}] [expr {abs($sized_pole / $hand_pole - 1) < 0.05}]
 } -result {1 1}
+
+test sizer-worst-unknown-sense {a sense other than min or max is refused} -body {
+    catch {ota::worst_corner {tt 1.0} largest} message
+    set message
+} -result {unknown sense largest; give min or max}

@@ -86,8 +86,5 @@ proc cases::write_tables {folder} {
 
 # Rewrite one gzipped table through a command that edits its text
 proc cases::edit_table {path command} {
-    set channel [open $path rb]
-    set text [encoding convertfrom utf-8 [zlib gunzip [read $channel]]]
-    close $channel
-    write_gzip $path [{*}$command $text]
+    write_gzip $path [{*}$command [read_gzip $path]]
 }
