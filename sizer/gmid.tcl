@@ -5,6 +5,10 @@ namespace eval gmid {
     variable root [file join [file dirname $here] build tables]
     variable cache [dict create]
     variable kits {sky130}
+
+    # Quantities of a lookup, per micron of width where a density
+    variable quantities {vgs vds vsb id_w gm_id gds_id gmb_id gm_cgg ft cgg_w cgs_w cgd_w cdd_w
+        vth vdsat thermal_w flicker_w}
 }
 
 source [file join $gmid::here .. design devices.tcl]
