@@ -137,3 +137,19 @@ The change of case S3 was given to one reviewer with the requirements and the pl
      - low
      - The native, pfet_01v8_lvt and nfet_01v8_lvt figures stand side by side in the headroom and sensing tables of ``study/review2``.
      - Already handled by the follower_headroom and follower_sense runs.
+
+Random fault draws
+------------------
+
+Mutants drawn at random from the layout scripts are built and checked like a planted fault. A mutant that every check passes is a gap, and the check that closes it is listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Mutant
+     - Caught before
+     - Caught now
+   * - The metal1 tie of the left dummy of row 2 to the n-well ring is removed in ``layout/input_pair.tcl``. The dummy floats with its gate, source and drain still joined, so LVS drops it as a shorted dummy.
+     - Nothing. ``make layout``, ``make check`` and signoff's DRC and LVS of input_pair all passed.
+     - ``layout/check_layout.py pair`` requires every end dummy to sit on the net of the n-well ring (vdd) and names the row and end. The planted fault ``dummy_floating`` and the cases ``dummy-floating-row*`` and ``dummy-on-vss`` in ``tests/layout_check.test`` cover it.

@@ -36,9 +36,17 @@ def read_layout(path, cell_name):
     if cell.bbox().empty():
         raise CheckError(f"cell {cell_name} in {path} has no shapes")
 
+    # Keep the top cell's own labels, because a leaf cell's port labels
+    # (a dummy's tie) name its nets too once the cell is flattened
+    labels = set()
+    for number, datatype in TEXTS.values():
+        for shape in cell.shapes(layout.layer(number, datatype)).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+
     # Flatten so that one circuit holds every device and net
     layout.flatten(cell.cell_index(), -1, True)
-    return layout, cell
+    return layout, cell, labels
 
 
 def region(layout, cell, name):
@@ -46,8 +54,13 @@ def region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
 
 
-def extract(layout, cell):
-    """Devices with their gate centre, size and whether G, S and D share a net, and the nets."""
+def net_name(net, labels):
+    """Name of a net from the top cell's labels alone, "" when it has none."""
+    return ",".join(name for name in (net.name or "").split(",") if name in labels)
+
+
+def extract(layout, cell, labels):
+    """Devices with their gate centre, size, joined net if G, S and D share one, the nets, and a probe."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layer = {name: l2n.make_layer(layout.layer(*pair), name) for name, pair in LAYERS.items()}
     text = {name: l2n.make_text_layer(layout.layer(*pair), name + "_text") for name, pair in TEXTS.items()}
@@ -95,14 +108,24 @@ def extract(layout, cell):
                 net = device.net_for_terminal(index)
                 terminals.append(None if net is None else net.cluster_id)
             centre = device.trans.disp
+            dummy = terminals[0] is not None and terminals[0] == terminals[1] == terminals[2]
+            joined = device.net_for_terminal(0) if dummy else None
             devices.append({
                 "kind": device.device_class().name,
                 "x": centre.x, "y": centre.y,
                 "w": device.parameter("W"), "l": device.parameter("L"),
-                "dummy": terminals[0] is not None and terminals[0] == terminals[1] == terminals[2],
+                "dummy": dummy,
+                "net": None if joined is None else joined.cluster_id,
+                "net_name": None if joined is None else net_name(joined, labels),
             })
-        nets.extend(net.name or "" for net in circuit.each_net())
-    return devices, nets
+        nets.extend(net_name(net, labels) for net in circuit.each_net())
+
+    def probe(point):
+        """Cluster id and name of the n+ tap net under a point in database units, or None."""
+        net = l2n.probe_net(ntap, point)
+        return None if net is None else (net.cluster_id, net_name(net, labels))
+
+    return devices, nets, probe
 
 
 def group_rows(devices):
@@ -117,43 +140,37 @@ def group_rows(devices):
 
 
 def closed_ring_around(ring_region, points):
-    """The box of a ring polygon with one hole that holds every point, or None."""
+    """A ring polygon with one hole that holds every point, or None."""
     for polygon in ring_region.merged().each():
         for index in range(polygon.holes()):
             hole = db.Polygon(list(polygon.each_point_hole(index)))
             if all(hole.inside(point) for point in points):
-                return polygon.bbox()
+                return polygon
     return None
+
+
+def point_inside(polygon):
+    """A point inside a polygon: the middle of the box of its first trapezoid."""
+    pieces = polygon.decompose_trapezoids()
+    if not pieces:
+        raise CheckError("a tap polygon cannot be decomposed")
+    return pieces[0].bbox().center()
 
 
 def check_pair(path, cell_name):
     """Problems found and the lines to print, for a pair with dummies and two rings."""
-    layout, cell = read_layout(path, cell_name)
+    layout, cell, labels = read_layout(path, cell_name)
     unit = layout.dbu
     report = []
     problems = []
 
     # Find the devices and rows
-    devices = [device for device in extract(layout, cell)[0] if device["kind"] == "PMOS"]
+    found, _, probe = extract(layout, cell, labels)
+    devices = [device for device in found if device["kind"] == "PMOS"]
     if not devices:
         raise CheckError(f"cell {cell_name} holds no p-channel device")
     rows = group_rows(devices)
     report.append(f"{len(devices)} p-channel devices in {len(rows)} rows")
-
-    # Check the ends of every row
-    for number, row in enumerate(rows, start=1):
-        left, right = row[0], row[-1]
-        actives = sum(1 for device in row if not device["dummy"])
-        ends = []
-        for side, device in (("left", left), ("right", right)):
-            if device["dummy"]:
-                ends.append(f"{side} end dummy")
-            else:
-                ends.append(f"{side} end active")
-                problems.append(f"row {number} (y = {left['y']:.3f} um) has no dummy at its {side} end "
-                                f"(device at x = {device['x']:.3f} um)")
-        report.append(f"row {number} at y = {left['y']:.3f} um: {len(row)} devices, "
-                      f"{actives} active, {', '.join(ends)}")
 
     # Check the n-well ring around every device
     points = [db.Point(round(device["x"] / unit), round(device["y"] / unit)) for device in devices]
@@ -163,25 +180,58 @@ def check_pair(path, cell_name):
     if nring is None:
         problems.append("the n-well guard ring is not closed around the pair")
     else:
-        report.append(f"n-well guard ring closed around every device, box {nring.to_dtype(unit)}")
+        report.append(f"n-well guard ring closed around every device, box {nring.bbox().to_dtype(unit)}")
+
+    # Take the net of the ring, or of the largest n+ tap where the ring is open
+    ring_net = None
+    pieces = sorted(ntap.merged().each(), key=lambda polygon: -polygon.area())
+    if nring is not None or pieces:
+        ring_net = probe(point_inside(nring if nring is not None else pieces[0]))
+    if ring_net is None:
+        problems.append("no n+ tap net was found to tie the dummies to")
+        ring_id, ring_name = None, "none"
+    else:
+        ring_id, ring_name = ring_net
+        report.append(f"n-well ring net '{ring_name}'")
+
+    # Check the ends of every row and the tie of each end dummy
+    for number, row in enumerate(rows, start=1):
+        left, right = row[0], row[-1]
+        actives = sum(1 for device in row if not device["dummy"])
+        ends = []
+        for side, device in (("left", left), ("right", right)):
+            place = f"row {number} (y = {left['y']:.3f} um)"
+            if not device["dummy"]:
+                ends.append(f"{side} end active")
+                problems.append(f"{place} has no dummy at its {side} end (device at x = {device['x']:.3f} um)")
+            elif ring_id is None or device["net"] != ring_id:
+                tied = f"net '{device['net_name']}'" if device["net_name"] else "an unlabelled net of its own"
+                ends.append(f"{side} end dummy on {tied}")
+                problems.append(f"{place}: the dummy at its {side} end is on {tied}, "
+                                f"not tied to the n-well ring '{ring_name}' (device at x = {device['x']:.3f} um)")
+            else:
+                ends.append(f"{side} end dummy on '{ring_name}'")
+        report.append(f"row {number} at y = {left['y']:.3f} um: {len(row)} devices, "
+                      f"{actives} active, {', '.join(ends)}")
 
     # Check the substrate ring around the n-well ring
     if nring is not None:
-        corners = [nring.p1, nring.p2, db.Point(nring.left, nring.top), db.Point(nring.right, nring.bottom)]
+        box = nring.bbox()
+        corners = [box.p1, box.p2, db.Point(box.left, box.top), db.Point(box.right, box.bottom)]
         pring = closed_ring_around(ptap, corners)
     else:
         pring = closed_ring_around(ptap, points)
     if pring is None:
         problems.append("the substrate ring is not closed around the n-well ring")
     else:
-        report.append(f"substrate ring closed around the n-well ring, box {pring.to_dtype(unit)}")
+        report.append(f"substrate ring closed around the n-well ring, box {pring.bbox().to_dtype(unit)}")
     return problems, report
 
 
 def check_segment(path, cell_name, net_name):
     """Problems found and the lines to print, for a tap piece of one labelled net and no device."""
-    layout, cell = read_layout(path, cell_name)
-    devices, nets = extract(layout, cell)
+    layout, cell, labels = read_layout(path, cell_name)
+    devices, nets, _ = extract(layout, cell, labels)
     report = [f"{len(devices)} devices and {len(nets)} nets ({', '.join(name or '?' for name in nets)})"]
     problems = []
     if devices:

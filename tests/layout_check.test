@@ -61,6 +61,23 @@ test dummy-mirrored {the same layout mirrored reports the right end} -body {
     outcome [check_pair dummy_missing_row1_left_mirrored] {row 1 [^\n]* no dummy at its right end}
 } -result {1 1}
 
+# dummy ties to the n-well ring, each end of each row
+foreach row {1 2} {
+    foreach end {left right} {
+        test dummy-floating-row$row-$end "a floating dummy at the $end end of row $row fails" -body {
+            outcome [check_pair dummy_floating_row${row}_$end] \
+                "row $row \[^\n\]*dummy at its $end end is on an unlabelled net of its own, not tied to the n-well ring 'vdd'"
+        } -result {1 1}
+    }
+}
+test dummy-on-vss {a dummy tied to the substrate ring instead of the n-well ring fails} -body {
+    outcome [check_pair dummy_on_vss_row1_left] {row 1 [^\n]*dummy at its left end is on net 'vss', not tied to the n-well ring 'vdd'}
+} -result {1 1}
+test dummy-tied-clean {every end dummy of the built pair is on the ring's net vdd} -body {
+    lassign [run $python $checker pair [file join $root build gds input_pair.gds]] status output
+    list $status [regexp -all {left end dummy on 'vdd', right end dummy on 'vdd'} $output]
+} -result {0 2}
+
 # inputs the check cannot read
 test gds-missing {a missing GDS fails} -body {
     outcome [check_pair no_such_file] {ERROR cannot read}

@@ -7,6 +7,9 @@ import sys
 import klayout.db as db
 
 TAP = (65, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
 SLOT = 5  # one 5 nm grid step, in database units of 1 nm
 
 
@@ -81,6 +84,60 @@ def dummy_case(source, folder, name, row, end, replace=False):
     save(layout, folder, name)
 
 
+def tie_shape(layout, cell, instance, end):
+    """The top cell's metal1 tie that runs from a dummy out towards the ring."""
+    box = instance.bbox()
+    found = []
+    for shape in cell.shapes(layout.layer(*MET1)).each():
+        tie = shape.bbox()
+        outward = tie.left < box.left if end == "left" else tie.right > box.right
+        if tie.overlaps(box) and outward:
+            found.append(shape)
+    if len(found) != 1:
+        raise SystemExit(f"cases: found {len(found)} ties at the {end} dummy, expected 1")
+    return found[0]
+
+
+def floating_case(source, folder, name, row, end):
+    """Remove the metal1 tie of one end dummy to the n-well ring, so that it floats."""
+    layout = load(source)
+    cell = layout.cell("input_pair")
+    instance = dummies(layout, cell)[row][0 if end == "left" else -1]
+    cell.shapes(layout.layer(*MET1)).erase(tie_shape(layout, cell, instance, end))
+    save(layout, folder, name)
+
+
+def vss_case(source, folder, name, row, end):
+    """Swap one end dummy's tie to the n-well ring for a metal2 jumper to the substrate ring."""
+    layout = load(source)
+    cell = layout.cell("input_pair")
+    instance = dummies(layout, cell)[row][0 if end == "left" else -1]
+    tie = tie_shape(layout, cell, instance, end)
+    band = tie.bbox()
+    cell.shapes(layout.layer(*MET1)).erase(tie)
+
+    # The jumper crosses the n-well ring on metal2 and lands on the metal1
+    # of the substrate ring, whose outer edge is the pair's outline.
+    outline = cell.bbox()
+    ptap = db.Region(cell.begin_shapes_rec(layout.layer(*TAP))) & \
+        db.Region(cell.begin_shapes_rec(layout.layer(94, 20)))
+    ring = sorted(ptap.merged().each(), key=lambda polygon: -polygon.bbox().area())[0].bbox()
+    box = instance.bbox()
+    if end == "left":
+        landing = db.Box(ring.left + 80, band.bottom + 20, ring.left + 340, band.top - 20)
+        over_dummy = db.Box(box.left + 250, band.bottom + 20, box.left + 510, band.top - 20)
+    else:
+        landing = db.Box(ring.right - 340, band.bottom + 20, ring.right - 80, band.top - 20)
+        over_dummy = db.Box(box.right - 510, band.bottom + 20, box.right - 250, band.top - 20)
+    cell.shapes(layout.layer(*VIA1)).insert(landing)
+    cell.shapes(layout.layer(*VIA1)).insert(over_dummy)
+    cell.shapes(layout.layer(*MET2)).insert(db.Box(min(landing.left, over_dummy.left), band.bottom,
+                                                   max(landing.right, over_dummy.right), band.top))
+    if not outline.contains(landing.p1):
+        raise SystemExit("cases: the jumper's landing lies outside the pair")
+    save(layout, folder, name)
+
+
 def reversed_case(source, folder, name):
     """The same layout with the top cell's instances stored in the opposite order."""
     layout = load(source)
@@ -133,6 +190,10 @@ def main():
     dummy_case(pair, folder, "dummy_missing_row1_left", 0, "left")
     dummy_case(pair, folder, "dummy_missing_row2_right", 1, "right")
     dummy_case(pair, folder, "dummy_untied_row2_left", 1, "left", replace=True)
+    for row in (0, 1):
+        for end in ("left", "right"):
+            floating_case(pair, folder, f"dummy_floating_row{row + 1}_{end}", row, end)
+    vss_case(pair, folder, "dummy_on_vss_row1_left", 0, "left")
     reversed_case(pair, folder, "pair_reversed")
     reversed_case(os.path.join(folder, "dummy_missing_row1_left.gds"), folder, "dummy_missing_row1_left_reversed")
     mirrored_case(os.path.join(folder, "dummy_missing_row1_left.gds"), folder, "dummy_missing_row1_left_mirrored")

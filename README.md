@@ -69,9 +69,9 @@ A lone pair_unit or dummy_unit has an n-well without a tap, which Magic's full r
 
 ## Layout check
 
-Extraction cannot see a guard ring with a gap, nor a row that lost its end dummy, because LVS drops shorted dummies. `layout/check_layout.py pair` reads the built GDS with KLayout, extracts every p-channel device with its nets, and fails when a row does not end in a dummy at both sides (a dummy has gate, source and drain on one net), when the n+ taps do not form a closed ring around every device, or when the p+ taps do not form a closed ring around the n-well ring. `layout/check_layout.py segment` requires a tap piece to hold one net with its port label and no device. This stands in for LVS on the tap pieces, whose empty schematics signoff's LVS refuses. The check exits with 1 when it finds a fault and with 2 when it cannot read its input.
+Extraction cannot see a guard ring with a gap, nor a row that lost its end dummy, because LVS drops shorted dummies. `layout/check_layout.py pair` reads the built GDS with KLayout, extracts every p-channel device with its nets, and fails when a row does not end in a dummy at both sides (a dummy has gate, source and drain on one net), when an end dummy's net is not the net of the n-well ring (vdd), when the n+ taps do not form a closed ring around every device, or when the p+ taps do not form a closed ring around the n-well ring. `layout/check_layout.py segment` requires a tap piece to hold one net with its port label and no device. This stands in for LVS on the tap pieces, whose empty schematics signoff's LVS refuses. The check exits with 1 when it finds a fault and with 2 when it cannot read its input.
 
-Two planted faults in `tests/faults/` prove that the check sees what extraction cannot: `guard_ring_removed` leaves one segment out of the n-well ring, and `dummy_removed` leaves out the left dummy of the first row. `signoff run` applies each to a copy and requires `make check` to fail.
+Three planted faults in `tests/faults/` prove that the check sees what extraction cannot: `guard_ring_removed` leaves one segment out of the n-well ring, `dummy_removed` leaves out the left dummy of the first row, and `dummy_floating` removes the metal1 tie of the left dummy of the second row to the n-well ring, so that the dummy floats. `signoff run` applies each to a copy and requires `make check` to fail.
 
 ## Device tables
 
@@ -156,4 +156,4 @@ The plots need gnuplot with the pngcairo or png terminal. `sizer/plots.tcl` stop
 
 ## Tests
 
-The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, and `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
+The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, and `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
