@@ -17,7 +17,7 @@ TABLE_STAMPS := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),$(TABLES
 TABLE_SOURCES := design/devices.tcl characterise/common.tcl
 JOBS ?= $(shell nproc)
 
-.PHONY: all layout netlist check tables plots size unit test signoff clean
+.PHONY: all layout netlist check tables plots size booster unit test signoff clean
 
 all: tables size layout netlist plots signoff
 
@@ -37,6 +37,11 @@ size: tables
 # Type the schematic netlists
 netlist:
 	@SECONDS=0; tclsh netlist/make.tcl && echo "stage netlist: $${SECONDS} s"
+
+# Each booster alone on its cascodes, at tt and at its tightest window,
+# against the sizer's gain and w_aux
+booster: size netlist
+	@SECONDS=0; tclsh benches/booster.tcl && echo "stage booster: $${SECONDS} s"
 
 # Guard rings and dummies of the built pair, and the tap pieces
 check: layout
@@ -72,7 +77,7 @@ unit: layout netlist tables
 signoff: layout netlist
 	@SECONDS=0; signoff run $(CONFIG); status=$$?; echo "stage signoff: $${SECONDS} s"; exit $$status
 
-test: tables size layout netlist check plots unit signoff
+test: tables size layout netlist check booster plots unit signoff
 
 clean:
 	rm -rf build

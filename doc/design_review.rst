@@ -138,6 +138,46 @@ The change of case S3 was given to one reviewer with the requirements and the pl
      - The native, pfet_01v8_lvt and nfet_01v8_lvt figures stand side by side in the headroom and sensing tables of ``study/review2``.
      - Already handled by the follower_headroom and follower_sense runs.
 
+Review of the booster, bias and CMFB detail
+-------------------------------------------
+
+Before the boosters were designed, one more reviewer worked the booster, bias and CMFB detail of the plan through at its limits. Its five findings changed the booster window, the booster slew, the crossing checks and the CMFB sense stage. The review gave no severities, so the ones below are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Counting the cascode's Cgs as (1 + A_aux) Cgs at the folding node puts w_p2 near 43 MHz at ss, -40 C, 1.3 V, below beta f_u, so every sizing would be refused. Near w_p2 the booster's gain is far below one.
+     - high
+     - Cgs counts once at the folding node. The booster's load C_par is taken at w_aux, where the cascode's source follows its gate, so only the part of the gate swing left across Cgs counts.
+     - ``booster-second-simulation-booster_p`` and ``-booster_n`` in ``tests/sizer_boosters.test``, and ``make booster`` at tt and the tightest corner. At tt booster_p reaches 197.4 MHz against the predicted 195.5 MHz, and booster_n 94.9 MHz against 96.1 MHz.
+   * - B2
+     - With w_aux at w_p2 the booster's local loop keeps 29 to 35 deg once the booster's own folding-node pole is counted, and the window still accepts it.
+     - high
+     - The local loop (the booster's two poles and the cascode's source pole) must keep 60 deg at every corner, predicted from its loop gain and printed in ``build/sizing/report.md``.
+     - ``booster-margin-59``, ``booster-margin-61`` and ``booster-margin-hand``, and the bench's measured margin, which must also reach 60 deg (``bench-margin-past``). The committed sizing predicts 65.6 to 68.4 deg for booster_p and 73.6 to 76.0 deg for booster_n, and the bench measures 70.4 and 77.7 deg at tt.
+   * - B3
+     - In the 0.4 V step booster_p must move a cascode gate by about 0.17 V at ss, -40 C, and nothing in the plan sized its current for it.
+     - high
+     - Each output current (the input device's for the fall, the load's for the rise) must be at least (Cc + C_par) times the travel over one main time constant at every corner. The travel is read from the tables at the worst crossing, with the starved cascode at 1% of its current: 243 mV at ss, 85 C, 1.3 V. The booster's recovery is added to the slew allowance and to the predicted settling.
+     - ``booster-slew-down-*`` and ``booster-slew-up-*``, 1% either side of the bound. The step bench at ss_cold and fs_cold (``boost_ota:spec:settling*``) is not built yet.
+   * - B4
+     - An lvt NMOS sense stage has no tail voltage left at fs, -40 C, and an lvt PMOS one needs 1.35 V at sf, 85 C, behind native followers whose outputs run from 0.4 to 1.1 V.
+     - high
+     - The sense stage uses devices whose threshold tracks the followers, and the sizer checks the whole CMFB stack at every crossing at 1.3 V.
+     - Not built yet (``plan:cell:cmfb``, ``plan:sizer:nvt_followers``).
+   * - B5
+     - The NMOS cascode gate is highest at fs, -40 C, 1.3 V, which no locked corner holds.
+     - medium
+     - The sizer checks both output branches at all 45 crossings of process, temperature and supply, at the normal and at the doubled cascode current, and refuses the worst level that a branch cannot hold. fs_cold (fs, -40 C, 1.3 V) is a corner of ``signoff/boost_ota.toml``.
+     - ``booster-level-past-*`` and ``booster-level-inside-*``, 10 mV either side of the tightest crossing. With the committed sizing the tightest crossing of booster_p is fs, 85 C, 1.3 V at twice the current (1.026 V, 21 mV to spare), and of booster_n fs, 85 C, 1.5 V (1.076 V, 48 mV to spare).
+
 Random fault draws
 ------------------
 

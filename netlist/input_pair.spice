@@ -1,5 +1,5 @@
 * input_pair
-* Written by netlist/make.tcl from design/input_pair.tcl and design/boost_ota.sizes; edit those, not this file.
+* Written by netlist/make.tcl from design/boost_ota.sizes; edit that, not this file.
 .subckt input_pair inp inn dp dn tail vdd vss
 XA0 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
 XA1 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35

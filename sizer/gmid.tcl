@@ -86,6 +86,11 @@ proc gmid::read_table {path columns {may_be_nan {}}} {
     set rows {}
     set count [llength $columns]
     set number 2
+
+    # Tcl reads nan and inf as doubles, so a line that names either is
+    # checked value by value and they are refused by name. A table with
+    # neither is only summed line by line, which fails on any other word.
+    set named [regexp -nocase {nan|inf} $text]
     foreach line [lrange $lines 2 end] {
         incr number
         if {$line eq ""} {
@@ -94,14 +99,22 @@ proc gmid::read_table {path columns {may_be_nan {}}} {
         if {[catch {llength $line} fields] || $fields != $count} {
             error "table $path line $number is garbled or short: '$line'"
         }
-        # Tcl reads nan and inf as doubles, so they are refused by name
-        foreach value $line column $columns {
-            if {[string equal $value nan] && $column in $may_be_nan} {
-                continue
+        if {$named && [regexp -nocase {nan|inf} $line]} {
+            foreach value $line column $columns {
+                if {[string equal $value nan] && $column in $may_be_nan} {
+                    continue
+                }
+                if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                    error "table $path line $number is garbled: '$value' is not a number"
+                }
             }
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                error "table $path line $number is garbled: '$value' is not a number"
+        } elseif {[catch {::tcl::mathop::+ {*}$line}]} {
+            foreach value $line {
+                if {![string is double -strict $value]} {
+                    error "table $path line $number is garbled: '$value' is not a number"
+                }
             }
+            error "table $path line $number is garbled: '$line'"
         }
         lappend rows $line
     }
@@ -278,8 +291,12 @@ proc gmid::vsb_bracket {device vsb} {
     list [lindex $biases $cell] [lindex $biases [expr {$cell + 1}]] $fraction
 }
 
-# DC columns at one gate voltage, interpolated in vds and vsb
-proc gmid::dc_point {kit device corner temperature length vgs vds vsb} {
+# DC columns at one gate voltage, interpolated in vds and vsb: every column,
+# or only those named
+proc gmid::dc_point {kit device corner temperature length vgs vds vsb {names {}}} {
+    if {$names eq ""} {
+        set names [lrange $::table_columns 2 end]
+    }
     lassign [vsb_bracket $device $vsb] low_bias high_bias vsb_fraction
     set results {}
     foreach bias [list $low_bias $high_bias] {
@@ -287,7 +304,7 @@ proc gmid::dc_point {kit device corner temperature length vgs vds vsb} {
         lassign [bracket [dict get $grid vgs_axis] $vgs VGS V] vgs_cell vgs_fraction
         lassign [bracket [dict get $grid vds_axis] $vds VDS V] vds_cell vds_fraction
         set row [dict create]
-        foreach name [lrange $::table_columns 2 end] {
+        foreach name $names {
             dict set row $name [grid_value $grid $name $vgs_cell $vgs_fraction $vds_cell $vds_fraction]
         }
         lappend results $row
@@ -297,7 +314,7 @@ proc gmid::dc_point {kit device corner temperature length vgs vds vsb} {
         }
     }
     set point [dict create width [dict get $grid width]]
-    foreach name [lrange $::table_columns 2 end] {
+    foreach name $names {
         dict set point $name [blend $name [dict get [lindex $results 0] $name] [dict get [lindex $results 1] $name] $vsb_fraction]
     }
     return $point
@@ -310,6 +327,9 @@ proc gmid::dc_point {kit device corner temperature length vgs vds vsb} {
 proc gmid::solve_vgs {kit device corner temperature length vds vsb by target} {
     lassign [vsb_bracket $device $vsb] low_bias
     set axis [dict get [dc_grid $kit $device $corner $temperature $length $low_bias] vgs_axis]
+    if {$by eq "id_w"} {
+        return [solve_current $kit $device $corner $temperature $length $vds $vsb $axis $target]
+    }
     set curve {}
     foreach vgs $axis {
         set point [dc_point $kit $device $corner $temperature $length $vgs $vds $vsb]
@@ -344,6 +364,43 @@ proc gmid::solve_vgs {kit device corner temperature length vds vsb by target} {
             $target [expr {exp([lindex $curve 0])}] [expr {exp([lindex $curve end])}] $vds]
     }
     error [format "gm/ID = %g /V is below the table's %.4g /V at VDS = %g V" $target [expr {exp([lindex $curve end])}] $vds]
+}
+
+# Gate voltage at a current density, found by halving the VGS axis, because
+# the current rises with the gate voltage over the whole table
+proc gmid::solve_current {kit device corner temperature length vds vsb axis target} {
+    set goal [expr {log($target)}]
+    set low 0
+    set high [expr {[llength $axis] - 1}]
+    set low_value [current_log $kit $device $corner $temperature $length [lindex $axis $low] $vds $vsb]
+    set high_value [current_log $kit $device $corner $temperature $length [lindex $axis $high] $vds $vsb]
+    if {$goal < $low_value || $goal > $high_value} {
+        error [format "ID/W = %g A/um is outside the table's %.4g to %.4g A/um at VDS = %g V" \
+            $target [expr {exp($low_value)}] [expr {exp($high_value)}] $vds]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set value [current_log $kit $device $corner $temperature $length [lindex $axis $middle] $vds $vsb]
+        if {$value < $goal} {
+            set low $middle
+            set low_value $value
+        } else {
+            set high $middle
+            set high_value $value
+        }
+    }
+    if {$high_value == $low_value} {
+        return [lindex $axis $low]
+    }
+    set fraction [expr {($goal - $low_value) / ($high_value - $low_value)}]
+    expr {[lindex $axis $low] + $fraction * ([lindex $axis $high] - [lindex $axis $low])}
+}
+
+# Logarithm of the current density at one gate voltage, from the current
+# column alone
+proc gmid::current_log {kit device corner temperature length vgs vds vsb} {
+    set point [dc_point $kit $device $corner $temperature $length $vgs $vds $vsb id]
+    expr {log([dict get $point id] / [dict get $point width])}
 }
 
 # Noise table of one length and body bias

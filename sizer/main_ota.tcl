@@ -13,7 +13,15 @@ proc ota::device_point {kit class corner current vds vsb} {
     set width [dict get $class width]
     set point [gmid::lookup $kit [dict get $class device] [dict get $corner process] [dict get $corner temp] \
         [dict get $class length] $vds $vsb id_w [expr {$current / $width}]]
+    dict merge [absolute $point $width] [dict create \
+        thermal [expr {[dict get $point thermal_w] * $width}] \
+        flicker [expr {[dict get $point flicker_w] * $width}]]
+}
+
+# A lookup's densities and ratios as absolute values for one width
+proc ota::absolute {point width} {
     dict with point {}
+    set current [expr {$id_w * $width}]
     dict create \
         current $current vgs $vgs vds $vds vsb $vsb vth $vth vdsat $vdsat \
         gm [expr {$gm_id * $current}] \
@@ -22,9 +30,7 @@ proc ota::device_point {kit class corner current vds vsb} {
         cgg [expr {$cgg_w * $width}] \
         cgs [expr {$cgs_w * $width}] \
         cgd [expr {$cgd_w * $width}] \
-        cdd [expr {$cdd_w * $width}] \
-        thermal [expr {$thermal_w * $width}] \
-        flicker [expr {$flicker_w * $width}]
+        cdd [expr {$cdd_w * $width}]
 }
 
 # Width of a class at its gm/ID target, at the design corner
@@ -98,8 +104,10 @@ proc ota::operating_points {kit targets classes corner nodes} {
     return $points
 }
 
-# Figures of the amplifier at one corner
-proc ota::predict {kit targets classes switches corner nodes} {
+# Figures of the amplifier at one corner. With the boosters' figures at
+# this corner (aux), their own gains, poles and input capacitances are used;
+# without, the booster gain of the targets.
+proc ota::predict {kit targets classes switches corner nodes {aux {}}} {
     variable pi
     set points [operating_points $kit $targets $classes $corner $nodes]
     foreach name [dict keys $classes] {
@@ -114,17 +122,18 @@ proc ota::predict {kit targets classes switches corner nodes} {
         dict set headroom $name [expr {[dict get $point vds] - [dict get $point vdsat]}]
     }
 
-    # output resistance with boosted cascodes
-    set boost [expr {10 ** ([dict get $targets booster_gain_db] / 20.0)}]
-    set below [expr {1.0 / ([dict get $sink gds] + [dict get $pair gds])}]
-    set nro [expr {1.0 / [dict get $ncas gds]}]
-    set down [expr {$nro + $below + ([dict get $ncas gm] + [dict get $ncas gmb]) * (1 + $boost) * $nro * $below}]
-    set above [expr {1.0 / [dict get $source gds]}]
-    set pro [expr {1.0 / [dict get $pcas gds]}]
-    set up [expr {$pro + $above + ([dict get $pcas gm] + [dict get $pcas gmb]) * (1 + $boost) * $pro * $above}]
-    set rout [expr {$down * $up / ($down + $up)}]
-    set gm1 [dict get $pair gm]
-    set gain [expr {$gm1 * $rout}]
+    # booster gain and poles of each side, and their load on the main nodes
+    set target_gain [expr {10 ** ([dict get $targets booster_gain_db] / 20.0)}]
+    foreach side {down up} booster {booster_p booster_n} {
+        if {[dict exists $aux $booster]} {
+            set b [dict get $aux $booster]
+            set boosters($side) [list [dict get $b a0] [dict get $b wb0] [dict get $b wby]]
+            set loading($side) [dict get $b cin]
+        } else {
+            set boosters($side) [list $target_gain 0 0]
+            set loading($side) 0.0
+        }
+    }
 
     # feedback factor and effective load, the input side holding Cp, the
     # pair's gate and the open reset switch
@@ -134,14 +143,34 @@ proc ota::predict {kit targets classes switches corner nodes} {
     set beta [expr {$cs / ($cs + $input_side)}]
     set outpar [expr {[dict get $ncas cdd] + [dict get $pcas cdd] + [dict get $switches output_cap]}]
     set cleff [budget::effective_load [dict get $targets cl] $outpar $beta $input_side]
+    set gm1 [dict get $pair gm]
     set wu [expr {$gm1 / $cleff}]
 
-    # folding-node pole and the phase margin of the loop gain
-    set cfold [expr {[dict get $sink cdd] + [dict get $pair cdd] + [dict get $ncas cgs]}]
+    # folding-node pole, with the cascode's Cgs counted once, and the pole
+    # at the PMOS cascode sources
+    set gx [expr {[dict get $sink gds] + [dict get $pair gds]}]
+    set cfold [expr {[dict get $sink cdd] + [dict get $pair cdd] + [dict get $ncas cgs] + $loading(down)}]
     set wp2 [expr {([dict get $ncas gm] + [dict get $ncas gmb]) / $cfold}]
+    set gz [dict get $source gds]
+    set cz [expr {[dict get $source cdd] + [dict get $pcas cgs] + $loading(up)}]
+    set wz [expr {([dict get $pcas gm] + [dict get $pcas gmb]) / $cz}]
+    set sides [dict create \
+        down [dict create wsrc $wp2 follower [expr {[dict get $ncas gm] / ([dict get $ncas gm] + [dict get $ncas gmb] + [dict get $ncas gds] + $gx)}]] \
+        up [dict create wsrc $wz follower [expr {[dict get $pcas gm] / ([dict get $pcas gm] + [dict get $pcas gmb] + [dict get $pcas gds] + $gz)}]]]
+
+    # output impedance with boosted cascodes, at DC and at any frequency
+    set cascodes [dict create \
+        down [list [expr {1.0 / ([dict get $sink gds] + [dict get $pair gds])}] [dict get $ncas gds] [expr {[dict get $ncas gm] + [dict get $ncas gmb]}]] \
+        up [list [expr {1.0 / [dict get $source gds]}] [dict get $pcas gds] [expr {[dict get $pcas gm] + [dict get $pcas gmb]}]]]
+    set gain [expr {$gm1 / [lindex [output_admittance $cascodes [array get boosters] 0.0] 0]}]
+    set boost_down [lindex $boosters(down) 0]
+    set boost_up [lindex $boosters(up) 0]
+
+    # loop gain beta A with the booster doublet, the folding-node pole and
+    # the hold switch's pole, and the phase margin where it crosses unity
     set wsw [dict get $switches pole]
+    lassign [loop_crossing $beta $gm1 $cleff $cascodes [array get boosters] $wp2 $wsw] loop_crossing phase
     set crossing [expr {$beta * $wu}]
-    set phase [expr {90.0 - (atan($crossing / $wp2) + atan($crossing / $wsw)) * 180.0 / $pi}]
 
     # settling from the same figures
     set error [dict get $targets settling_error]
@@ -186,16 +215,27 @@ proc ota::predict {kit targets classes switches corner nodes} {
         set variance [expr {$variance + 2 * ($weight * $sigma) ** 2}]
     }
 
-    # supply current, the bias, boosters and CMFB estimated
+    # supply current, the bias and CMFB estimated
     set main [expr {[dict get $tail current] + 2 * [dict get $source current]}]
-    set supply [expr {$main * (1 + [dict get $targets bias_fraction]) \
-        + 2 * [dict get $targets booster_current] + [dict get $targets cmfb_current]}]
+    set booster_supply 0.0
+    foreach booster {booster_p booster_n} {
+        if {[dict exists $aux $booster]} {
+            set booster_supply [expr {$booster_supply + [dict get $aux $booster supply]}]
+        } else {
+            set booster_supply [expr {$booster_supply + [dict get $targets booster_current_estimate]}]
+        }
+    }
+    set supply [expr {$main * (1 + [dict get $targets bias_fraction]) + $booster_supply + [dict get $targets cmfb_current]}]
 
     dict create \
         points $points headroom $headroom \
         gain_db [expr {20 * log10($gain)}] \
         ugf_mhz [expr {$wu / (2 * $pi) / 1e6}] \
         wp2_mhz [expr {$wp2 / (2 * $pi) / 1e6}] \
+        wz_mhz [expr {$wz / (2 * $pi) / 1e6}] \
+        crossing $crossing loop_crossing $loop_crossing sides $sides \
+        boost_down $boost_down boost_up $boost_up \
+        booster_ma [expr {$booster_supply * 1e3}] \
         phase_margin_deg $phase \
         beta $beta cleff $cleff cin $cin outpar $outpar \
         settling_ns [expr {$settling * 1e9}] \
@@ -211,6 +251,61 @@ proc ota::predict {kit targets classes switches corner nodes} {
         main_ma [expr {$main * 1e3}] \
         ncas_gate [expr {$folding + [dict get $ncas vgs]}] \
         pcas_gate [expr {$vdd - $drop - [dict get $pcas vgs]}]
+}
+
+# Output admittance at angular frequency w, as a real and an imaginary
+# part, of both cascoded sides. Each side is {R_below gds (gm + gmb)} of
+# its cascode, and each booster {A0 w0 w1} with poles w0 and w1 (0: none).
+proc ota::output_admittance {cascodes boosters w} {
+    set real 0.0
+    set imaginary 0.0
+    foreach side {down up} {
+        lassign [dict get $cascodes $side] below gds transconductance
+        lassign [dict get $boosters $side] a0 w0 w1
+        lassign [list $a0 0.0] ar ai
+        foreach pole [list $w0 $w1] {
+            if {$pole > 0} {
+                set denominator [expr {1 + ($w / $pole) ** 2}]
+                lassign [list [expr {($ar + $ai * $w / $pole) / $denominator}] [expr {($ai - $ar * $w / $pole) / $denominator}]] ar ai
+            }
+        }
+        # R = ro + Rb + gm ro Rb (1 + A)
+        set ro [expr {1.0 / $gds}]
+        set zr [expr {$ro + $below + $transconductance * $ro * $below * (1 + $ar)}]
+        set zi [expr {$transconductance * $ro * $below * $ai}]
+        set magnitude [expr {$zr * $zr + $zi * $zi}]
+        set real [expr {$real + $zr / $magnitude}]
+        set imaginary [expr {$imaginary - $zi / $magnitude}]
+    }
+    list $real $imaginary
+}
+
+# Unity crossing and phase margin of beta A, A = gm1 P2 Psw / (Y_out + j w C)
+proc ota::loop_crossing {beta gm1 cleff cascodes boosters wp2 wsw} {
+    variable pi
+    set low [expr {$beta * $gm1 / $cleff / 100.0}]
+    set high [expr {$beta * $gm1 / $cleff * 100.0}]
+    for {set i 0} {$i < 200 && $high / $low > 1 + 1e-9} {incr i} {
+        set w [expr {sqrt($low * $high)}]
+        lassign [loop_gain $beta $gm1 $cleff $cascodes $boosters $wp2 $wsw $w] magnitude
+        if {$magnitude > 1} {
+            set low $w
+        } else {
+            set high $w
+        }
+    }
+    set w [expr {sqrt($low * $high)}]
+    lassign [loop_gain $beta $gm1 $cleff $cascodes $boosters $wp2 $wsw $w] magnitude lag
+    list $w [expr {180.0 - $lag * 180.0 / $pi}]
+}
+
+# Magnitude and phase lag of the loop gain at one frequency
+proc ota::loop_gain {beta gm1 cleff cascodes boosters wp2 wsw w} {
+    lassign [output_admittance $cascodes $boosters $w] yr yi
+    set yi [expr {$yi + $w * $cleff}]
+    set magnitude [expr {$beta * $gm1 / sqrt($yr * $yr + $yi * $yi) / sqrt(1 + ($w / $wp2) ** 2) / sqrt(1 + ($w / $wsw) ** 2)}]
+    set lag [expr {atan2($yi, $yr) + atan($w / $wp2) + atan($w / $wsw)}]
+    list $magnitude $lag
 }
 
 # Corner whose figure is worst: the largest for a max, the least for a min

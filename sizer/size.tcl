@@ -7,6 +7,7 @@ source [file join $sizer_folder spec.tcl]
 source [file join $sizer_folder budget.tcl]
 source [file join $sizer_folder switch.tcl]
 source [file join $sizer_folder main_ota.tcl]
+source [file join $sizer_folder boosters.tcl]
 source [file join $sizer_folder targets.tcl]
 
 namespace eval sizer {
@@ -67,6 +68,45 @@ proc sizer::predict_all {kit targets spec classes switches nodes} {
         dict set results $name [ota::predict $kit $targets $classes $switches [corner $spec $name] $nodes]
     }
     return $results
+}
+
+# Predictions at every corner with both boosters in place: each booster's
+# operating point first, then the main amplifier with the boosters' gains,
+# poles and loads, then each booster's window and loop margin
+proc sizer::predict_boosted {kit targets spec classes switches nodes boosters} {
+    set results [dict create]
+    foreach name [dict keys [dict get $spec corners]] {
+        set corner [corner $spec $name]
+        set points [ota::operating_points $kit $targets $classes $corner $nodes]
+        set aux [dict create]
+        foreach booster $booster::names {
+            set main [booster::main_side $targets $booster $classes $points $corner $nodes]
+            set op [booster::operating_point $kit $targets $booster [dict get $boosters $booster] $corner $main]
+            dict set op supply [booster::supply $booster $op]
+            dict set aux $booster $op
+        }
+        set result [ota::predict $kit $targets $classes $switches $corner $nodes $aux]
+        set recovery 0.0
+        foreach booster $booster::names {
+            set op [dict get $aux $booster]
+            dict set result boosters $booster [dict merge $op [booster::figures $targets $booster $op $result]]
+            set recovery [expr {max($recovery, [booster::recovery [dict get $boosters $booster travel] $op])}]
+        }
+        dict set result recovery_ns [expr {$recovery * 1e9}]
+        dict set result settling_ns [expr {[dict get $result settling_ns] + $recovery * 1e9}]
+        dict set results $name $result
+    }
+    return $results
+}
+
+# Refuse a booster that fails any of its checks at any corner
+proc sizer::check_boosters {targets boosters results} {
+    foreach name $booster::names {
+        dict for {corner result} $results {
+            set booster [dict get $result boosters $name]
+            booster::check $targets $name [dict get $boosters $name] $corner $booster $booster
+        }
+    }
 }
 
 # Figure of every corner
@@ -133,20 +173,29 @@ proc sizer::check_rows {spec results} {
     }
 }
 
-# Refuse a sizing whose predicted slewing outgrows the budget's allowance
+# Refuse a sizing whose predicted slewing, with the boosters' recovery
+# where they are sized, outgrows the budget's allowance
 proc sizer::check_slew {targets results} {
     set allowance [expr {[dict get $targets slew_allowance] * 1e9}]
-    lassign [ota::worst_corner [column $results slew_ns] max] corner slew
+    set totals [dict create]
+    dict for {corner result} $results {
+        set recovery [expr {[dict exists $result recovery_ns] ? [dict get $result recovery_ns] : 0.0}]
+        dict set totals $corner [expr {[dict get $result slew_ns] + $recovery}]
+    }
+    lassign [ota::worst_corner $totals max] corner slew
     if {$slew > $allowance} {
         error [format "slewing takes %.2f ns at %s, more than the budget's %.2f ns" $slew $corner $allowance]
     }
 }
 
 # The whole sizing: budget, switches, main amplifier
-proc sizer::run {limits_path} {
+proc sizer::run {limits_path {config_path ""}} {
     global targets
     set kit [dict get $targets kit]
     set spec [spec::read $limits_path]
+    if {$config_path ne ""} {
+        set spec [spec::with_corners $spec $config_path]
+    }
     set design [corner $spec [dict get $targets design_corner]]
     set pi [expr {acos(-1)}]
     set beta [dict get $targets beta]
@@ -192,15 +241,45 @@ proc sizer::run {limits_path} {
         set nodes $moved
     }
 
-    # whole fingers, then the final figures
+    # whole fingers, then the first figures
     set classes [snap $classes]
     set cin [dict get [ota::operating_points $kit $targets $classes $design $nodes] pair cgg]
     set switches [with_cp $targets $switches $cin]
     set results [predict_all $kit $targets $spec $classes $switches $nodes]
+
+    # boosters, checked at every crossing, then the figures with them
+    set boosters [dict create]
+    set levels [dict create]
+    foreach name $booster::names {
+        set sizes [booster::size $kit $targets $spec $name $classes $nodes $results]
+        dict set boosters $name $sizes
+        dict set levels $name [booster::check_levels $kit $targets $name $sizes $classes $nodes]
+        set travel [dict get $sizes travel]
+        puts [format "sizer: %s, %.2f uA an input, Cc %.1f um square, travel %.0f mV down at %s and %.0f mV up at %s" \
+            $name [expr {[dict get $sizes input current] * 1e6}] [dict get $sizes cc width] \
+            [expr {[dict get $travel down] * 1e3}] [dict get $travel down_at] \
+            [expr {[dict get $travel up] * 1e3}] [dict get $travel up_at]]
+        set tightest [dict get $levels $name]
+        puts [format "sizer: %s output level tightest at %s, %.3f V with %.0f mV to spare" \
+            $name [dict get $tightest where] [dict get $tightest level] [expr {[dict get $tightest spare] * 1e3}]]
+    }
+    set results [predict_boosted $kit $targets $spec $classes $switches $nodes $boosters]
+    check_boosters $targets $boosters $results
     check_rows $spec $results
+    check_gain_margin $targets $spec $results
     check_slew $targets $results
     dict create spec $spec budget $budget classes $classes switches $switches nodes $nodes results $results \
-        ugf_target $ugf_target noise_target $noise_target
+        boosters $boosters levels $levels ugf_target $ugf_target noise_target $noise_target
+}
+
+# Refuse a gain that meets its row by less than the targets' margin
+proc sizer::check_gain_margin {targets spec results} {
+    set limit [expr {[spec::limit $spec dc_gain] + [dict get $targets gain_margin_db]}]
+    lassign [ota::worst_corner [column $results gain_db] min] corner gain
+    if {$gain < $limit} {
+        error [format "the gain of %.2f dB at %s keeps less than the targets' %.1f dB margin over its row" \
+            $gain $corner [dict get $targets gain_margin_db]]
+    }
 }
 
 # Sizes file, read by the netlist and layout scripts
@@ -209,7 +288,7 @@ proc sizer::sizes_text {sizing} {
     set design [dict get $results [dict get $::targets design_corner]]
     set lines [list "# boost_ota sizes" \
         "# Written by sizer/size.tcl from sizer/targets.tcl, the limits file and the gm/ID tables; edit those, not this file." \
-        "# Voltages are magnitudes at the design corner [dict get $::targets design_corner]." \
+        "# Device voltages are magnitudes at the design corner [dict get $::targets design_corner], and the boosters' nodes and biases are from vss there." \
         "set sizes \{"]
     dict for {name class} $classes {
         set point [dict get $design points $name]
@@ -225,6 +304,36 @@ proc sizer::sizes_text {sizing} {
         [dict get $::targets cs] [dict get $switches cp] [dict get $::targets cl]]
     lappend lines [format "    nodes {folding %.3f drop %.3f vcm %.3f input_cm %.3f}" \
         [dict get $nodes folding] [dict get $nodes drop] [dict get $nodes vcm] [dict get $::targets input_cm]]
+    set vdd [dict get [corner $spec [dict get $::targets design_corner]] vdd]
+    foreach name $booster::names {
+        set sizes [dict get $boosters $name]
+        set op [dict get $design boosters $name]
+        lappend lines "    $name \{"
+        foreach role $booster::roles {
+            set class [dict get $sizes $role]
+            set point [dict get $op points $role]
+            lappend lines [format "        %-9s {device %s length %s fingers %d width %.2f current %.4g vgs %.3f vds %.3f vsb %.3f}" \
+                $role [dict get $class device] [dict get $class length] [dict get $class fingers] [dict get $class width] \
+                [dict get $point current] [dict get $point vgs] [dict get $point vds] [dict get $point vsb]]
+        }
+        lappend lines [format "        %-9s {width %.2f length %.2f capacitance %.4g}" cc \
+            [dict get $sizes cc width] [dict get $sizes cc length] [dict get $op cc]]
+        set real {}
+        foreach {key value} [list input [dict get $sizes nodes input] folding [dict get $sizes nodes folding] \
+                tail [dict get $op tail_node] output [dict get $op points load vds]] {
+            if {$key eq "output"} {
+                set value [expr {$vdd - $value}]
+            }
+            lappend real $key [format %.3f [booster::real $name $vdd $value]]
+        }
+        lappend lines "        [format %-9s nodes] \{$real\}"
+        set bias {}
+        foreach key {tail fold cascode load reference} {
+            lappend bias $key [format %.3f [booster::real $name $vdd [dict get $op bias $key]]]
+        }
+        lappend lines "        [format %-9s bias] \{$bias\}"
+        lappend lines "    \}"
+    }
     lappend lines "\}"
     return "[join $lines \n]\n"
 }
@@ -235,7 +344,7 @@ proc sizer::report_text {sizing} {
     set corners [dict keys $results]
     set lines [list "# boost_ota sizing report" "" \
         "Written by sizer/size.tcl. Every figure is the sizer's prediction from the gm/ID tables, at the corners of the limits file." \
-        "The boosters, bias and CMFB are not sized yet: the booster gain is the target's [dict get $::targets booster_gain_db] dB, and their currents are estimates." \
+        "The bias and CMFB are not sized yet, and their currents are estimates. The DC gain holds each booster's own gain, and the phase margin the booster doublet." \
         "" \
         [format "The settling budget leaves %.2f time constants in %.1f ns and asks for f_u of at least %.1f MHz. The sizer designs for %.1f MHz and %.2f nV/rtHz at the worst corner." \
             [dict get $budget time_constants] [expr {[dict get $budget linear_time] * 1e9}] \
@@ -246,14 +355,17 @@ proc sizer::report_text {sizing} {
     set figures {
         gain_db "DC gain (dB)" dc_gain %.1f
         ugf_mhz "f_u (MHz)" unity_gain_frequency %.1f
-        phase_margin_deg "phase margin from w_p2 (deg)" phase_margin %.1f
-        wp2_mhz "w_p2 / 2 pi (MHz)" {} %.0f
+        phase_margin_deg "phase margin (deg)" phase_margin %.1f
+        wp2_mhz "folding-node pole w_p2 / 2 pi (MHz)" {} %.0f
+        wz_mhz "PMOS cascode source pole / 2 pi (MHz)" {} %.0f
         settling_ns "settling (ns)" settling %.1f
         static_pct "static error (%)" {} %.4f
         slew_ns "slewing (ns)" {} %.2f
+        recovery_ns "booster recovery (ns)" {} %.2f
         noise_nv "input noise at 1 MHz (nV/rtHz)" input_noise %.2f
         supply_ma "supply current (mA)" supply_current %.3f
         main_ma "main branches (mA)" {} %.3f
+        booster_ma "boosters (mA)" {} %.3f
         swing_vpp "differential swing (Vpp)" swing %.2f
         offset_mv "offset sigma (mV)" offset %.2f
         beta "beta" {} %.3f
@@ -295,8 +407,90 @@ proc sizer::report_text {sizing} {
             lappend lines "| $quantity of one $name device ($unit) | | [join $cells { | }] |"
         }
     }
-    lappend lines "" "The noise of the cascodes and the tail is not counted: the cascodes are degenerated by the sinks and sources, and the tail's noise is common mode." \
-        "The phase margin counts the folding-node pole and the hold switch's pole only."
+    lappend lines "" "The noise of the cascodes, the tail and the boosters is not counted: the cascodes are degenerated by the sinks and sources, and the tail's noise is common mode." \
+        "The phase margin counts the booster doublet, the folding-node pole and the hold switch's pole."
+
+    # booster table per corner
+    set pi2 [expr {2 * acos(-1) * 1e6}]
+    foreach name $booster::names {
+        set sizes [dict get $boosters $name]
+        set travel [dict get $sizes travel]
+        set tightest [dict get $levels $name]
+        lappend lines "" "## $name" "" \
+            [format "Cc is %.2f um x %.2f um. The output travels %.0f mV down (at %s) and %.0f mV up (at %s) in the step. Over every crossing the output level is tightest at %s, %.3f V, where the branch stays saturated from %.3f to %.3f V." \
+                [dict get $sizes cc width] [dict get $sizes cc length] \
+                [expr {[dict get $travel down] * 1e3}] [dict get $travel down_at] \
+                [expr {[dict get $travel up] * 1e3}] [dict get $travel up_at] \
+                [dict get $tightest where] [dict get $tightest level] \
+                [expr {min([dict get $tightest low], [dict get $tightest high])}] \
+                [expr {max([dict get $tightest low], [dict get $tightest high])}]] "" \
+            "| Figure | [join $corners { | }] |" \
+            "|---|[string repeat ---| [llength $corners]]"
+        set rows {
+            gain_db "A_aux (dB)" 1 %.1f
+            waux "w_aux / 2 pi (MHz)" pi2 %.0f
+            waux0 "w_aux with Cc removed / 2 pi (MHz)" pi2 %.0f
+            low_edge "beta w_u / 2 pi (MHz)" pi2 %.1f
+            high_edge "w_p2 / 2 pi (MHz)" pi2 %.0f
+            low_margin "w_aux / beta w_u" 1 %.2f
+            high_margin "w_p2 / w_aux" 1 %.2f
+            loop_margin "local loop phase margin (deg)" 1 %.1f
+            cc "Cc (fF)" 1e-15 %.1f
+            cpar "C_par (fF)" 1e-15 %.1f
+            input_current "input device current (uA)" 1e-6 %.2f
+            load_current "load current (uA)" 1e-6 %.2f
+            supply "current from vdd (uA)" 1e-6 %.1f
+            level "output level needed (V)" 1 %.3f
+            reach_low "lowest output in saturation (V)" 1 %.3f
+            reach_high "highest output in saturation (V)" 1 %.3f
+        }
+        foreach {key label scale format} $rows {
+            set cells {}
+            foreach corner $corners {
+                set value [dict get $results $corner boosters $name $key]
+                set divisor [expr {$scale eq "pi2" ? $pi2 : $scale}]
+                lappend cells [format $format [expr {$value / $divisor}]]
+            }
+            lappend lines "| $label | [join $cells { | }] |"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# Predictions and biases of every corner, for the booster bench
+proc sizer::corners_text {sizing} {
+    dict with sizing {}
+    set lines [list "# boost_ota corner predictions" \
+        "# Written by sizer/size.tcl; read by the booster bench. Voltages are from vss." \
+        "set corners \{"]
+    dict for {corner result} $results {
+        set entry [corner $spec $corner]
+        set vdd [dict get $entry vdd]
+        set points [dict get $result points]
+        set main [dict create \
+            vdd $vdd vcm [dict get $nodes vcm] input_cm [dict get $::targets input_cm] \
+            folding [dict get $nodes folding] drop [expr {$vdd - [dict get $nodes drop]}] \
+            tail_node [expr {[dict get $::targets input_cm] + [dict get $points pair vgs]}] \
+            sink_gate [dict get $points sink vgs] source_gate [expr {$vdd - [dict get $points source vgs]}]]
+        set formatted {}
+        dict for {key value} $main {
+            lappend formatted $key [format %.5f $value]
+        }
+        lappend lines "    $corner \{" "        corner {[dict get $entry process] [dict get $entry temp] [dict get $entry res] [dict get $entry cap]}" \
+            "        main {$formatted}"
+        foreach name $booster::names {
+            set booster [dict get $result boosters $name]
+            set bias {}
+            foreach key {tail fold cascode load reference} {
+                lappend bias $key [format %.5f [booster::real $name $vdd [dict get $booster bias $key]]]
+            }
+            lappend lines [format "        %s {bias {%s} a0 %.5g waux %.5g loop_margin %.3f low_margin %.4f high_margin %.4f}" \
+                $name $bias [dict get $booster a0] [dict get $booster waux] [dict get $booster loop_margin] \
+                [dict get $booster low_margin] [dict get $booster high_margin]]
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
     return "[join $lines \n]\n"
 }
 
@@ -313,27 +507,31 @@ proc sizer::write_atomic {path text} {
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set root [file dirname $sizer_folder]
     set limits [file join $root signoff boost_ota.limits.toml]
+    set config [file join $root signoff boost_ota.toml]
     set sizes [file join $root design boost_ota.sizes]
     set report [file join $root build sizing report.md]
     foreach {option value} $argv {
         switch -- $option {
             -limits { set limits $value }
+            -config { set config $value }
             -sizes { set sizes $value }
             -report { set report $value }
             default {
-                puts stderr "usage: size.tcl ?-limits FILE? ?-sizes FILE? ?-report FILE?"
+                puts stderr "usage: size.tcl ?-limits FILE? ?-config FILE? ?-sizes FILE? ?-report FILE?"
                 exit 2
             }
         }
     }
     set started [clock milliseconds]
-    if {[catch {sizer::run $limits} sizing]} {
+    if {[catch {sizer::run $limits $config} sizing]} {
         puts stderr "sizer: refused: $sizing"
         exit 1
     }
     set sizes_text [sizer::sizes_text $sizing]
     set report_text [sizer::report_text $sizing]
+    set corners_text [sizer::corners_text $sizing]
     sizer::write_atomic $sizes $sizes_text
     sizer::write_atomic $report $report_text
+    sizer::write_atomic [file join [file dirname $report] corners.tcl] $corners_text
     puts "sizer: wrote [file tail $sizes] and [file tail $report] in [expr {([clock milliseconds] - $started) / 1000.0}] s"
 }

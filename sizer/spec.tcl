@@ -33,8 +33,11 @@ with open(sys.argv[1], "rb") as handle:
                 error "limits file $path has a corner without $key"
             }
         }
-        dict set corners [dict get $corner name] [dict create \
-            process [dict get $corner process] vdd [dict get $corner vdd] temp [dict get $corner temp]]
+        set entry [dict create process [dict get $corner process] vdd [dict get $corner vdd] temp [dict get $corner temp]]
+        foreach key {res cap} {
+            dict set entry $key [expr {[dict exists $corner $key] ? [dict get $corner $key] : "typical"}]
+        }
+        dict set corners [dict get $corner name] $entry
     }
 
     set rows [dict create]
@@ -61,6 +64,37 @@ with open(sys.argv[1], "rb") as handle:
         }
     }
     dict create corners $corners rows $rows
+}
+
+# Add the corners of the project's own configuration to a specification
+proc spec::with_corners {spec path} {
+    variable python
+    if {![file exists $path]} {
+        error "configuration $path is missing"
+    }
+    set script {import json, sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    json.dump(tomllib.load(handle).get("corner", []), sys.stdout)}
+    if {[catch {exec $python -c $script $path 2>@1} text]} {
+        error "configuration $path cannot be read: [lindex [split [string trim $text] \n] end]"
+    }
+    foreach corner [json::json2dict $text] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "configuration $path has a corner without $key"
+            }
+        }
+        set name [dict get $corner name]
+        if {[dict exists $spec corners $name]} {
+            error "configuration $path repeats the locked corner $name"
+        }
+        set entry [dict create process [dict get $corner process] vdd [dict get $corner vdd] temp [dict get $corner temp]]
+        foreach key {res cap} {
+            dict set entry $key [expr {[dict exists $corner $key] ? [dict get $corner $key] : "typical"}]
+        }
+        dict set spec corners $name $entry
+    }
+    return $spec
 }
 
 # Limit of a row

@@ -20,14 +20,52 @@ dict set targets noise_margin 0.92
 dict set targets saturation_margin 0.05
 dict set targets switch_pole_ratio 5.0
 
-# Booster gain, an input until the boosters are sized
+# Booster gain and current of the first pass, before the boosters are sized
 dict set targets booster_gain_db 40
+dict set targets booster_current_estimate 40e-6
 
-# Currents that the bias, boosters and CMFB draw, estimated until they are
-# sized. The bias draws a tenth of the main current.
+# Currents that the bias and CMFB draw, estimated until they are sized. The
+# bias draws a tenth of the main current.
 dict set targets bias_fraction 0.1
-dict set targets booster_current 40e-6
 dict set targets cmfb_current 30e-6
+
+# Gain boosters. Voltages are read from the rail of the booster's input
+# pair, so that both boosters share one set of equations: booster_p senses
+# the folding nodes and drives the NMOS cascodes, booster_n senses the PMOS
+# cascode sources and drives the PMOS cascodes. A reference device of twice
+# the input width shares the input pair's tail and closes the booster's
+# common-mode loop. The step fully steers the main pair, so the NMOS
+# cascode current runs from almost none (1% is taken) to twice its own,
+# while the PMOS cascode current stays put.
+dict set targets boosters {
+    booster_p {
+        node folding drives ncas step_current {0.01 2.0}
+        tail      {device pfet_01v8_lvt length 0.5  gm_id 12}
+        input     {device pfet_01v8_lvt length 0.35 gm_id 14}
+        fold      {device nfet_01v8_lvt length 1.0  gm_id 12}
+        cascode   {device nfet_01v8_lvt length 0.5  gm_id 14}
+        load      {device pfet_01v8_lvt length 1.0  gm_id 10}
+    }
+    booster_n {
+        node drop drives pcas step_current {1.0 1.0}
+        tail      {device nfet_01v8_lvt length 0.5  gm_id 12}
+        input     {device nfet_01v8_lvt length 0.5  gm_id 18}
+        fold      {device pfet_01v8_lvt length 1.0  gm_id 12}
+        cascode   {device pfet_01v8_lvt length 0.35 gm_id 14}
+        load      {device nfet_01v8_lvt length 1.0  gm_id 10}
+    }
+}
+
+# Booster design targets: the load current against an input device's,
+# Cc against the parasitic load of the output, the least w_aux over
+# beta w_u, the local loop's phase margin, the wiring on each booster node,
+# and the main amplifier's gain margin over its row
+dict set targets booster_load_ratio 0.3
+dict set targets cc_ratio 3.0
+dict set targets aux_low_ratio 1.5
+dict set targets booster_margin_deg 60.0
+dict set targets wiring_cap 5e-15
+dict set targets gain_margin_db 3.0
 
 # Branch current of the cascodes against the current of one input device
 dict set targets branch_ratio 1.0
@@ -38,7 +76,7 @@ dict set targets classes {
     pair    {device pfet_01v8_lvt length 0.35 gm_id 14}
     tail    {device pfet_01v8_lvt length 0.5  gm_id 9}
     sink    {device nfet_01v8_lvt length 1.0  gm_id 9}
-    ncas    {device nfet_01v8_lvt length 0.5  gm_id 16}
+    ncas    {device nfet_01v8_lvt length 0.25 gm_id 16}
     pcas    {device pfet_01v8_lvt length 0.35 gm_id 14}
     source  {device pfet_01v8_lvt length 1.0  gm_id 9}
 }

@@ -2,6 +2,7 @@
 
 source [file join $root sizer size.tcl]
 set sizer_limits [file join $root signoff boost_ota.limits.toml]
+set sizer_config [file join $root signoff boost_ota.toml]
 set sizer_scratch [file join $root build tests sizer]
 file delete -force $sizer_scratch
 file mkdir $sizer_scratch
@@ -16,7 +17,7 @@ proc sizer_limits_with {name command} {
 
 # Error of the sizer on a limits file, or ok
 proc sizer_refusal {path} {
-    if {[catch {sizer::run $path} message]} {
+    if {[catch {sizer::run $path $::sizer_config} message]} {
         return $message
     }
     return ok
@@ -105,7 +106,7 @@ test sizer-missing-table {a missing table stops the sizer} -body {
 
 # The committed sizing
 puts "tests: sizer run on the locked limits"
-set sizer_result [sizer::run $sizer_limits]
+set sizer_result [sizer::run $sizer_limits $sizer_config]
 set sizer_design [dict get $sizer_result results tt]
 set sizer_supply [lindex [ota::worst_corner [sizer::column [dict get $sizer_result results] supply_ma] max] 1]
 

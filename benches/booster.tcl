@@ -1,0 +1,223 @@
+#!/usr/bin/env tclsh
+# Booster bench against the sizer
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+
+namespace eval bench {
+    # Agreement that the second simulation must reach
+    variable gain_tolerance 0.10
+    variable waux_tolerance 0.10
+    variable input_cm_limit_mv 5.0
+    variable loop_margin_deg 60.0
+    variable figures {input_cm_error_mv dc_gain dc_gain_db waux_mhz loop_margin_deg}
+}
+
+# Read the sizer's predictions at every corner
+proc bench::read_corners {path} {
+    if {![file exists $path]} {
+        error "$path is missing; make size writes it"
+    }
+    set corners {}
+    if {[catch {source $path} message] || [catch {dict size $corners}] || [dict size $corners] == 0} {
+        error "$path cannot be read: $message"
+    }
+    return $corners
+}
+
+# Model lines of one corner. The kit pairs its passive corners with
+# typical transistors only, so the passive files of a section are swapped
+# for the corner's own.
+proc bench::models {library process res cap} {
+    set channel [open $library]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line -indices "^\\.lib $process\[ \t\]*\$" $text range]} {
+        error "$library has no section $process"
+    }
+    set start [expr {[lindex $range 1] + 1}]
+    set end [string first "\n.endl" $text $start]
+    if {$end < 0} {
+        error "section $process of $library has no end"
+    }
+    set body [string range $text $start $end]
+    set folder [file dirname $library]
+    set lines {}
+    foreach line [split $body \n] {
+        if {[string match ".include *" $line]} {
+            lappend lines ".include [file join $folder [string trim [lindex $line 1] \"']]"
+        } elseif {[string match ".*" $line]} {
+            lappend lines $line
+        }
+    }
+    set text [join $lines \n]
+    if {$res ne "typical" || $cap ne "typical"} {
+        if {![string match *res_nom* $text]} {
+            error "section $process of $library names no passive corner to swap"
+        }
+        set text [string map [list res_nom res_$res cap_nom cap_$cap res_typical__cap_typical res_${res}__cap_$cap] $text]
+    }
+    return $text
+}
+
+# Parameters of one booster's deck at one corner
+proc bench::parameters {corners corner name} {
+    set entry [dict get $corners $corner]
+    set main [dict get $entry main]
+    set booster [dict get $entry $name]
+    set values [dict create vdd [dict get $main vdd] vcm [dict get $main vcm]]
+    if {$name eq "booster_p"} {
+        foreach key {sink_gate tail_node input_cm} {
+            dict set values $key [dict get $main $key]
+        }
+    } else {
+        dict set values source_gate [dict get $main source_gate]
+    }
+    dict set values reference [dict get $booster bias reference]
+    foreach key {tail fold cascode load} {
+        dict set values bias_$key [dict get $booster bias $key]
+    }
+    return $values
+}
+
+# Figures printed as "name = value"
+proc bench::parse {text} {
+    variable figures
+    set found [dict create]
+    foreach name $figures {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]} {
+            error "the run printed no $name"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# One run of one booster at one corner, in its own folder
+proc bench::run {corners corner name folder} {
+    global root library
+    set deck_path [file join $root benches $name.spice]
+    set channel [open $deck_path]
+    set lines [split [read $channel] \n]
+    close $channel
+    lassign [dict get $corners $corner corner] process temp res cap
+    set header [list [lindex $lines 0] [models $library $process $res $cap] ".temp $temp"]
+    dict for {key value} [parameters $corners $corner $name] {
+        lappend header ".param $key=$value"
+    }
+    lappend header ".include [file join $root netlist $name.spice]" ".include [file join $root netlist main_devices.spice]"
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk"
+    close $channel
+    set channel [open [file join $folder deck.spice] w]
+    puts -nonewline $channel "[join [concat $header [lrange $lines 1 end]] \n]"
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.spice < /dev/null 2>@1} output]
+    cd $here
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel $output
+    close $channel
+    if {$status} {
+        error "ngspice failed on $name at $corner: [lindex [split [string trim $output] \n] end]"
+    }
+    parse $output
+}
+
+# Problems of one run against the prediction
+proc bench::compare {measured predicted} {
+    variable gain_tolerance
+    variable waux_tolerance
+    variable input_cm_limit_mv
+    variable loop_margin_deg
+    set problems {}
+    set gain_ratio [expr {[dict get $measured dc_gain] / [dict get $predicted a0]}]
+    if {abs($gain_ratio - 1) > $gain_tolerance} {
+        lappend problems [format "the DC gain is %.1f, %.1f%% from the sizer's %.1f" \
+            [dict get $measured dc_gain] [expr {($gain_ratio - 1) * 100}] [dict get $predicted a0]]
+    }
+    set predicted_waux [expr {[dict get $predicted waux] / (2 * acos(-1)) / 1e6}]
+    set waux_ratio [expr {[dict get $measured waux_mhz] / $predicted_waux}]
+    if {abs($waux_ratio - 1) > $waux_tolerance} {
+        lappend problems [format "w_aux is 2 pi x %.1f MHz, %.1f%% from the sizer's %.1f MHz" \
+            [dict get $measured waux_mhz] [expr {($waux_ratio - 1) * 100}] $predicted_waux]
+    }
+    if {abs([dict get $measured input_cm_error_mv]) > $input_cm_limit_mv} {
+        lappend problems [format "the input common mode sits %.2f mV from its reference, more than %.0f mV" \
+            [dict get $measured input_cm_error_mv] $input_cm_limit_mv]
+    }
+    if {[dict get $measured loop_margin_deg] < $loop_margin_deg} {
+        lappend problems [format "the local loop keeps %.1f deg of phase margin, less than %.0f deg" \
+            [dict get $measured loop_margin_deg] $loop_margin_deg]
+    }
+    return $problems
+}
+
+# Corner of the tightest window of one booster
+proc bench::tightest {corners name} {
+    set worst {}
+    dict for {corner entry} $corners {
+        set booster [dict get $entry $name]
+        set margin [expr {min([dict get $booster low_margin], [dict get $booster high_margin])}]
+        if {$worst eq "" || $margin < $worst_margin} {
+            set worst $corner
+            set worst_margin $margin
+        }
+    }
+    return $worst
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    set corners_path [file join $root build sizing corners.tcl]
+    set work [file join $root build booster]
+    set boosters {booster_p booster_n}
+    set chosen {}
+    foreach {option value} $argv {
+        switch -- $option {
+            -corners { set chosen $value }
+            -boosters { set boosters $value }
+            -predictions { set corners_path $value }
+            default {
+                puts stderr "usage: booster.tcl ?-boosters LIST? ?-corners LIST? ?-predictions FILE?"
+                exit 2
+            }
+        }
+    }
+    if {[catch {bench::read_corners $corners_path} corners]} {
+        puts stderr "booster: $corners"
+        exit 2
+    }
+    set failed 0
+    puts [format "%-10s %-8s %10s %10s %10s %10s %10s %9s" booster corner "gain" "predicted" "w_aux MHz" "predicted" "cm mV" "margin"]
+    foreach name $boosters {
+        set list $chosen
+        if {$list eq ""} {
+            set list [lsort -unique [list tt [bench::tightest $corners $name]]]
+        }
+        foreach corner $list {
+            if {![dict exists $corners $corner]} {
+                puts stderr "booster: no prediction at corner $corner"
+                exit 2
+            }
+            if {[catch {bench::run $corners $corner $name [file join $work ${name}_$corner]} measured]} {
+                puts stderr "booster: $measured"
+                exit 2
+            }
+            set predicted [dict get $corners $corner $name]
+            puts [format "%-10s %-8s %10.1f %10.1f %10.1f %10.1f %10.2f %9.1f" $name $corner \
+                [dict get $measured dc_gain] [dict get $predicted a0] [dict get $measured waux_mhz] \
+                [expr {[dict get $predicted waux] / (2 * acos(-1)) / 1e6}] \
+                [dict get $measured input_cm_error_mv] [dict get $measured loop_margin_deg]]
+            foreach problem [bench::compare $measured $predicted] {
+                puts "booster: FAIL $name at $corner: $problem"
+                set failed 1
+            }
+        }
+    }
+    puts "booster: [expr {$failed ? "FAIL" : "PASS"}]"
+    exit $failed
+}

@@ -2,7 +2,7 @@
 
 lizboostsizer takes a written specification to signed-off silicon on SKY130. A Tcl sizer, driven by gm/ID tables that ngspice sweeps, sizes each block, and Magic Tcl scripts draw its layout from hand-painted leaf cells. The first block is `boost_ota`, the gain-boosted folded-cascode fully differential OTA of a pipeline ADC's sample-and-hold, at 1.3 to 1.5 V with low-threshold devices.
 
-So far the project builds the gm/ID tables of every device, sizes the main amplifier and the sample-and-hold switches of `boost_ota`, and lays out its input pair at the sized width. The boosters, bias, CMFB and the benches follow, and `signoff/pending` lists every part that is not built yet.
+So far the project builds the gm/ID tables of every device, sizes the main amplifier, the sample-and-hold switches and both gain boosters of `boost_ota`, types the booster netlists, and lays out its input pair at the sized width. The bias, CMFB, the whole block and its benches follow, and `signoff/pending` lists every part that is not built yet.
 
 ## What you need
 
@@ -35,10 +35,11 @@ The steps can also be run one at a time.
 | Target | Result |
 |---|---|
 | `make layout` | GDS of every cell in `build/gds/`, painted by `layout/make.tcl` |
-| `make netlist` | schematic netlists in `netlist/`, typed by `netlist/make.tcl` |
+| `make netlist` | schematic netlists in `netlist/`, typed by `netlist/make.tcl` from `design/boost_ota.sizes` |
 | `make check` | the guard ring and dummy check of the input pair, and the tap piece check |
 | `make tables` | gm/ID, noise and mismatch tables of every device in `build/tables/sky130/` |
-| `make size` | `design/boost_ota.sizes` and `build/sizing/report.md`, written by `sizer/size.tcl` |
+| `make size` | `design/boost_ota.sizes`, `build/sizing/report.md` and `build/sizing/corners.tcl`, written by `sizer/size.tcl` |
+| `make booster` | each booster alone on its cascodes at tt and at its tightest corner, against the sizer (`benches/booster.tcl`) |
 | `make plots` | gm/ID, gain and fT plots of every device in `build/plots/` |
 | `make unit` | the tcltest suite, which ends with the line `N passed, N failed` |
 | `make signoff` | `signoff run signoff/boost_ota.toml` on what was built |
@@ -145,15 +146,53 @@ The plots need gnuplot with the pngcairo or png terminal. `sizer/plots.tcl` stop
 
 ## Sizer
 
-`make size` runs `sizer/size.tcl`. It reads the specification rows and corners from `signoff/boost_ota.limits.toml` and the design targets from `sizer/targets.tcl` (the S/H capacitors, margins, the gm/ID and length of each device class, and for now the booster gain and the currents of the blocks that are not sized yet). It then sizes the amplifier in four steps.
+`make size` runs `sizer/size.tcl`. It reads the specification rows and corners from `signoff/boost_ota.limits.toml`, the project's own corner fs_cold from `signoff/boost_ota.toml`, and the design targets from `sizer/targets.tcl` (the S/H capacitors, margins, the gm/ID and length of every device class of the main amplifier and the boosters, and the currents of the bias and CMFB, which are not sized yet). It then sizes the amplifier in five steps.
 
 1. The settling budget after "A Low-Power Low-Voltage High-Performance Fully Differential OTA in 65-nm CMOS Process", section III.A, takes the static error 1/(beta A) at the gain row's limit, leaves the rest of the 0.1% to linear settling in the time left after 5 ns of slewing and 2 ns for the clock edge, and gives the least unity-gain frequency. The sizer designs for the larger of that and the unity-gain row, times the margin in the targets.
 2. The hold switches are transmission gates sized at ss, -40 C, 1.3 V over outputs from 0.35 to 0.9 V, so that their pole into Cs (1 - beta) is at least five times beta w_u at the weakest level. Their on-resistance is the chord over the first 10 mV.
-3. The main amplifier's widths follow from the gm/ID targets at the design corner (tt). The pair current is then scaled until the slowest corner meets the f_u target and the noisiest meets the noise target. Every device is read at its own VDS and VSB, the folding and cascode source nodes are placed so that the sinks and sources stay saturated at every corner, and vcm is put at the middle of the narrowest output range. Cp is chosen so that beta is 0.5 with the pair's gate and the open reset switch.
-4. Every width is rounded up to whole unit fingers (an even count for the pair), and the figures are predicted again at every corner. A binding row that misses at any corner, a device that leaves saturation, or slewing longer than its 5 ns allowance stops the sizer with a message that names the row, the corner and the figure, and no file is written.
+3. The main amplifier's widths follow from the gm/ID targets at the design corner (tt). The pair current is then scaled until the slowest corner meets the f_u target and the noisiest meets the noise target. Every device is read at its own VDS and VSB, the folding and cascode source nodes are placed so that the sinks and sources stay saturated at every corner, and vcm is put at the middle of the narrowest output range. Cp is chosen so that beta is 0.5 with the pair's gate and the open reset switch. Every width is rounded up to whole unit fingers (an even count for the pair).
+4. The boosters are sized on the main amplifier's predictions, as described under Boosters below.
+5. The figures are predicted again at every corner with both boosters in place. A binding row that misses at any corner, a gain less than 3 dB over its row, a device that leaves saturation, a booster outside its window or its loop margin, or slewing and booster recovery longer than the 5 ns allowance stops the sizer with a message that names the row or booster, the corner and the figure, and no file is written.
 
-`design/boost_ota.sizes` holds the sizes, currents and node voltages of every device class, the switches, Cs, Cp and vcm. It is committed, and CI fails when `make size` writes it differently. `build/sizing/report.md` lists the predicted figures at every locked corner beside their limits. The effective load of equation 12 includes the cascodes' drains and the hold switch, and the phase margin counts the folding-node pole and the switch pole. In the run behind the committed sizes (`make size`, 14 s of CPU), the worst corners predict f_u of 91.9 MHz (fs_hot), 13.6 nV/rtHz at 1 MHz (fs_hot) and 0.434 mA from vdd (every corner, with the bias, boosters and CMFB estimated).
+`design/boost_ota.sizes` holds the sizes, currents and node voltages of every device class and booster, the switches, Cs, Cp and vcm. It is committed, and CI fails when `make size` writes it differently. `build/sizing/report.md` lists the predicted figures at every corner beside their limits, with a table for each booster, and `build/sizing/corners.tcl` holds the biases and predictions of every corner for the booster bench. The effective load of equation 12 includes the cascodes' drains and the hold switch. The DC gain uses each booster's own gain at each corner. The phase margin is read where the loop gain crosses unity, with the boosted output impedance at that frequency (the booster doublet), the folding-node pole and the switch pole. In the run behind the committed sizes (`make size`, 24 s of CPU), the worst corners predict 77.8 dB of gain (ff_hot), f_u of 92.0 MHz (fs_hot), 74.0 deg of phase margin (sf_cold), 29.5 ns of settling (fs_hot), 13.6 nV/rtHz at 1 MHz (fs_hot) and 0.496 mA from vdd (every corner, with the bias and CMFB estimated).
+
+## Boosters
+
+Two fully differential folded-cascode boosters regulate the main amplifier's cascodes. `booster_p` senses the folding nodes with a pfet_01v8_lvt pair and drives the NMOS cascode gates. `booster_n` senses the PMOS cascode sources with an nfet_01v8_lvt pair and drives the PMOS cascode gates. Each folds its input pair into its own folding nodes, whose current sources sit on the far rail, and cascodes them up (or down) to the outputs. The output loads are not cascoded, because booster_p's output must reach 1.03 V at 1.3 V and booster_n's must come down to 0.32 V. A MIM capacitor (sky130_fd_pr__cap_mim_m3_1, top plate on the output) from each output to vss sets w_aux.
+
+Each booster holds its own input nodes at a reference with a reference device of twice the input width, which shares the input pair's tail and has its gate on `ref` and its drain on the far rail. When the input common mode rises above `ref`, the reference takes more of the tail, less current reaches the folding nodes, and the outputs move the cascode gates until the inputs are back at `ref`. The loop runs through the booster's own signal path, so it needs no separate error amplifier. `outp` falls when `inp` rises and drives the cascode whose source is `inp`.
+
+| Port | booster_p | booster_n |
+|---|---|---|
+| inp, inn | folding nodes of the main amplifier | PMOS cascode sources |
+| outp, outn | NMOS cascode gates | PMOS cascode gates |
+| ref | folding-node target (0.27 V) | vdd minus the drop target (vdd - 0.29 V) |
+| vtail, vfold, vcas, vload | gates of the tail, folds, booster cascodes and loads | the same |
+| vdd, vss | supply | supply |
+
+The references and biases are ports until bias_gen makes them. The sizer sizes each booster in these steps:
+
+1. The output travel in the step is read from the tables at the worst of the 45 crossings of process, temperature and supply. For booster_p the starved cascode falls to 1% of its current and the other carries twice its own, for booster_n the current stays and the outputs move by half the step.
+2. The input current is the larger of what the slew condition asks, (Cc + C_par) times the fall over one main time constant beta w_u, and what keeps w_aux at least 1.5 times beta w_u. The load carries 0.3 of it and must meet the same condition for the rise. Cc is the smallest square plate (0.5 um steps) that is at least three times C_par at every corner, with the kit's cap corners.
+3. gm_aux is the input device's gm times the share of its current that reaches the cascode, and A_aux is gm_aux times the output resistance. C_par is the main cascode's gate, of which Cgs counts only for the swing that its source does not follow at w_aux, and the booster's own drains and 5 fF of wiring. w_aux = gm_aux / (Cc + C_par) must lie between beta w_u and the cascode's source pole (w_p2 for booster_p) at every corner.
+4. The local loop, the booster's output pole, its own folding-node pole and the cascode's source pole, must keep 60 deg of phase margin at every corner.
+5. Both output branches must hold the cascode gate level, at the normal and at twice the cascode current, with every device 50 mV past its vdsat at all 45 crossings. The worst level that a branch cannot hold is refused with the booster, the crossing and the level.
+
+The committed sizing gives booster_p 10.0 uA in each input device and a 6.0 um square Cc (75.6 fF at tt), and booster_n 19.8 uA and a 13.5 um square Cc (372.6 fF). Over the corners the boosters predict 36.1 to 44.3 dB (booster_p) and 35.7 to 42.7 dB (booster_n), w_aux at 3.4 to 4.0 and 1.6 to 2.0 times beta w_u, 10.3 to 11.4 and 13.3 to 19.8 times below the upper edge, and 65.6 and 73.6 deg of local loop margin at the least (`make size`).
+
+### Booster bench
+
+`make booster` runs `benches/booster.tcl`, which runs the decks `benches/booster_p.spice` and `benches/booster_n.spice` with ngspice at tt and at the corner where the booster's window is tightest. Each deck holds one booster with the main cascodes at their sized widths as its load, their drains on vcm, and the main sinks and pair (or the main PMOS sources) on the booster's input nodes, all biased at the sizer's gate voltages of that corner. A 1 MH inductor closes the booster's loop at DC and opens it for AC, so the operating point is the closed loop's and one AC run gives the booster's own gain and the local loop gain. The run fails when the DC gain or w_aux differs from the sizer by more than 10%, when the input common mode sits more than 5 mV from `ref`, or when the local loop keeps less than 60 deg.
+
+| Booster | Corner | DC gain | Predicted | w_aux (MHz) | Predicted | Input common mode (mV) | Loop margin (deg) |
+|---|---|---|---|---|---|---|---|
+| booster_p | tt | 128.0 | 127.5 | 197.4 | 195.5 | -0.06 | 70.4 |
+| booster_p | ss_hot | 76.3 | 75.9 | 157.0 | 159.7 | -0.04 | 71.8 |
+| booster_n | tt | 112.2 | 111.6 | 94.9 | 96.1 | -0.06 | 77.7 |
+| booster_n | ss_hot | 102.4 | 102.3 | 74.7 | 76.5 | -0.02 | 79.2 |
+
+The figures above are from `make booster` on the committed sizes. The bench's main devices come from `netlist/main_devices.spice`, which `netlist/make.tcl` types from the sizes file as one cell for each class.
 
 ## Tests
 
-The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, and `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
+The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, and `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
