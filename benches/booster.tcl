@@ -10,8 +10,9 @@ namespace eval bench {
     variable gain_tolerance 0.10
     variable waux_tolerance 0.10
     variable input_cm_limit_mv 5.0
+    variable loop_tolerance 0.10
     variable loop_margin_deg 60.0
-    variable figures {input_cm_error_mv dc_gain dc_gain_db waux_mhz loop_margin_deg}
+    variable figures {input_cm_error_mv dc_gain dc_gain_db waux_mhz loop_mhz loop_margin_deg}
 }
 
 # Read the sizer's predictions at every corner
@@ -133,6 +134,7 @@ proc bench::compare {measured predicted} {
     variable gain_tolerance
     variable waux_tolerance
     variable input_cm_limit_mv
+    variable loop_tolerance
     variable loop_margin_deg
     set problems {}
     set gain_ratio [expr {[dict get $measured dc_gain] / [dict get $predicted a0]}]
@@ -145,6 +147,12 @@ proc bench::compare {measured predicted} {
     if {abs($waux_ratio - 1) > $waux_tolerance} {
         lappend problems [format "w_aux is 2 pi x %.1f MHz, %.1f%% from the sizer's %.1f MHz" \
             [dict get $measured waux_mhz] [expr {($waux_ratio - 1) * 100}] $predicted_waux]
+    }
+    set predicted_loop [expr {[dict get $predicted loop_crossing] / (2 * acos(-1)) / 1e6}]
+    set loop_ratio [expr {[dict get $measured loop_mhz] / $predicted_loop}]
+    if {abs($loop_ratio - 1) > $loop_tolerance} {
+        lappend problems [format "the local loop crosses over at %.1f MHz, %.1f%% from the sizer's %.1f MHz" \
+            [dict get $measured loop_mhz] [expr {($loop_ratio - 1) * 100}] $predicted_loop]
     }
     if {abs([dict get $measured input_cm_error_mv]) > $input_cm_limit_mv} {
         lappend problems [format "the input common mode sits %.2f mV from its reference, more than %.0f mV" \
@@ -192,7 +200,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         exit 2
     }
     set failed 0
-    puts [format "%-10s %-8s %10s %10s %10s %10s %10s %9s" booster corner "gain" "predicted" "w_aux MHz" "predicted" "cm mV" "margin"]
+    puts [format "%-10s %-8s %8s %9s %9s %9s %9s %9s %7s %7s" booster corner gain predicted "w_aux" predicted "loop" predicted "cm mV" margin]
     foreach name $boosters {
         set list $chosen
         if {$list eq ""} {
@@ -208,9 +216,10 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
                 exit 2
             }
             set predicted [dict get $corners $corner $name]
-            puts [format "%-10s %-8s %10.1f %10.1f %10.1f %10.1f %10.2f %9.1f" $name $corner \
+            puts [format "%-10s %-8s %8.1f %9.1f %9.1f %9.1f %9.1f %9.1f %7.2f %7.1f" $name $corner \
                 [dict get $measured dc_gain] [dict get $predicted a0] [dict get $measured waux_mhz] \
-                [expr {[dict get $predicted waux] / (2 * acos(-1)) / 1e6}] \
+                [expr {[dict get $predicted waux] / (2 * acos(-1)) / 1e6}] [dict get $measured loop_mhz] \
+                [expr {[dict get $predicted loop_crossing] / (2 * acos(-1)) / 1e6}] \
                 [dict get $measured input_cm_error_mv] [dict get $measured loop_margin_deg]]
             foreach problem [bench::compare $measured $predicted] {
                 puts "booster: FAIL $name at $corner: $problem"

@@ -51,7 +51,8 @@ meas ac loop_hz when vdb(loop)=0
 meas ac loop_phase_deg find loop_phase when vdb(loop)=0
 let dc_gain_db = 20 * log10(dc_gain)
 let waux_mhz = waux_hz / 1e6
+let loop_mhz = loop_hz / 1e6
 let loop_margin_deg = 180 + loop_phase_deg
-print dc_gain dc_gain_db waux_mhz loop_margin_deg
+print dc_gain dc_gain_db waux_mhz loop_mhz loop_margin_deg
 .endc
 .end

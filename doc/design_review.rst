@@ -156,12 +156,12 @@ Before the boosters were designed, one more reviewer worked the booster, bias an
      - Counting the cascode's Cgs as (1 + A_aux) Cgs at the folding node puts w_p2 near 43 MHz at ss, -40 C, 1.3 V, below beta f_u, so every sizing would be refused. Near w_p2 the booster's gain is far below one.
      - high
      - Cgs counts once at the folding node. The booster's load C_par is taken at w_aux, where the cascode's source follows its gate, so only the part of the gate swing left across Cgs counts.
-     - ``booster-second-simulation-booster_p`` and ``-booster_n`` in ``tests/sizer_boosters.test``, and ``make booster`` at tt and the tightest corner. At tt booster_p reaches 197.4 MHz against the predicted 195.5 MHz, and booster_n 94.9 MHz against 96.1 MHz.
+     - ``booster-second-simulation-booster_p`` and ``-booster_n`` in ``tests/sizer_boosters.test``, and ``make booster`` at tt and the tightest corner. At tt booster_p reaches 197.7 MHz against the predicted 195.8 MHz, and booster_n 95.1 MHz against 96.3 MHz.
    * - B2
      - With w_aux at w_p2 the booster's local loop keeps 29 to 35 deg once the booster's own folding-node pole is counted, and the window still accepts it.
      - high
      - The local loop (the booster's two poles and the cascode's source pole) must keep 60 deg at every corner, predicted from its loop gain and printed in ``build/sizing/report.md``.
-     - ``booster-margin-59``, ``booster-margin-61`` and ``booster-margin-hand``, and the bench's measured margin, which must also reach 60 deg (``bench-margin-past``). The committed sizing predicts 65.6 to 68.4 deg for booster_p and 73.6 to 76.0 deg for booster_n, and the bench measures 70.4 and 77.7 deg at tt.
+     - ``booster-margin-59``, ``booster-margin-61`` and ``booster-margin-hand``, and the bench's measured margin, which must also reach 60 deg (``bench-margin-past``). The committed sizing predicts 68.1 to 72.2 deg for booster_p and 76.2 to 78.4 deg for booster_n, and the bench measures 70.4 and 77.7 deg at tt against 70.1 and 77.1 deg predicted.
    * - B3
      - In the 0.4 V step booster_p must move a cascode gate by about 0.17 V at ss, -40 C, and nothing in the plan sized its current for it.
      - high
@@ -177,6 +177,41 @@ Before the boosters were designed, one more reviewer worked the booster, bias an
      - medium
      - The sizer checks both output branches at all 45 crossings of process, temperature and supply, at the normal and at the doubled cascode current, and refuses the worst level that a branch cannot hold. fs_cold (fs, -40 C, 1.3 V) is a corner of ``signoff/boost_ota.toml``.
      - ``booster-level-past-*`` and ``booster-level-inside-*``, 10 mV either side of the tightest crossing. With the committed sizing the tightest crossing of booster_p is fs, 85 C, 1.3 V at twice the current (1.026 V, 21 mV to spare), and of booster_n fs, 85 C, 1.5 V (1.076 V, 48 mV to spare).
+
+Review of the booster circuits
+------------------------------
+
+The plan leaves the boosters' circuit and their common-mode loops open. The circuit chosen for both is a folded cascode whose input pair shares its tail with a reference device of twice the input width, gate on the reference and drain on the far rail, so the common-mode loop runs through the booster's own signal path. This choice was given to one reviewer with the requirements and the plan only, before the netlists were final. The reviewer sized the boosters from the proposal's rules, ran them with diode-connected bias replicas in an S/H network without switches at all 45 crossings, and reported four faults. What it found to hold: the polarity of all four booster loops, the booster loops' stability (80 to 84 deg differential, 85 deg or more common mode), power-up from either rail at seven crossings, the 0.4 V step (the booster_p output moved 33 to 89 mV), the main gain (74.9 to 90.1 dB) and the upper window edge (15 times the crossover or more).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Each booster holds its input nodes only as well as its bias currents match, because no loop gain acts on their ratio. About 2 mV per 1% of fold current, and with diode replicas xp runs from 40 mV below to 29 mV above its reference over the crossings. At sf, 85 C, 1.3 V the main sink is then 5 mV short of saturation.
+     - medium
+     - The sizer predicts the input-node shift for 1% more fold, tail and load current at every corner and prints it (1.4 to 1.9 mV for booster_p, 1.2 to 1.6 mV for booster_n per 1% of fold current). The booster bench biases at the sizer's gate voltages and holds the inputs within 0.06 mV. The bias that keeps the ratios at every crossing, replicas at each current source's own drain voltage, is bias_gen's, and the sizer must solve the input nodes at every crossing with it in place.
+     - ``booster-shift-second-simulation-*`` (booster_p moves 1.63 mV against 1.68 mV predicted at tt, booster_n 1.37 mV against 1.42 mV). The replica bias is not built yet (``plan:cell:bias_gen``).
+   * - P2
+     - booster_n's source and cascode share vdd minus the PMOS cascode gate, 0.43 V at fs, 85 C, 1.5 V, which does not grow with vdd. In the reviewer's sizing both were short of saturation there.
+     - medium
+     - The crossing check holds both ends of each output branch, and the fold is checked at every process and temperature, with its node placed for the largest vdsat of them. The committed booster_n holds 1.076 V at fs, 85 C, 1.5 V with 48 mV to spare.
+     - ``booster-level-*`` and ``booster-fold-*``, 10 mV either side of the tightest crossing.
+   * - P3
+     - Measured in place, the booster loop crosses over near 0.8 gm / (Cc + C_par), because the cascode follows with a gain below one. At fs, 85 C, 1.5 V with the MIM at its high corner the reviewer's booster loops crossed at 0.97 to 0.99 times beta f_u.
+     - medium
+     - gm_aux counts only the share of the input current that reaches the cascode, and the local loop's own crossover, with the cascode's follower gain in it, must be at least 1.2 times beta w_u at every corner with the corner's MIM value. The committed sizing gives 2.47 to 3.04 times for booster_p and 1.20 to 1.53 times for booster_n.
+     - ``booster-loop-low-past`` and ``-inside``, and the bench's crossover within 10% of the sizer's (``bench-loop-past``). At tt the bench crosses at 156.4 MHz against 145.9 MHz predicted (booster_p) and 73.8 MHz against 72.7 MHz (booster_n).
+   * - P4
+     - With C_par taken as the whole gate capacitance of the main cascode, a 10 x 10 um MIM is less than three times C_par.
+     - low
+     - No change. C_par is taken at w_aux, where the cascode's source follows its gate (B1), and with that load the bench reaches the predicted w_aux within 2%. Against the whole gate capacitance Cc is 1.84 to 2.33 times C_par for booster_p and 2.12 to 3.21 times for booster_n, which is recorded here and not gated.
+     - ``booster-cc-below`` and ``booster-cc-above`` on the definition used.
 
 Random fault draws
 ------------------

@@ -219,12 +219,23 @@ proc booster::operating_point {kit targets name sizes corner main} {
         + [dict get $c cdd] - [dict get $c cgd] + $wiring}]
     set ctot [expr {$cc + $cpar}]
 
+    # Input-node shift for 1% more current in the folds, the tail or the
+    # loads. Each input's share of a common-mode input step is gm1 gm3 /
+    # (2 gm1 + gm3), because the tail node follows.
+    set gm3 [dict get $ref gm]
+    set sensing [expr {$gm_in * $gm3 / (2 * $gm_in + $gm3)}]
+    set sign [expr {$name eq "booster_p" ? 1 : -1}]
+    set shifts [dict create \
+        fold [expr {-$sign * 0.01 * $fold_current / $sensing}] \
+        tail [expr {$sign * 0.01 * $tail_current * $gm_in / (2 * $gm_in + $gm3) / $sensing}] \
+        load [expr {$sign * 0.01 * $load_current / $sensing}]]
+
     # output range that keeps the load and the cascode saturated
     set margin [dict get $targets saturation_margin]
     set high [expr {$vdd - [dict get $points load vdsat] - $margin}]
     set low [expr {$y + [dict get $c vdsat] + $margin}]
 
-    dict create points $points headroom $headroom bias $bias \
+    dict create points $points headroom $headroom bias $bias shifts $shifts \
         level [real $name $vdd $out] \
         reach_low [expr {min([real $name $vdd $low], [real $name $vdd $high])}] \
         reach_high [expr {max([real $name $vdd $low], [real $name $vdd $high])}] \
@@ -234,7 +245,7 @@ proc booster::operating_point {kit targets name sizes corner main} {
         cpar $cpar cc $cc ctot $ctot cin [dict get $in cgg] \
         waux [expr {$gm_aux / $ctot}] waux0 [expr {$gm_aux / $cpar0}] \
         wb0 [expr {$gout / $ctot}] \
-        wby [expr {([dict get $c gm] + [dict get $c gmb]) / $cfold}]
+        wby [expr {($transconductance + 1.0 / $below) / $cfold}]
 }
 
 # Capacitance that the booster output drives at its own unity-gain
@@ -302,6 +313,7 @@ proc booster::figures {targets name booster result} {
         low_margin [expr {[dict get $booster waux] / $crossing}] \
         high_margin [expr {$wsrc / [dict get $booster waux]}] \
         loop_crossing $loop_crossing loop_margin $margin \
+        loop_low_margin [expr {$loop_crossing / $crossing}] \
         cc_ratio [expr {[dict get $booster cc] / [dict get $booster cpar]}] \
         tau $tau
 }
@@ -363,8 +375,9 @@ proc booster::size {kit targets spec name classes nodes results} {
         }
     }
 
-    # take the last needs, the current rounded up to 10 nA
-    set input_current [expr {ceil([dict get $needs current] * 1e8) / 1e8}]
+    # Take the last needs, the current 0.2% over and rounded up to 10 nA,
+    # because the passes stop within 0.1% of the current they ask for
+    set input_current [expr {ceil([dict get $needs current] * 1.002 * 1e8) / 1e8}]
     set sizes [with_currents $sizes $input_current [expr {[dict get $targets booster_load_ratio] * $input_current}]]
     dict set sizes cc [dict create width [dict get $needs side] length [dict get $needs side]]
     dict set sizes nodes [dict create input [dict get $design_main x] folding [dict get $needs folding]]
@@ -405,12 +418,31 @@ proc booster::needs {kit targets name spec sizes mains results travel} {
         set share [expr {$input_current / [dict get $booster input_current]}]
         set needed_current [expr {max($needed_current, $share * $ctot * [dict get $travel down] / $tau, \
             $share * [dict get $targets aux_low_ratio] * $crossing * $ctot / $gm_id)}]
+
+        # The local loop crosses over near the cascode's follower gain
+        # times w_aux, and that crossover must clear beta w_u too
+        set figures [figures $targets $name $booster [dict get $results $corner_name]]
+        set needed_current [expr {max($needed_current, \
+            $input_current * [dict get $targets loop_low_ratio] / [dict get $figures loop_low_margin])}]
         set needed_load [expr {max($needed_load, $ctot * [dict get $travel up] / $tau)}]
         set plate [expr {[dict get $targets cc_ratio] * [dict get $booster cpar] / [mim 1.0 1.0 $corner] * 1.3225}]
         set needed_side [expr {max($needed_side, sqrt($plate) - 0.15)}]
         set needed_y [expr {max($needed_y, [dict get $booster points fold vdsat] + $margin)}]
     }
     set needed_load [expr {$needed_load / [dict get $targets booster_load_ratio]}]
+
+    # The fold's current is held at every crossing, so its drain node is
+    # placed for the largest vdsat of any process and temperature
+    variable processes
+    variable temperatures
+    set fold [dict replace [dict get $sizes fold] name "$name fold"]
+    foreach process $processes {
+        foreach temp $temperatures {
+            set crossing [dict create name "$process $temp C" process $process temp $temp vdd 1.3 cap typical]
+            set below [point $kit $fold $crossing current [dict get $fold current] [dict get $sizes nodes folding] 0.0]
+            set needed_y [expr {max($needed_y, [dict get $below vdsat] + $margin)}]
+        }
+    }
     dict create \
         current [expr {max($needed_current, $needed_load)}] \
         side [expr {ceil($needed_side * 2 - 1e-6) / 2.0}] \
@@ -467,6 +499,7 @@ proc booster::check_levels {kit targets name sizes classes nodes} {
     foreach crossing [crossings] {
         set vdd [dict get $crossing vdd]
         set main [cascode_side $targets $name $classes $crossing $nodes]
+
         foreach factor {1.0 2.0} {
             set level [level $kit $main $crossing $factor 0.0]
             set top [point $kit $load $crossing current $current [expr {$vdd - $level}] 0.0]
@@ -490,6 +523,33 @@ proc booster::check_levels {kit targets name sizes classes nodes} {
     return $tightest
 }
 
+# The fold sits at the folding node whatever the output does, so its
+# headroom is checked apart, at every crossing of process and temperature
+proc booster::check_fold {kit targets name sizes} {
+    variable processes
+    variable temperatures
+    set margin [dict get $targets saturation_margin]
+    set y [dict get $sizes nodes folding]
+    set fold [dict replace [dict get $sizes fold] name "$name fold"]
+    set least {}
+    foreach process $processes {
+        foreach temp $temperatures {
+            set crossing [dict create name "$process $temp C" process $process temp $temp vdd 1.3 cap typical]
+            set below [point $kit $fold $crossing current [dict get $fold current] $y 0.0]
+            set spare [expr {$y - [dict get $below vdsat] - $margin}]
+            if {$least eq "" || $spare < [lindex $least 1]} {
+                set least [list [dict get $crossing name] $spare [expr {[dict get $below vdsat] + $margin}]]
+            }
+        }
+    }
+    lassign $least where spare needed
+    if {$spare < 0} {
+        error [format "the fold of %s leaves saturation at %s: its drain at %.3f V from the rail needs %.3f V" \
+            $name $where $y $needed]
+    }
+    lrange $least 0 1
+}
+
 # Node voltage from the input rail back to ground
 proc booster::real {name vdd value} {
     expr {$name eq "booster_p" ? $value : $vdd - $value}
@@ -507,6 +567,10 @@ proc booster::check {targets name sizes corner_name booster figures} {
     if {$waux > [dict get $figures high_edge]} {
         error [format "%s leaves its window at %s: w_aux is 2 pi x %.1f MHz, above w_p2 at 2 pi x %.1f MHz" \
             $name $corner_name [expr {$waux / $pi2}] [expr {[dict get $figures high_edge] / $pi2}]]
+    }
+    if {[dict get $figures loop_low_margin] < [dict get $targets loop_low_ratio]} {
+        error [format "%s's local loop crosses unity at 2 pi x %.1f MHz at %s, less than %.1f times beta w_u" \
+            $name [expr {[dict get $figures loop_crossing] / $pi2}] $corner_name [dict get $targets loop_low_ratio]]
     }
     if {[dict get $figures loop_margin] < [dict get $targets booster_margin_deg]} {
         error [format "%s's local loop keeps %.1f deg of phase margin at %s, less than %.0f deg" \

@@ -247,21 +247,30 @@ proc sizer::run {limits_path {config_path ""}} {
     set switches [with_cp $targets $switches $cin]
     set results [predict_all $kit $targets $spec $classes $switches $nodes]
 
-    # boosters, checked at every crossing, then the figures with them
+    # boosters, sized once on the main amplifier alone and again with the
+    # first boosters' input capacitance on the main nodes, then checked at
+    # every crossing
     set boosters [dict create]
+    foreach name $booster::names {
+        dict set boosters $name [booster::size $kit $targets $spec $name $classes $nodes $results]
+    }
+    set loaded [predict_boosted $kit $targets $spec $classes $switches $nodes $boosters]
     set levels [dict create]
     foreach name $booster::names {
-        set sizes [booster::size $kit $targets $spec $name $classes $nodes $results]
+        set sizes [booster::size $kit $targets $spec $name $classes $nodes $loaded]
         dict set boosters $name $sizes
         dict set levels $name [booster::check_levels $kit $targets $name $sizes $classes $nodes]
+        lassign [booster::check_fold $kit $targets $name $sizes] fold_at fold_spare
+        dict set levels $name fold [list $fold_at $fold_spare]
         set travel [dict get $sizes travel]
         puts [format "sizer: %s, %.2f uA an input, Cc %.1f um square, travel %.0f mV down at %s and %.0f mV up at %s" \
             $name [expr {[dict get $sizes input current] * 1e6}] [dict get $sizes cc width] \
             [expr {[dict get $travel down] * 1e3}] [dict get $travel down_at] \
             [expr {[dict get $travel up] * 1e3}] [dict get $travel up_at]]
         set tightest [dict get $levels $name]
-        puts [format "sizer: %s output level tightest at %s, %.3f V with %.0f mV to spare" \
-            $name [dict get $tightest where] [dict get $tightest level] [expr {[dict get $tightest spare] * 1e3}]]
+        puts [format "sizer: %s output level tightest at %s, %.3f V with %.0f mV to spare; fold tightest at %s with %.0f mV" \
+            $name [dict get $tightest where] [dict get $tightest level] [expr {[dict get $tightest spare] * 1e3}] \
+            $fold_at [expr {$fold_spare * 1e3}]]
     }
     set results [predict_boosted $kit $targets $spec $classes $switches $nodes $boosters]
     check_boosters $targets $boosters $results
@@ -417,13 +426,14 @@ proc sizer::report_text {sizing} {
         set travel [dict get $sizes travel]
         set tightest [dict get $levels $name]
         lappend lines "" "## $name" "" \
-            [format "Cc is %.2f um x %.2f um. The output travels %.0f mV down (at %s) and %.0f mV up (at %s) in the step. Over every crossing the output level is tightest at %s, %.3f V, where the branch stays saturated from %.3f to %.3f V." \
+            [format "Cc is %.2f um x %.2f um. The output travels %.0f mV down (at %s) and %.0f mV up (at %s) in the step. Over every crossing the output level is tightest at %s, %.3f V, where the branch stays saturated from %.3f to %.3f V. The fold's headroom is least at %s, %.0f mV more than vdsat and the margin." \
                 [dict get $sizes cc width] [dict get $sizes cc length] \
                 [expr {[dict get $travel down] * 1e3}] [dict get $travel down_at] \
                 [expr {[dict get $travel up] * 1e3}] [dict get $travel up_at] \
                 [dict get $tightest where] [dict get $tightest level] \
                 [expr {min([dict get $tightest low], [dict get $tightest high])}] \
-                [expr {max([dict get $tightest low], [dict get $tightest high])}]] "" \
+                [expr {max([dict get $tightest low], [dict get $tightest high])}] \
+                [lindex [dict get $tightest fold] 0] [expr {[lindex [dict get $tightest fold] 1] * 1e3}]] "" \
             "| Figure | [join $corners { | }] |" \
             "|---|[string repeat ---| [llength $corners]]"
         set rows {
@@ -434,6 +444,7 @@ proc sizer::report_text {sizing} {
             high_edge "w_p2 / 2 pi (MHz)" pi2 %.0f
             low_margin "w_aux / beta w_u" 1 %.2f
             high_margin "w_p2 / w_aux" 1 %.2f
+            loop_low_margin "local loop crossover / beta w_u" 1 %.2f
             loop_margin "local loop phase margin (deg)" 1 %.1f
             cc "Cc (fF)" 1e-15 %.1f
             cpar "C_par (fF)" 1e-15 %.1f
@@ -443,11 +454,14 @@ proc sizer::report_text {sizing} {
             level "output level needed (V)" 1 %.3f
             reach_low "lowest output in saturation (V)" 1 %.3f
             reach_high "highest output in saturation (V)" 1 %.3f
+            {shifts fold} "input node shift for 1% more fold current (mV)" 1e-3 %.2f
+            {shifts tail} "input node shift for 1% more tail current (mV)" 1e-3 %.2f
+            {shifts load} "input node shift for 1% more load current (mV)" 1e-3 %.2f
         }
         foreach {key label scale format} $rows {
             set cells {}
             foreach corner $corners {
-                set value [dict get $results $corner boosters $name $key]
+                set value [dict get $results $corner boosters $name {*}$key]
                 set divisor [expr {$scale eq "pi2" ? $pi2 : $scale}]
                 lappend cells [format $format [expr {$value / $divisor}]]
             }
@@ -484,9 +498,14 @@ proc sizer::corners_text {sizing} {
             foreach key {tail fold cascode load reference} {
                 lappend bias $key [format %.5f [booster::real $name $vdd [dict get $booster bias $key]]]
             }
-            lappend lines [format "        %s {bias {%s} a0 %.5g waux %.5g loop_margin %.3f low_margin %.4f high_margin %.4f}" \
-                $name $bias [dict get $booster a0] [dict get $booster waux] [dict get $booster loop_margin] \
-                [dict get $booster low_margin] [dict get $booster high_margin]]
+            set shifts {}
+            dict for {key value} [dict get $booster shifts] {
+                lappend shifts $key [format %.5g $value]
+            }
+            lappend lines [format "        %s {bias {%s} a0 %.5g waux %.5g loop_crossing %.5g loop_margin %.3f low_margin %.4f high_margin %.4f fold_gm_id %.4f shifts {%s}}" \
+                $name $bias [dict get $booster a0] [dict get $booster waux] [dict get $booster loop_crossing] \
+                [dict get $booster loop_margin] [dict get $booster low_margin] [dict get $booster high_margin] \
+                [expr {[dict get $booster points fold gm] / [dict get $booster points fold current]}] $shifts]
         }
         lappend lines "    \}"
     }

@@ -57,12 +57,14 @@ dict set targets boosters {
 }
 
 # Booster design targets: the load current against an input device's,
-# Cc against the parasitic load of the output, the least w_aux over
-# beta w_u, the local loop's phase margin, the wiring on each booster node,
-# and the main amplifier's gain margin over its row
+# Cc against the parasitic load of the output, the least w_aux and the
+# least local-loop crossover over beta w_u, the local loop's phase margin,
+# the wiring on each booster node, and the main amplifier's gain margin
+# over its row
 dict set targets booster_load_ratio 0.3
 dict set targets cc_ratio 3.0
 dict set targets aux_low_ratio 1.5
+dict set targets loop_low_ratio 1.2
 dict set targets booster_margin_deg 60.0
 dict set targets wiring_cap 5e-15
 dict set targets gain_margin_db 3.0

@@ -80,6 +80,12 @@ test booster-cc-above {a Cc just above three times C_par is accepted} -body {
 } -result ok
 
 # Local loop margin either side of 60 deg
+test booster-loop-low-past {a local loop crossing just below 1.2 beta w_u is refused} -body {
+    booster_refusal booster_n tt [booster_case booster_n tt loop_low_margin 1.199]
+} -match glob -result "booster_n's local loop crosses unity at * at tt, less than 1.2 times beta w_u"
+test booster-loop-low-inside {a local loop crossing just above 1.2 beta w_u is accepted} -body {
+    booster_refusal booster_n tt [booster_case booster_n tt loop_low_margin 1.201]
+} -result ok
 test booster-margin-59 {a local loop with 59 deg is refused} -body {
     booster_refusal booster_n tt [booster_case booster_n tt loop_margin 59.0]
 } -result "booster_n's local loop keeps 59.0 deg of phase margin at tt, less than 60 deg"
@@ -128,6 +134,21 @@ foreach name {booster_p booster_n} {
     }
 }
 
+# Fold headroom at every process and temperature
+foreach name {booster_p booster_n} {
+    set sizes [dict get $sizer_result boosters $name]
+    lassign [dict get $sizer_result levels $name fold] fold_at fold_spare
+    test booster-fold-past-$name "a fold margin 10 mV past the tightest crossing is refused ($name)" -body {
+        set tight [dict replace $targets saturation_margin [expr {[dict get $targets saturation_margin] + $fold_spare + 0.010}]]
+        catch {booster::check_fold sky130 $tight $name $sizes} message
+        set message
+    } -match glob -result "the fold of $name leaves saturation at $fold_at: *"
+    test booster-fold-inside-$name "a fold margin 10 mV inside the tightest crossing is accepted ($name)" -body {
+        set tight [dict replace $targets saturation_margin [expr {[dict get $targets saturation_margin] + $fold_spare - 0.010}]]
+        lindex [booster::check_fold sky130 $tight $name $sizes] 0
+    } -result $fold_at
+}
+
 # MIM capacitance by hand, 2 fF/um2 over the plate widened by 0.15 um
 test booster-mim-hand {a 10 um square plate is 206 fF at typical and 11.5% more at high} -body {
     list [format %.2f [expr {[booster::mim 10 10 {cap typical}] * 1e15}]] \
@@ -174,29 +195,33 @@ test booster-netlist-missing-sizes {a missing sizes file stops the netlist write
 
 # Bench comparison and its inputs
 puts "tests: booster bench"
-set bench_prediction {a0 100.0 waux 1.2566370614e9}
+set bench_prediction {a0 100.0 waux 1.2566370614e9 loop_crossing 1.0053096491e9}
 test bench-gain-past {a gain 11% below the sizer's fails, 9% passes} -body {
-    list [llength [bench::compare {dc_gain 89.0 waux_mhz 200.0 input_cm_error_mv 0.1 loop_margin_deg 70} $bench_prediction]] \
-        [llength [bench::compare {dc_gain 91.0 waux_mhz 200.0 input_cm_error_mv 0.1 loop_margin_deg 70} $bench_prediction]]
+    list [llength [bench::compare {dc_gain 89.0 waux_mhz 200.0 input_cm_error_mv 0.1 loop_mhz 160.0 loop_margin_deg 70} $bench_prediction]] \
+        [llength [bench::compare {dc_gain 91.0 waux_mhz 200.0 input_cm_error_mv 0.1 loop_mhz 160.0 loop_margin_deg 70} $bench_prediction]]
 } -result {1 0}
 test bench-waux-past {a w_aux 11% above the sizer's fails, 9% passes} -body {
-    list [llength [bench::compare {dc_gain 100.0 waux_mhz 222.0 input_cm_error_mv 0.1 loop_margin_deg 70} $bench_prediction]] \
-        [llength [bench::compare {dc_gain 100.0 waux_mhz 218.0 input_cm_error_mv 0.1 loop_margin_deg 70} $bench_prediction]]
+    list [llength [bench::compare {dc_gain 100.0 waux_mhz 222.0 input_cm_error_mv 0.1 loop_mhz 160.0 loop_margin_deg 70} $bench_prediction]] \
+        [llength [bench::compare {dc_gain 100.0 waux_mhz 218.0 input_cm_error_mv 0.1 loop_mhz 160.0 loop_margin_deg 70} $bench_prediction]]
 } -result {1 0}
 test bench-input-cm-past {an input common mode 5.1 mV off fails, 4.9 mV passes, either sign} -body {
-    list [llength [bench::compare {dc_gain 100.0 waux_mhz 200.0 input_cm_error_mv -5.1 loop_margin_deg 70} $bench_prediction]] \
-        [llength [bench::compare {dc_gain 100.0 waux_mhz 200.0 input_cm_error_mv 4.9 loop_margin_deg 70} $bench_prediction]]
+    list [llength [bench::compare {dc_gain 100.0 waux_mhz 200.0 input_cm_error_mv -5.1 loop_mhz 160.0 loop_margin_deg 70} $bench_prediction]] \
+        [llength [bench::compare {dc_gain 100.0 waux_mhz 200.0 input_cm_error_mv 4.9 loop_mhz 160.0 loop_margin_deg 70} $bench_prediction]]
 } -result {1 0}
 test bench-margin-past {a measured loop margin of 59 deg fails, 61 passes} -body {
-    list [llength [bench::compare {dc_gain 100.0 waux_mhz 200.0 input_cm_error_mv 0.1 loop_margin_deg 59} $bench_prediction]] \
-        [llength [bench::compare {dc_gain 100.0 waux_mhz 200.0 input_cm_error_mv 0.1 loop_margin_deg 61} $bench_prediction]]
+    list [llength [bench::compare {dc_gain 100.0 waux_mhz 200.0 input_cm_error_mv 0.1 loop_mhz 160.0 loop_margin_deg 59} $bench_prediction]] \
+        [llength [bench::compare {dc_gain 100.0 waux_mhz 200.0 input_cm_error_mv 0.1 loop_mhz 160.0 loop_margin_deg 61} $bench_prediction]]
+} -result {1 0}
+test bench-loop-past {a local loop crossover 11% below the sizer's fails, 9% passes} -body {
+    list [llength [bench::compare {dc_gain 100.0 waux_mhz 200.0 input_cm_error_mv 0.1 loop_mhz 142.0 loop_margin_deg 70} $bench_prediction]] \
+        [llength [bench::compare {dc_gain 100.0 waux_mhz 200.0 input_cm_error_mv 0.1 loop_mhz 146.0 loop_margin_deg 70} $bench_prediction]]
 } -result {1 0}
 test bench-parse-missing {a run that prints no w_aux is refused} -body {
-    catch {bench::parse "input_cm_error_mv = 0.1\ndc_gain = 100\ndc_gain_db = 40\nloop_margin_deg = 70\n"} message
+    catch {bench::parse "input_cm_error_mv = 0.1\ndc_gain = 100\ndc_gain_db = 40\nloop_mhz = 150\nloop_margin_deg = 70\n"} message
     set message
 } -result {the run printed no waux_mhz}
 test bench-parse-garbled {a garbled figure is refused} -body {
-    catch {bench::parse "input_cm_error_mv = 0.1\ndc_gain = 1OO\ndc_gain_db = 40\nwaux_mhz = 200\nloop_margin_deg = 70\n"} message
+    catch {bench::parse "input_cm_error_mv = 0.1\ndc_gain = 1OO\ndc_gain_db = 40\nwaux_mhz = 200\nloop_mhz = 150\nloop_margin_deg = 70\n"} message
     set message
 } -result {the run printed no dc_gain}
 test bench-predictions-missing {a missing prediction file is refused} -body {
@@ -212,10 +237,29 @@ foreach name {booster_p booster_n} {
         set corners [bench::read_corners $predictions]
         set measured [bench::run $corners tt $name [file join $booster_scratch ${name}_tt]]
         set predicted [dict get $corners tt $name]
-        puts [format "tests: %s at tt, gain %.1f against %.1f, w_aux %.1f MHz against %.1f MHz, input common mode %.2f mV off, loop margin %.1f deg against %.1f deg" \
+        puts [format "tests: %s at tt, gain %.1f against %.1f, w_aux %.1f MHz against %.1f MHz, loop crossover %.1f MHz against %.1f MHz, input common mode %.2f mV off, loop margin %.1f deg against %.1f deg" \
             $name [dict get $measured dc_gain] [dict get $predicted a0] [dict get $measured waux_mhz] \
-            [expr {[dict get $predicted waux] / (2 * acos(-1)) / 1e6}] [dict get $measured input_cm_error_mv] \
+            [expr {[dict get $predicted waux] / (2 * acos(-1)) / 1e6}] [dict get $measured loop_mhz] \
+            [expr {[dict get $predicted loop_crossing] / (2 * acos(-1)) / 1e6}] [dict get $measured input_cm_error_mv] \
             [dict get $measured loop_margin_deg] [dict get $predicted loop_margin]]
         bench::compare $measured $predicted
     } -result {}
+}
+
+# Input-node shift for 1% more fold current against a second run with the
+# fold's gate moved by 0.01 / (gm/ID), which is 1% more current
+foreach name {booster_p booster_n} {
+    test booster-shift-second-simulation-$name "$name's input node moves as the sizer predicts for 1% more fold current" -body {
+        set corners [bench::read_corners [file join $booster_scratch corners.tcl]]
+        set base [bench::run $corners tt $name [file join $booster_scratch ${name}_base]]
+        set entry [dict get $corners tt $name]
+        set step [expr {0.01 / [dict get $entry fold_gm_id]}]
+        set gate [dict get $entry bias fold]
+        dict set corners tt $name bias fold [expr {$name eq "booster_p" ? $gate + $step : $gate - $step}]
+        set moved [bench::run $corners tt $name [file join $booster_scratch ${name}_fold]]
+        set shift [expr {[dict get $moved input_cm_error_mv] - [dict get $base input_cm_error_mv]}]
+        set predicted [expr {[dict get $entry shifts fold] * 1e3}]
+        puts [format "tests: %s input node moves %.2f mV for 1%% more fold current, against %.2f mV predicted" $name $shift $predicted]
+        expr {abs($shift / $predicted - 1) < 0.25}
+    } -result 1
 }

@@ -154,7 +154,7 @@ The plots need gnuplot with the pngcairo or png terminal. `sizer/plots.tcl` stop
 4. The boosters are sized on the main amplifier's predictions, as described under Boosters below.
 5. The figures are predicted again at every corner with both boosters in place. A binding row that misses at any corner, a gain less than 3 dB over its row, a device that leaves saturation, a booster outside its window or its loop margin, or slewing and booster recovery longer than the 5 ns allowance stops the sizer with a message that names the row or booster, the corner and the figure, and no file is written.
 
-`design/boost_ota.sizes` holds the sizes, currents and node voltages of every device class and booster, the switches, Cs, Cp and vcm. It is committed, and CI fails when `make size` writes it differently. `build/sizing/report.md` lists the predicted figures at every corner beside their limits, with a table for each booster, and `build/sizing/corners.tcl` holds the biases and predictions of every corner for the booster bench. The effective load of equation 12 includes the cascodes' drains and the hold switch. The DC gain uses each booster's own gain at each corner. The phase margin is read where the loop gain crosses unity, with the boosted output impedance at that frequency (the booster doublet), the folding-node pole and the switch pole. In the run behind the committed sizes (`make size`, 24 s of CPU), the worst corners predict 77.8 dB of gain (ff_hot), f_u of 92.0 MHz (fs_hot), 74.0 deg of phase margin (sf_cold), 29.5 ns of settling (fs_hot), 13.6 nV/rtHz at 1 MHz (fs_hot) and 0.496 mA from vdd (every corner, with the bias and CMFB estimated).
+`design/boost_ota.sizes` holds the sizes, currents and node voltages of every device class and booster, the switches, Cs, Cp and vcm. It is committed, and CI fails when `make size` writes it differently. `build/sizing/report.md` lists the predicted figures at every corner beside their limits, with a table for each booster, and `build/sizing/corners.tcl` holds the biases and predictions of every corner for the booster bench. The effective load of equation 12 includes the cascodes' drains and the hold switch. The DC gain uses each booster's own gain at each corner. The phase margin is read where the loop gain crosses unity, with the boosted output impedance at that frequency (the booster doublet), the folding-node pole and the switch pole. In the run behind the committed sizes (`make size`, 21 s of CPU), the worst corners predict 77.8 dB of gain (ff_hot), f_u of 92.0 MHz (fs_hot), 74.0 deg of phase margin (sf_cold), 29.5 ns of settling (fs_hot), 13.6 nV/rtHz at 1 MHz (fs_hot) and 0.496 mA from vdd (every corner, with the bias and CMFB estimated).
 
 ## Boosters
 
@@ -175,21 +175,25 @@ The references and biases are ports until bias_gen makes them. The sizer sizes e
 1. The output travel in the step is read from the tables at the worst of the 45 crossings of process, temperature and supply. For booster_p the starved cascode falls to 1% of its current and the other carries twice its own, for booster_n the current stays and the outputs move by half the step.
 2. The input current is the larger of what the slew condition asks, (Cc + C_par) times the fall over one main time constant beta w_u, and what keeps w_aux at least 1.5 times beta w_u. The load carries 0.3 of it and must meet the same condition for the rise. Cc is the smallest square plate (0.5 um steps) that is at least three times C_par at every corner, with the kit's cap corners.
 3. gm_aux is the input device's gm times the share of its current that reaches the cascode, and A_aux is gm_aux times the output resistance. C_par is the main cascode's gate, of which Cgs counts only for the swing that its source does not follow at w_aux, and the booster's own drains and 5 fF of wiring. w_aux = gm_aux / (Cc + C_par) must lie between beta w_u and the cascode's source pole (w_p2 for booster_p) at every corner.
-4. The local loop, the booster's output pole, its own folding-node pole and the cascode's source pole, must keep 60 deg of phase margin at every corner.
-5. Both output branches must hold the cascode gate level, at the normal and at twice the cascode current, with every device 50 mV past its vdsat at all 45 crossings. The worst level that a branch cannot hold is refused with the booster, the crossing and the level.
+4. The local loop, the booster's output pole, its own folding-node pole and the cascode's source pole with the cascode's follower gain, must keep 60 deg of phase margin and cross over at 1.2 times beta w_u or more at every corner.
+5. Both output branches must hold the cascode gate level, at the normal and at twice the cascode current, with every device 50 mV past its vdsat at all 45 crossings. The worst level that a branch cannot hold is refused with the booster, the crossing and the level. The fold's drain node is placed for the largest vdsat of any process and temperature, and checked there.
 
-The committed sizing gives booster_p 10.0 uA in each input device and a 6.0 um square Cc (75.6 fF at tt), and booster_n 19.8 uA and a 13.5 um square Cc (372.6 fF). Over the corners the boosters predict 36.1 to 44.3 dB (booster_p) and 35.7 to 42.7 dB (booster_n), w_aux at 3.4 to 4.0 and 1.6 to 2.0 times beta w_u, 10.3 to 11.4 and 13.3 to 19.8 times below the upper edge, and 65.6 and 73.6 deg of local loop margin at the least (`make size`).
+Because no loop gain acts on the ratio of the booster's currents, the input nodes sit at `ref` only as well as the bias sets those currents. The report gives the input-node shift for 1% more fold, tail and load current at every corner, about 1.2 to 1.9 mV per 1% of fold current, which the bias of the block must keep small.
+
+The committed sizing gives booster_p 10.05 uA in each input device and a 6.0 um square Cc (75.6 fF at tt), and booster_n 19.89 uA and a 13.5 um square Cc (372.6 fF). Over the corners the boosters predict 36.1 to 44.3 dB (booster_p) and 35.7 to 42.7 dB (booster_n), w_aux at 3.4 to 4.1 and 1.6 to 2.0 times beta w_u, 10.3 to 11.4 and 13.3 to 19.8 times below the upper edge, local loop crossovers at 2.47 and 1.20 times beta w_u at the least, and 68.1 and 76.2 deg of local loop margin at the least (`make size`).
 
 ### Booster bench
 
-`make booster` runs `benches/booster.tcl`, which runs the decks `benches/booster_p.spice` and `benches/booster_n.spice` with ngspice at tt and at the corner where the booster's window is tightest. Each deck holds one booster with the main cascodes at their sized widths as its load, their drains on vcm, and the main sinks and pair (or the main PMOS sources) on the booster's input nodes, all biased at the sizer's gate voltages of that corner. A 1 MH inductor closes the booster's loop at DC and opens it for AC, so the operating point is the closed loop's and one AC run gives the booster's own gain and the local loop gain. The run fails when the DC gain or w_aux differs from the sizer by more than 10%, when the input common mode sits more than 5 mV from `ref`, or when the local loop keeps less than 60 deg.
+`make booster` runs `benches/booster.tcl`, which runs the decks `benches/booster_p.spice` and `benches/booster_n.spice` with ngspice at tt and at the corner where the booster's window is tightest. Each deck holds one booster with the main cascodes at their sized widths as its load, their drains on vcm, and the main sinks and pair (or the main PMOS sources) on the booster's input nodes, all biased at the sizer's gate voltages of that corner. A 1 MH inductor closes the booster's loop at DC and opens it for AC, so the operating point is the closed loop's and one AC run gives the booster's own gain and the local loop gain. The run fails when the DC gain, w_aux or the local loop's crossover differs from the sizer by more than 10%, when the input common mode sits more than 5 mV from `ref`, or when the local loop keeps less than 60 deg.
 
-| Booster | Corner | DC gain | Predicted | w_aux (MHz) | Predicted | Input common mode (mV) | Loop margin (deg) |
-|---|---|---|---|---|---|---|---|
-| booster_p | tt | 128.0 | 127.5 | 197.4 | 195.5 | -0.06 | 70.4 |
-| booster_p | ss_hot | 76.3 | 75.9 | 157.0 | 159.7 | -0.04 | 71.8 |
-| booster_n | tt | 112.2 | 111.6 | 94.9 | 96.1 | -0.06 | 77.7 |
-| booster_n | ss_hot | 102.4 | 102.3 | 74.7 | 76.5 | -0.02 | 79.2 |
+| Booster | Corner | DC gain | Predicted | w_aux (MHz) | Predicted | Loop crossover (MHz) | Predicted | Input common mode (mV) | Loop margin (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| booster_p | tt | 128.0 | 127.4 | 197.7 | 195.8 | 156.4 | 145.9 | -0.04 | 70.4 |
+| booster_p | ss_hot | 76.3 | 75.8 | 157.2 | 160.0 | 121.8 | 117.1 | -0.02 | 71.8 |
+| booster_n | tt | 112.1 | 111.5 | 95.1 | 96.3 | 73.8 | 72.7 | -0.04 | 77.7 |
+| booster_n | ss_hot | 102.3 | 102.2 | 74.8 | 76.6 | 56.8 | 56.9 | -0.02 | 79.2 |
+
+The sizer's figures include 5 fF of wiring on each booster node, which the schematic bench does not have, so its predicted crossovers read a few percent low.
 
 The figures above are from `make booster` on the committed sizes. The bench's main devices come from `netlist/main_devices.spice`, which `netlist/make.tcl` types from the sizes file as one cell for each class.
 
