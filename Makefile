@@ -17,7 +17,7 @@ TABLE_STAMPS := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),$(TABLES
 TABLE_SOURCES := design/devices.tcl characterise/common.tcl
 JOBS ?= $(shell nproc)
 
-.PHONY: all layout netlist check tables plots size booster unit test signoff clean
+.PHONY: all layout netlist check tables plots size booster op startup unit test signoff clean
 
 all: tables size layout netlist plots signoff
 
@@ -42,6 +42,15 @@ netlist:
 # against the sizer's gain and w_aux
 booster: size netlist
 	@SECONDS=0; tclsh benches/booster.tcl && echo "stage booster: $${SECONDS} s"
+
+# VDS - Vdsat of every device of the block at every locked corner, and the
+# supply current against the sizer's
+op: size netlist
+	@SECONDS=0; tclsh benches/op.tcl && echo "stage op: $${SECONDS} s"
+
+# Supply ramp at ss_cold and ff_cold against the DC solution
+startup: size netlist
+	@SECONDS=0; tclsh benches/startup.tcl && echo "stage startup: $${SECONDS} s"
 
 # Guard rings and dummies of the built pair, and the tap pieces
 check: layout
@@ -77,7 +86,7 @@ unit: layout netlist tables
 signoff: layout netlist
 	@SECONDS=0; signoff run $(CONFIG); status=$$?; echo "stage signoff: $${SECONDS} s"; exit $$status
 
-test: tables size layout netlist check booster plots unit signoff
+test: tables size layout netlist check booster op startup plots unit signoff
 
 clean:
 	rm -rf build

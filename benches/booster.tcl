@@ -4,6 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+source [file join $root benches operating.tcl]
 
 namespace eval bench {
     # Agreement that the second simulation must reach
@@ -12,6 +13,7 @@ namespace eval bench {
     variable input_cm_limit_mv 5.0
     variable loop_tolerance 0.10
     variable loop_margin_deg 60.0
+    variable shift_tolerance_mv 1.0
     variable figures {input_cm_error_mv dc_gain dc_gain_db waux_mhz loop_mhz loop_margin_deg}
 }
 
@@ -27,43 +29,10 @@ proc bench::read_corners {path} {
     return $corners
 }
 
-# Model lines of one corner. The kit pairs its passive corners with
-# typical transistors only, so the passive files of a section are swapped
-# for the corner's own.
-proc bench::models {library process res cap} {
-    set channel [open $library]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line -indices "^\\.lib $process\[ \t\]*\$" $text range]} {
-        error "$library has no section $process"
-    }
-    set start [expr {[lindex $range 1] + 1}]
-    set end [string first "\n.endl" $text $start]
-    if {$end < 0} {
-        error "section $process of $library has no end"
-    }
-    set body [string range $text $start $end]
-    set folder [file dirname $library]
-    set lines {}
-    foreach line [split $body \n] {
-        if {[string match ".include *" $line]} {
-            lappend lines ".include [file join $folder [string trim [lindex $line 1] \"']]"
-        } elseif {[string match ".*" $line]} {
-            lappend lines $line
-        }
-    }
-    set text [join $lines \n]
-    if {$res ne "typical" || $cap ne "typical"} {
-        if {![string match *res_nom* $text]} {
-            error "section $process of $library names no passive corner to swap"
-        }
-        set text [string map [list res_nom res_$res cap_nom cap_$cap res_typical__cap_typical res_${res}__cap_$cap] $text]
-    }
-    return $text
-}
-
-# Parameters of one booster's deck at one corner
-proc bench::parameters {corners corner name} {
+# Parameters of one booster's deck at one corner, with the gate voltages
+# of one set: bias, from bias_gen, or design_bias, which give the booster
+# its design currents
+proc bench::parameters {corners corner name {set bias}} {
     set entry [dict get $corners $corner]
     set main [dict get $entry main]
     set booster [dict get $entry $name]
@@ -75,9 +44,9 @@ proc bench::parameters {corners corner name} {
     } else {
         dict set values source_gate [dict get $main source_gate]
     }
-    dict set values reference [dict get $booster bias reference]
+    dict set values reference [dict get $booster $set reference]
     foreach key {tail fold cascode load} {
-        dict set values bias_$key [dict get $booster bias $key]
+        dict set values bias_$key [dict get $booster $set $key]
     }
     return $values
 }
@@ -96,15 +65,15 @@ proc bench::parse {text} {
 }
 
 # One run of one booster at one corner, in its own folder
-proc bench::run {corners corner name folder} {
+proc bench::run {corners corner name folder {set bias}} {
     global root library
     set deck_path [file join $root benches $name.spice]
     set channel [open $deck_path]
     set lines [split [read $channel] \n]
     close $channel
     lassign [dict get $corners $corner corner] process temp res cap
-    set header [list [lindex $lines 0] [models $library $process $res $cap] ".temp $temp"]
-    dict for {key value} [parameters $corners $corner $name] {
+    set header [list [lindex $lines 0] [operating::models $library $process $res $cap] ".temp $temp"]
+    dict for {key value} [parameters $corners $corner $name $set] {
         lappend header ".param $key=$value"
     }
     lappend header ".include [file join $root netlist $name.spice]" ".include [file join $root netlist main_devices.spice]"
@@ -127,6 +96,19 @@ proc bench::run {corners corner name folder} {
         error "ngspice failed on $name at $corner: [lindex [split [string trim $output] \n] end]"
     }
     parse $output
+}
+
+# Problem of a run on bias_gen's voltages: its input common mode must sit
+# where the sizer puts it, from the currents that the bias delivers
+proc bench::compare_shift {measured predicted} {
+    variable shift_tolerance_mv
+    set expected [expr {[dict get $predicted input_shift] * 1e3}]
+    set error [expr {[dict get $measured input_cm_error_mv] - $expected}]
+    if {abs($error) > $shift_tolerance_mv} {
+        return [list [format "on the bias, the input common mode sits %.2f mV from its reference, %.2f mV from the sizer's %.2f mV" \
+            [dict get $measured input_cm_error_mv] $error $expected]]
+    }
+    return {}
 }
 
 # Problems of one run against the prediction
@@ -199,8 +181,12 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         puts stderr "booster: $corners"
         exit 2
     }
+    # Each corner runs twice: on bias_gen's voltages for the gain, w_aux,
+    # the local loop and the input node against the sizer, and on the
+    # design gate voltages for the input node against its reference
     set failed 0
-    puts [format "%-10s %-8s %8s %9s %9s %9s %9s %9s %7s %7s" booster corner gain predicted "w_aux" predicted "loop" predicted "cm mV" margin]
+    puts [format "%-10s %-8s %8s %9s %9s %9s %9s %9s %7s %7s %9s %7s" booster corner gain predicted "w_aux" predicted \
+        "loop" predicted "cm mV" margin "cm bias" predicted]
     foreach name $boosters {
         set list $chosen
         if {$list eq ""} {
@@ -211,17 +197,22 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
                 puts stderr "booster: no prediction at corner $corner"
                 exit 2
             }
-            if {[catch {bench::run $corners $corner $name [file join $work ${name}_$corner]} measured]} {
-                puts stderr "booster: $measured"
+            if {[catch {
+                set measured [bench::run $corners $corner $name [file join $work ${name}_$corner] bias]
+                set design [bench::run $corners $corner $name [file join $work ${name}_${corner}_design] design_bias]
+            } message]} {
+                puts stderr "booster: $message"
                 exit 2
             }
             set predicted [dict get $corners $corner $name]
-            puts [format "%-10s %-8s %8.1f %9.1f %9.1f %9.1f %9.1f %9.1f %7.2f %7.1f" $name $corner \
+            puts [format "%-10s %-8s %8.1f %9.1f %9.1f %9.1f %9.1f %9.1f %7.2f %7.1f %9.2f %7.2f" $name $corner \
                 [dict get $measured dc_gain] [dict get $predicted a0] [dict get $measured waux_mhz] \
                 [expr {[dict get $predicted waux] / (2 * acos(-1)) / 1e6}] [dict get $measured loop_mhz] \
                 [expr {[dict get $predicted loop_crossing] / (2 * acos(-1)) / 1e6}] \
-                [dict get $measured input_cm_error_mv] [dict get $measured loop_margin_deg]]
-            foreach problem [bench::compare $measured $predicted] {
+                [dict get $design input_cm_error_mv] [dict get $measured loop_margin_deg] \
+                [dict get $measured input_cm_error_mv] [expr {[dict get $predicted input_shift] * 1e3}]]
+            set problems [bench::compare [dict replace $measured input_cm_error_mv [dict get $design input_cm_error_mv]] $predicted]
+            foreach problem [concat $problems [bench::compare_shift $measured $predicted]] {
                 puts "booster: FAIL $name at $corner: $problem"
                 set failed 1
             }

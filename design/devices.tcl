@@ -7,7 +7,7 @@
 # The native device has models only from L = 0.5 um to just below 0.908 um
 # (its upper bin ends at 0.9079999 um), so its longest drawable length on the
 # 5 nm grid is 0.905 um. It is swept from a negative gate voltage and out
-# to 0.9 V of body bias, where a follower on the upper outputs sits. The
+# to 1.1 V of body bias, where a CMFB follower on the highest output sits. The
 # input pair's well is tied to vdd, so at 1.5 V its body bias reaches about
 # 1.05 V, and an S/H switch passing 0.9 V has its body 0.9 V from its
 # source, so the lvt tables go out to 1.2 V and 1.0 V.
@@ -35,7 +35,7 @@ set devices {
         width 5.0
         lengths {0.5 0.7 0.8 0.905}
         vgs_start -0.5
-        body_biases {0.0 0.2 0.4 0.7 0.9}
+        body_biases {0.0 0.2 0.4 0.7 0.9 1.1}
         model_lengths {0.5 0.9079999}
         bins {{0.5 0.6} {0.6 0.9079999}}
     }

@@ -91,7 +91,7 @@ A second reading of the plan raised three cases. Each was run as a short behavio
      - The PMOS half of the complementary CMFB followers has no headroom at 1.3 V. In ``follower_headroom`` at sf, -40 C a pfet_01v8_lvt follower at 1 uA/um leaves 59 mV for its current source with its gate at 0.6 V and is off above 0.61 V. An nfet_01v8_lvt follower leaves 2 to 107 mV at 0.6 V over five corners. In ``follower_sense`` the complementary network leaves 18.6 to 35.3 mV of output common-mode error at 0.4 V differential, and matched nfet_03v3_nvt followers at L = 0.9 um leave at most 0.63 mV.
      - high
      - The CMFB senses outp, outn and vcm with matched nfet_03v3_nvt followers only, and each follower's current source keeps at least 0.15 V for outputs from 0.35 to 0.9 V at 1.3 V and every corner. This is a change to the plan, reviewed below.
-     - Not built yet (``plan:cell:cmfb``, ``plan:sizer:nvt_followers``).
+     - Built in the schematic. ``cmfb::check`` keeps each follower's sink at 0.15 V and its vdsat and margin at the 15 crossings at 1.3 V over the output range that the amplifier has (0.423 to 0.847 V in ``make size``). ``cmfb-floor-past`` and ``cmfb-floor-inside`` try the floor 10 mV either side.
 
 Review of the native-follower CMFB
 ----------------------------------
@@ -111,7 +111,7 @@ The change of case S3 was given to one reviewer with the requirements and the pl
      - Native followers pass the outputs almost unshifted (0.18 to 0.82 V over the corners, 0.38 to 0.57 V at vcm). An nfet_01v8_lvt error pair keeps 0.15 V on its tail only above 0.72 V of input at sf, -40 C, so the kept error amplifier's NMOS half draws 2.3 of 10 uA at 0.5 V.
      - high
      - The error amplifier takes PMOS inputs only, and a headroom row keeps the reference follower's output below vdd - 0.15 V - VSG at sf, -40 C, 1.3 V. The cmfb bench runs at that corner.
-     - Not built yet (``plan:cell:cmfb``).
+     - Replaced by B4. The sense pairs are native, and the check of the whole stack at every crossing stands in place of the PMOS-input rule. The cmfb bench is not built yet (``boost_ota:spec:cmfb_error*``).
    * - C2
      - The followers run at VGS from -0.02 to 0.27 V and VSB up to 0.82 V, outside a table that starts at VGS = 0 and stops at VSB = 0.7 V.
      - medium
@@ -121,12 +121,12 @@ The change of case S3 was given to one reviewer with the requirements and the pl
      - Follower mismatch alone nearly fills the 10 mV cmfb_error row: with A_VT of about 8 mV um the sensed common mode has a sigma of 3.7 mV at W = 5 um and 3.1 mV at W = 10 um (L = 0.9 um, 40 samples).
      - medium
      - The followers get at least 20 um2 of gate each and a common-centroid placement with the reference in the middle, and the offset run prints the output common mode. The project's own mismatch run gives A_VT of 6.9 to 8.4 mV um for nfet_03v3_nvt (``make tables``, 100 samples at L = 0.5 and 0.905 um, seed 20261225).
-     - Not built yet (``plan:cell:cmfb``, ``boost_ota:spec:offset*``).
+     - Partly built. Each follower has 22.6 um2 of gate (5 fingers of 5 um, L = 0.905 um), and the sizer refuses less than 20 um2. The placement (``plan:layout:cmfb``) and the offset run (``boost_ota:spec:offset*``) are not built yet.
    * - C4
      - A 3.3 V native device needs thick-oxide diffusion and gate rules, an MV tap, and 0.825 um from MV diffusion to every low-voltage n-well. None of the leaf cells has these.
      - medium
      - A follower unit and an MV tap segment are drawn as leaf cells, the three followers share one HVI island clear of the pair's n-well ring, and full DRC runs on the CMFB as soon as it is drawn.
-     - Not built yet (``plan:cell:cmfb``).
+     - Not built yet (``plan:cell:follower_unit``, ``plan:cell:mv_tap_segment``, ``plan:layout:cmfb``).
    * - C5
      - L = 0.9 um is 8 nm below the end of the native models (0.9079999 um), so a 1% longer cascode-style fault or one grid step more leaves the models.
      - low
@@ -171,7 +171,7 @@ Before the boosters were designed, one more reviewer worked the booster, bias an
      - An lvt NMOS sense stage has no tail voltage left at fs, -40 C, and an lvt PMOS one needs 1.35 V at sf, 85 C, behind native followers whose outputs run from 0.4 to 1.1 V.
      - high
      - The sense stage uses devices whose threshold tracks the followers, and the sizer checks the whole CMFB stack at every crossing at 1.3 V.
-     - Not built yet (``plan:cell:cmfb``, ``plan:sizer:nvt_followers``).
+     - Built. Two nfet_03v3_nvt pairs sense the followers, and ``cmfb::check`` runs before the CMFB is sized and again with the boosters in place. The committed sizing is tightest at sf, -40 C, in the device of pair 2 on load A, with the outputs at 0.433 V and 8 mV to spare (``make size``).
    * - B5
      - The NMOS cascode gate is highest at fs, -40 C, 1.3 V, which no locked corner holds.
      - medium
@@ -196,7 +196,7 @@ The plan leaves the boosters' circuit and their common-mode loops open. The circ
      - Each booster holds its input nodes only as well as its bias currents match, because no loop gain acts on their ratio. About 2 mV per 1% of fold current, and with diode replicas xp runs from 40 mV below to 29 mV above its reference over the crossings. At sf, 85 C, 1.3 V the main sink is then 5 mV short of saturation.
      - medium
      - The sizer predicts the input-node shift for 1% more fold, tail and load current at every corner and prints it (1.4 to 1.9 mV for booster_p, 1.2 to 1.6 mV for booster_n per 1% of fold current). The booster bench biases at the sizer's gate voltages and holds the inputs within 0.06 mV. The bias that keeps the ratios at every crossing, replicas at each current source's own drain voltage, is bias_gen's, and the sizer must solve the input nodes at every crossing with it in place.
-     - ``booster-shift-second-simulation-*`` (booster_p moves 1.63 mV against 1.68 mV predicted at tt, booster_n 1.37 mV against 1.42 mV). The replica bias is not built yet (``plan:cell:bias_gen``).
+     - ``booster-shift-second-simulation-*`` (booster_p moves -1.70 mV against -1.73 mV predicted at tt, booster_n 1.33 mV against 1.37 mV, in ``make unit``). bias_gen holds each current source's replica at the source's own drain voltage, and the sizer solves the input nodes with the currents that it delivers at every corner: up to 7.0 mV from the reference for booster_p (fs_hot) and 14.3 mV for booster_n (ss_cold). ``make booster`` runs each booster on bias_gen's voltages at tt and ss_hot and finds its input node within 0.26 mV of that prediction.
    * - P2
      - booster_n's source and cascode share vdd minus the PMOS cascode gate, 0.43 V at fs, 85 C, 1.5 V, which does not grow with vdd. In the reviewer's sizing both were short of saturation there.
      - medium

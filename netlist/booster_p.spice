@@ -2,27 +2,44 @@
 * Written by netlist/make.tcl from design/boost_ota.sizes; edit that, not this file.
 .subckt booster_p inp inn outp outn ref vtail vfold vcas vload vdd vss
 * tail
-XT0 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT1 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT2 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT3 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT4 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT5 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT6 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT7 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT8 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT9 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT10 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT11 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT0 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT1 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT2 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT3 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT4 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT5 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT6 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT7 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT8 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT9 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT10 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT11 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT12 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT13 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT14 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT15 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT16 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT17 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT18 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT19 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT20 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT21 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT22 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT23 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT24 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT25 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XT26 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 * inputs and the reference of the common-mode loop
 XIP0 yp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIP1 yp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIP2 yp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIP3 yp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XIP4 yp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIN0 yn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIN1 yn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIN2 yn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIN3 yn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XIN4 yn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XR0 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XR1 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XR2 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
@@ -31,6 +48,8 @@ XR4 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd
 XR5 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XR6 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XR7 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XR8 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XR9 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 * folds
 XFP0 yp vfold vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XFP1 yp vfold vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
@@ -41,8 +60,10 @@ XCP0 outp vcas yp vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd
 XCN0 outn vcas yn vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * loads
 XLP0 outp vload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XLP1 outp vload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XLN0 outn vload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XLN1 outn vload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 * Cc, top plate on the output
-XCCP outp vss sky130_fd_pr__cap_mim_m3_1 w=6.00 l=6.00
-XCCN outn vss sky130_fd_pr__cap_mim_m3_1 w=6.00 l=6.00
+XCCP outp vss sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+XCCN outn vss sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
 .ends booster_p

@@ -40,6 +40,7 @@ XM0 d g s b sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=
 XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XM3 d g s b sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XM4 d g s b sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
 .ends main_ncas
 .subckt main_pcas d g s b
 XM0 d g s b sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58

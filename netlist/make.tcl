@@ -137,6 +137,146 @@ proc booster_netlist {sizes path name} {
     return "[join $lines \n]\n"
 }
 
+# Net of a bias branch's gate or node: the branch's own name where it is
+# the one that leaves the cell
+proc bias_net {name part} {
+    set exported [dict create refp node refn node bp_cas gate bn_cas gate]
+    set export [expr {[dict exists $exported $name] ? [dict get $exported $name] : "gate"}]
+    expr {$part eq $export ? $name : "${name}_$part"}
+}
+
+# High-swing cascode bias: the master diode sinks the reference current at
+# ibias, the PMOS master is fed from it, and each branch is a replica of
+# the device it biases, fed by a mirror of one master
+proc bias_netlist {sizes path} {
+    global header
+    if {![dict exists $sizes bias_gen]} {
+        error "$path has no bias_gen entry"
+    }
+    set bias [dict get $sizes bias_gen]
+    set master [device_entry $sizes $path bias_gen master]
+    set pmaster [device_entry $sizes $path bias_gen pmaster]
+    set nfeed [dict create device [dict get $master device] length [dict get $master length]]
+    set pfeed [dict create device [dict get $pmaster device] length [dict get $pmaster length]]
+    set ports {ibias vtail vsink vsrc refp refn bp_tail bp_fold bp_cas bp_load bn_tail bn_fold bn_cas bn_load vdd vss}
+    set lines [list "* bias_gen" $header ".subckt bias_gen [join $ports]" "* masters"]
+    lappend lines {*}[fingers M $master ibias ibias vss vss]
+    lappend lines {*}[fingers PM $pmaster pgate pgate vdd vdd]
+    lappend lines {*}[fingers PF [dict replace $nfeed fingers [dict get $pmaster feed]] pgate ibias vss vss]
+    foreach name [dict get $bias order] {
+        device_entry $sizes $path bias_gen $name class
+        set branch [dict get $bias $name]
+        set kind [dict get $branch kind]
+        set p [string match p* $kind]
+        set rail [expr {$p ? "vdd" : "vss"}]
+        set far [expr {$p ? "vss" : "vdd"}]
+        set tag [string toupper $name]
+        lappend lines "* $name"
+        switch -- $kind {
+            pdiode - ndiode {
+                set net [bias_net $name gate]
+                lappend lines {*}[fingers ${tag}D [device_entry $sizes $path bias_gen $name class] $net $net $rail $rail]
+                lappend lines {*}[fingers ${tag}F [dict replace [expr {$p ? $nfeed : $pfeed}] fingers [dict get $branch feed]] \
+                    $net [expr {$p ? "ibias" : "pgate"}] $far $far]
+            }
+            ncas - pcas {
+                set gate [bias_net $name gate]
+                set node [bias_net $name node]
+                set input [bias_net [dict get $branch input] gate]
+                lappend lines {*}[fingers ${tag}R [device_entry $sizes $path bias_gen $name class] $gate $gate $node $rail]
+                lappend lines {*}[fingers ${tag}W [device_entry $sizes $path bias_gen $name follower] $far $input $node \
+                    [expr {$p ? $node : $rail}]]
+                lappend lines {*}[fingers ${tag}F [dict replace [expr {$p ? $nfeed : $pfeed}] fingers [dict get $branch feed]] \
+                    $gate [expr {$p ? "ibias" : "pgate"}] $far $far]
+                lappend lines {*}[fingers ${tag}S [dict replace [expr {$p ? $pfeed : $nfeed}] fingers [dict get $branch sink]] \
+                    $node [expr {$p ? "pgate" : "ibias"}] $rail $rail]
+            }
+            nhs - phs {
+                set gate [bias_net $name gate]
+                set drain [bias_net $name node]
+                set cascode_gate [bias_net [dict get $branch cascode_gate] gate]
+                lappend lines {*}[fingers ${tag}R [device_entry $sizes $path bias_gen $name class] $drain $gate $rail $rail]
+                lappend lines {*}[fingers ${tag}C [device_entry $sizes $path bias_gen $name cascode] $gate $cascode_gate $drain $rail]
+                lappend lines {*}[fingers ${tag}F [dict replace [expr {$p ? $nfeed : $pfeed}] fingers [dict get $branch feed]] \
+                    $gate [expr {$p ? "ibias" : "pgate"}] $far $far]
+            }
+            default {
+                error "the bias_gen branch $name of $path has an unknown kind '$kind'"
+            }
+        }
+    }
+    lappend lines ".ends bias_gen"
+    return "[join $lines \n]\n"
+}
+
+# CMFB: native followers on both outputs and on vcm, two native pairs that
+# compare each output's follower with vcm's on PMOS diode loads, and an
+# NMOS diode whose gate, vcmfb, drives the controlled sink fingers. The
+# diode takes a standing current, the A load's mirror and, through an NMOS
+# return mirror, less the B load's.
+proc cmfb_netlist {sizes path} {
+    global header
+    foreach role {follower follower_sink pair tail_sink load mirror diode standing_feed standing_diode standing} {
+        set $role [device_entry $sizes $path cmfb $role]
+    }
+    set lines [list "* cmfb" $header ".subckt cmfb outp outn vcm vcmfb ibias vdd vss" "* followers and their sinks"]
+    foreach side {p n r} gate {outp outn vcm} {
+        lappend lines {*}[fingers F[string toupper $side] $follower vdd $gate f$side vss]
+        lappend lines {*}[fingers S[string toupper $side] $follower_sink f$side ibias vss vss]
+    }
+    lappend lines "* sense pairs on the A and B loads"
+    foreach index {1 2} input {fp fn} {
+        lappend lines {*}[fingers P${index}A $pair a $input t$index vss]
+        lappend lines {*}[fingers P${index}B $pair b fr t$index vss]
+        lappend lines {*}[fingers T$index $tail_sink t$index ibias vss vss]
+    }
+    lappend lines {*}[fingers LA $load a a vdd vdd] {*}[fingers LB $load b b vdd vdd]
+    lappend lines "* A into the diode that drives the controlled sinks, B out of it"
+    lappend lines {*}[fingers MA $mirror vcmfb a vdd vdd] {*}[fingers D $diode vcmfb vcmfb vss vss]
+    lappend lines {*}[fingers MB $mirror m b vdd vdd] {*}[fingers DM $diode m m vss vss] {*}[fingers RM $diode vcmfb m vss vss]
+    lappend lines "* standing current from the bias master"
+    lappend lines {*}[fingers SF $standing_feed sd ibias vss vss] {*}[fingers SD $standing_diode sd sd vdd vdd] \
+        {*}[fingers SI $standing vcmfb sd vdd vdd]
+    lappend lines ".ends cmfb"
+    return "[join $lines \n]\n"
+}
+
+# The whole block: the input pair, both boosters, the bias, the CMFB and
+# the main devices, one instance a unit finger. The pair's drain dp, on
+# inp's side, is the folding node under outn.
+proc block_netlist {sizes path} {
+    global header
+    foreach class {tail sink ncas pcas source} {
+        set $class [device_entry $sizes $path $class]
+    }
+    if {![dict exists $sink control] || ![string is integer -strict [dict get $sink control]]
+            || [dict get $sink control] < 1 || [dict get $sink control] >= [dict get $sink fingers]} {
+        error "the sink entry of $path has no valid control finger count"
+    }
+    set control [dict get $sink control]
+    set fixed [dict replace $sink fingers [expr {[dict get $sink fingers] - $control}]]
+    set controlled [dict replace $sink fingers $control]
+    set lines [list "* boost_ota" $header ".subckt boost_ota vdd vss inp inn outp outn vcm ibias"]
+    lappend lines "Xbias ibias vtail vsink vsrc refp refn bp_tail bp_fold bp_cas bp_load bn_tail bn_fold bn_cas bn_load vdd vss bias_gen"
+    lappend lines "Xcmfb outp outn vcm vcmfb ibias vdd vss cmfb"
+    lappend lines "Xpair inp inn xn xp tail vdd vss input_pair"
+    lappend lines "Xbooster_p xp xn gp gn refp bp_tail bp_fold bp_cas bp_load vdd vss booster_p"
+    lappend lines "Xbooster_n zp zn hp hn refn bn_tail bn_fold bn_cas bn_load vdd vss booster_n"
+    lappend lines "* tail"
+    lappend lines {*}[fingers T $tail tail vtail vdd vdd]
+    foreach side {p n} {
+        set up [string toupper $side]
+        lappend lines "* output $side branch"
+        lappend lines {*}[fingers S$up $fixed x$side vsink vss vss]
+        lappend lines {*}[fingers K$up $controlled x$side vcmfb vss vss]
+        lappend lines {*}[fingers N$up $ncas out$side g$side x$side vss]
+        lappend lines {*}[fingers P$up $pcas out$side h$side z$side vdd]
+        lappend lines {*}[fingers U$up $source z$side vsrc vdd vdd]
+    }
+    lappend lines ".ends boost_ota"
+    return "[join $lines \n]\n"
+}
+
 # One class of main devices as a four-terminal cell, for benches that load
 # a block with the main amplifier's own devices
 proc class_netlist {sizes path names} {
@@ -181,6 +321,9 @@ if {[catch {
         dict set texts $name.spice [booster_netlist $sizes $sizes_path $name]
     }
     dict set texts main_devices.spice [class_netlist $sizes $sizes_path {pair sink ncas pcas source}]
+    dict set texts bias_gen.spice [bias_netlist $sizes $sizes_path]
+    dict set texts cmfb.spice [cmfb_netlist $sizes $sizes_path]
+    dict set texts boost_ota.spice [block_netlist $sizes $sizes_path]
 } message]} {
     puts stderr "netlist: $message"
     exit 1

@@ -35,9 +35,9 @@ proc booster::point {kit class corner by value vds vsb} {
     set width [dict get $class width]
     switch -- $by {
         current { set point [gmid::lookup $kit [dict get $class device] [dict get $corner process] [dict get $corner temp] \
-            [dict get $class length] $vds $vsb id_w [expr {$value / $width}]] }
+            [dict get $class length] $vds $vsb id_w [expr {$value / $width}] dc] }
         vgs { set point [gmid::lookup $kit [dict get $class device] [dict get $corner process] [dict get $corner temp] \
-            [dict get $class length] $vds $vsb vgs $value] }
+            [dict get $class length] $vds $vsb vgs $value dc] }
         default { error "unknown input $by" }
     }
     ota::absolute $point $width
@@ -62,6 +62,7 @@ proc booster::crossings {} {
 # The main amplifier as one booster sees it: its input node and the main
 # cascode, with voltages read from the rail of the booster's input pair
 proc booster::main_side {targets name classes points corner nodes} {
+    set nodes [ota::at [dict get $targets kit] $nodes $corner]
     set config [dict get $targets boosters $name]
     set vdd [dict get $corner vdd]
     set cascode [dict get $config drives]
@@ -76,21 +77,30 @@ proc booster::main_side {targets name classes points corner nodes} {
         set cx [expr {[dict get $points source cdd] + [dict get $points pcas cgs]}]
     }
     set point [dict get $points $cascode]
-    dict create x $x vcm $vcm class [dict replace [dict get $classes $cascode] name $cascode] point $point \
-        out [expr {$x + [dict get $point vgs]}] gx $gx cx $cx
+    set side [dict create x $x vcm $vcm class [dict replace [dict get $classes $cascode] name $cascode] point $point \
+        out [expr {$x + [dict get $point vgs]}] gx $gx cx $cx]
+    if {[dict exists $nodes ${name}_fold]} {
+        dict set side y [dict get $nodes ${name}_fold]
+    }
+    return $side
 }
 
 # The main cascode alone as one booster sees it at a crossing, which is all
 # that the output level needs
 proc booster::cascode_side {targets name classes corner nodes} {
+    set nodes [ota::at [dict get $targets kit] $nodes $corner]
     set config [dict get $targets boosters $name]
     set cascode [dict get $config drives]
     set vcm [dict get $nodes vcm]
     if {$name eq "booster_n"} {
         set vcm [expr {[dict get $corner vdd] - $vcm}]
     }
-    dict create x [dict get $nodes [dict get $config node]] vcm $vcm \
-        class [dict replace [dict get $classes $cascode] name $cascode]
+    set side [dict create x [dict get $nodes [dict get $config node]] vcm $vcm \
+        class [dict replace [dict get $classes $cascode] name $cascode]]
+    if {[dict exists $nodes ${name}_fold]} {
+        dict set side y [dict get $nodes ${name}_fold]
+    }
+    return $side
 }
 
 # Level that the booster output must hold for the main cascode at a current
@@ -143,21 +153,31 @@ proc booster::operating_point {kit targets name sizes corner main} {
     set vdd [dict get $corner vdd]
     set x [dict get $main x]
     set out [dict get $main out]
-    set y [dict get $sizes nodes folding]
+    set y [expr {[dict exists $main y] ? [dict get $main y] : [dict get $sizes nodes folding]}]
     foreach role {tail input reference fold cascode load} {
         set $role [dict replace [dict get $sizes $role] name "$name $role"]
     }
     set tail_current [dict get $tail current]
     set load_current [dict get $load current]
+    set fold_current {}
+    if {[dict exists $main currents]} {
+        set tail_current [dict get $main currents tail]
+        set load_current [dict get $main currents load]
+        set fold_current [dict get $main currents fold]
+    }
 
-    # solve the tail node so that the inputs and the reference share the tail
+    # Solve the tail node so that the inputs and the reference share the
+    # tail. Where the bias sets the fold current too, the input nodes move
+    # until the inputs carry what the folds leave after the loads.
+    set reference_x $x
+    for {set round 0} {$round < 8} {incr round} {
     set node [expr {$x + 0.5}]
     for {set pass 1} {$pass <= 40} {incr pass} {
         if {$node <= $y || $node >= $vdd} {
             error [format "%s has no tail node at %s: it would sit at %.3f V" $name [dict get $corner name] $node]
         }
         set in [point $kit $input $corner vgs [expr {$node - $x}] [expr {$node - $y}] [expr {$vdd - $node}]]
-        set ref [point $kit $reference $corner vgs [expr {$node - $x}] $node [expr {$vdd - $node}]]
+        set ref [point $kit $reference $corner vgs [expr {$node - $reference_x}] $node [expr {$vdd - $node}]]
         set total [expr {2 * [dict get $in current] + [dict get $ref current]}]
         set slope [expr {2 * ([dict get $in gm] + [dict get $in gds] + [dict get $in gmb]) \
             + [dict get $ref gm] + [dict get $ref gds] + [dict get $ref gmb]}]
@@ -172,7 +192,21 @@ proc booster::operating_point {kit targets name sizes corner main} {
         }
     }
     set input_current [dict get $in current]
-    set fold_current [expr {$input_current + $load_current}]
+    if {$fold_current eq ""} {
+        break
+    }
+    set gm3 [dict get $ref gm]
+    set sensing [expr {[dict get $in gm] * $gm3 / (2 * [dict get $in gm] + $gm3)}]
+    set excess [expr {$fold_current - $load_current - $input_current}]
+    if {abs($excess) < 1e-10} {
+        break
+    }
+    set x [expr {$x - $excess / $sensing}]
+    set out [expr {$out - $excess / $sensing}]
+    }
+    if {$fold_current eq ""} {
+        set fold_current [expr {$input_current + $load_current}]
+    }
 
     # every device at its own terminal voltages
     set points [dict create \
@@ -236,6 +270,8 @@ proc booster::operating_point {kit targets name sizes corner main} {
     set low [expr {$y + [dict get $c vdsat] + $margin}]
 
     dict create points $points headroom $headroom bias $bias shifts $shifts \
+        classes [dict create tail $tail fold $fold load $load] \
+        input_node $x input_shift [expr {$x - $reference_x}] \
         level [real $name $vdd $out] \
         reach_low [expr {min([real $name $vdd $low], [real $name $vdd $high])}] \
         reach_high [expr {max([real $name $vdd $low], [real $name $vdd $high])}] \
@@ -321,7 +357,7 @@ proc booster::figures {targets name booster result} {
 # Size one booster for the main amplifier's predictions at every corner:
 # first on continuous widths, then again on whole fingers, where only the
 # currents, Cc and the folding node move
-proc booster::size {kit targets spec name classes nodes results} {
+proc booster::size {kit targets spec name classes nodes results {factors {}}} {
     set config [dict get $targets boosters $name]
     set design [sizer::corner $spec [dict get $targets design_corner]]
     set travel [travel $kit $targets $name $classes $nodes]
@@ -346,7 +382,13 @@ proc booster::size {kit targets spec name classes nodes results} {
             }
             dict set sizes cc [dict create width [dict get $needs side] length [dict get $needs side]]
             dict set sizes nodes [dict create input [dict get $design_main x] folding [dict get $needs folding]]
-            set next [needs $kit $targets $name $spec $sizes $mains $results $travel]
+            set next [needs $kit $targets $name $spec $sizes $mains $results $travel $factors]
+
+            # The folding node only rises on whole fingers, since a rounded
+            # node that the current moves back and forth would not settle
+            if {$stage eq "fingers"} {
+                dict set next folding [expr {max([dict get $next folding], [dict get $needs folding])}]
+            }
             set settled [expr {abs([dict get $next current] / $input_current - 1) < 1e-3 \
                 && [dict get $next side] == [dict get $needs side] && [dict get $next folding] == [dict get $needs folding]}]
             set needs $next
@@ -398,7 +440,7 @@ proc booster::with_currents {sizes input_current load_current} {
 
 # Input current, Cc side and folding node that the slew condition, the
 # lower window edge, the Cc ratio and the fold's saturation ask for
-proc booster::needs {kit targets name spec sizes mains results travel} {
+proc booster::needs {kit targets name spec sizes mains results travel {factors {}}} {
     set margin [dict get $targets saturation_margin]
     set input_current [dict get $sizes input current]
     set needed_current 0.0
@@ -414,8 +456,16 @@ proc booster::needs {kit targets name spec sizes mains results travel} {
         set gm_id [expr {[dict get $booster gm_aux] / [dict get $booster input_current]}]
 
         # The reference sits at a larger VDS than the inputs, so each input
-        # carries a little less than a quarter of the tail.
+        # carries a little less than a quarter of the tail, and where the
+        # bias is known, the currents are what it delivers at the corner,
+        # with a margin for the bias's own whole fingers.
         set share [expr {$input_current / [dict get $booster input_current]}]
+        set load_share 1.0
+        if {[dict exists $factors $corner_name]} {
+            set spare [dict get $targets booster_bias_margin]
+            set share [expr {$spare * $share / [dict get $factors $corner_name input]}]
+            set load_share [expr {$spare / [dict get $factors $corner_name load]}]
+        }
         set needed_current [expr {max($needed_current, $share * $ctot * [dict get $travel down] / $tau, \
             $share * [dict get $targets aux_low_ratio] * $crossing * $ctot / $gm_id)}]
 
@@ -424,7 +474,7 @@ proc booster::needs {kit targets name spec sizes mains results travel} {
         set figures [figures $targets $name $booster [dict get $results $corner_name]]
         set needed_current [expr {max($needed_current, \
             $input_current * [dict get $targets loop_low_ratio] / [dict get $figures loop_low_margin])}]
-        set needed_load [expr {max($needed_load, $ctot * [dict get $travel up] / $tau)}]
+        set needed_load [expr {max($needed_load, $load_share * $ctot * [dict get $travel up] / $tau)}]
         set plate [expr {[dict get $targets cc_ratio] * [dict get $booster cpar] / [mim 1.0 1.0 $corner] * 1.3225}]
         set needed_side [expr {max($needed_side, sqrt($plate) - 0.15)}]
         set needed_y [expr {max($needed_y, [dict get $booster points fold vdsat] + $margin)}]
@@ -499,7 +549,9 @@ proc booster::check_levels {kit targets name sizes classes nodes} {
     foreach crossing [crossings] {
         set vdd [dict get $crossing vdd]
         set main [cascode_side $targets $name $classes $crossing $nodes]
-
+        if {[dict exists $main y]} {
+            set y [dict get $main y]
+        }
         foreach factor {1.0 2.0} {
             set level [level $kit $main $crossing $factor 0.0]
             set top [point $kit $load $crossing current $current [expr {$vdd - $level}] 0.0]
@@ -525,7 +577,7 @@ proc booster::check_levels {kit targets name sizes classes nodes} {
 
 # The fold sits at the folding node whatever the output does, so its
 # headroom is checked apart, at every crossing of process and temperature
-proc booster::check_fold {kit targets name sizes} {
+proc booster::check_fold {kit targets name sizes {nodes {}}} {
     variable processes
     variable temperatures
     set margin [dict get $targets saturation_margin]
@@ -535,17 +587,20 @@ proc booster::check_fold {kit targets name sizes} {
     foreach process $processes {
         foreach temp $temperatures {
             set crossing [dict create name "$process $temp C" process $process temp $temp vdd 1.3 cap typical]
+            if {[dict exists $nodes bias]} {
+                set y [dict get [ota::at $kit $nodes $crossing] ${name}_fold]
+            }
             set below [point $kit $fold $crossing current [dict get $fold current] $y 0.0]
             set spare [expr {$y - [dict get $below vdsat] - $margin}]
             if {$least eq "" || $spare < [lindex $least 1]} {
-                set least [list [dict get $crossing name] $spare [expr {[dict get $below vdsat] + $margin}]]
+                set least [list [dict get $crossing name] $spare [expr {[dict get $below vdsat] + $margin}] $y]
             }
         }
     }
-    lassign $least where spare needed
+    lassign $least where spare needed drain
     if {$spare < 0} {
         error [format "the fold of %s leaves saturation at %s: its drain at %.3f V from the rail needs %.3f V" \
-            $name $where $y $needed]
+            $name $where $drain $needed]
     }
     lrange $least 0 1
 }

@@ -91,6 +91,21 @@ proc gmid::read_table {path columns {may_be_nan {}}} {
     # checked value by value and they are refused by name. A table with
     # neither is only summed line by line, which fails on any other word.
     set named [regexp -nocase {nan|inf} $text]
+
+    # Take the whole table at once where it holds neither and every line
+    # is full and numeric; else go line by line to name the garbled one
+    if {!$named && ![catch {
+        set rows [lsearch -all -inline -not -exact [lrange $lines 2 end] ""]
+        foreach line $rows {
+            if {[llength $line] != $count} {
+                error short
+            }
+        }
+        ::tcl::mathop::+ {*}[concat {*}$rows]
+    }] && [llength $rows] > 0} {
+        return [list [string range $header 2 end] $rows]
+    }
+    set rows {}
     foreach line [lrange $lines 2 end] {
         incr number
         if {$line eq ""} {
@@ -153,6 +168,11 @@ proc gmid::axis {rows column} {
 # Load a DC table into a grid: axes and one list of values for each column,
 # in the order vds outer, vgs inner. Every grid point must be present once.
 proc gmid::dc_grid {kit device corner temperature length vsb} {
+    variable cache
+    set key [list dc $kit $device $corner $temperature $length $vsb]
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
     load_grid dc [dc_table_path $device $corner $temperature $length $vsb] $::table_columns {} \
         $kit $device $corner $temperature $length $vsb
 }
@@ -165,10 +185,28 @@ proc gmid::load_grid {kind path columns may_be_nan kit device corner temperature
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
     }
+    # A grid already read is kept beside its table, and taken again only
+    # while it is newer than the table and names the same point
+    set kept $path.grid
+    if {[file exists $kept] && [file mtime $kept] > [file mtime $path]} {
+        set channel [open $kept]
+        set grid [read $channel]
+        close $channel
+        if {![catch {dict get $grid point} point] && $point eq $key} {
+            dict set cache $key $grid
+            return $grid
+        }
+    }
     lassign [read_table $path $columns $may_be_nan] header rows
     check_header $path $header [dict create kit $kit device $device corner $corner temp $temperature l $length vsb $vsb]
     set grid [make_grid $path $rows $columns]
     dict set grid width [dict get $header w]
+    dict set grid point $key
+    if {![catch {open $kept.part w} channel]} {
+        puts -nonewline $channel $grid
+        close $channel
+        file rename -force $kept.part $kept
+    }
     dict set cache $key $grid
     return $grid
 }
@@ -508,8 +546,9 @@ proc gmid::noise_point {kit device corner temperature length vds vsb point} {
     list [expr {$thermal * ($gm + $gmb + $gds)}] [expr {$flicker * $id * $gm}]
 }
 
-# Every quantity of one point, given one of vgs, gm_id or id_w
-proc gmid::lookup {kit device corner temperature length vds vsb by value} {
+# Every quantity of one point, given one of vgs, gm_id or id_w. With dc
+# the noise densities are left out, for callers that need no noise.
+proc gmid::lookup {kit device corner temperature length vds vsb by value {parts all}} {
     check_point $kit $device $corner $temperature $length
     set temperature [lindex $::temperatures [lsearch -exact -real $::temperatures $temperature]]
     set length [lindex [dict get $::devices $device lengths] [lsearch -exact -real [dict get $::devices $device lengths] $length]]
@@ -533,10 +572,9 @@ proc gmid::lookup {kit device corner temperature length vds vsb by value} {
         }
     }
     set point [dc_point $kit $device $corner $temperature $length $vgs $vds $vsb]
-    lassign [noise_point $kit $device $corner $temperature $length $vds $vsb $point] thermal flicker
     dict with point {}
     set pi [expr {acos(-1)}]
-    dict create \
+    set result [dict create \
         vgs $vgs vds $vds vsb $vsb \
         id_w [expr {$id / $width}] \
         gm_id [expr {$gm / $id}] \
@@ -548,9 +586,13 @@ proc gmid::lookup {kit device corner temperature length vds vsb by value} {
         cgs_w [expr {$cgs / $width}] \
         cgd_w [expr {$cgd / $width}] \
         cdd_w [expr {$cdd / $width}] \
-        vth $vth vdsat $vdsat \
-        thermal_w [expr {$thermal / $width}] \
-        flicker_w [expr {$flicker / $width}]
+        vth $vth vdsat $vdsat]
+    if {$parts ne "dc"} {
+        lassign [noise_point $kit $device $corner $temperature $length $vds $vsb $point] thermal flicker
+        dict set result thermal_w [expr {$thermal / $width}]
+        dict set result flicker_w [expr {$flicker / $width}]
+    }
+    return $result
 }
 
 # Threshold mismatch constant in V um, the larger of the two sizes run

@@ -81,12 +81,41 @@ proc ota::terminals {targets corner nodes pair_vsg} {
         source [list $drop 0.0]
 }
 
+# Node voltages at one corner: the design nodes, or with a bias, the nodes
+# that its references set there
+proc ota::at {kit nodes corner} {
+    if {![dict exists $nodes bias] || [dict exists $nodes at]} {
+        return $nodes
+    }
+    dict set nodes at [dict get $corner name]
+    bias::nodes $kit [dict get $nodes bias] $corner $nodes
+}
+
+# Currents of every class at one corner as the bias delivers them: the
+# tail and the sources at their own drain voltages, and the sinks what the
+# pair and the branches need, which the CMFB makes their controlled
+# fingers take
+proc ota::delivered {kit targets classes corner nodes voltages} {
+    set bias [dict get $nodes bias]
+    set tail [dict get $classes tail]
+    lassign [dict get $voltages tail] vds
+    set tail_current [bias::delivered $kit $bias vtail [dict replace $tail vds $vds vsb 0.0] $corner]
+    set source [dict get $classes source]
+    set branch [bias::delivered $kit $bias vsrc [dict replace $source vds [dict get $nodes drop] vsb 0.0] $corner]
+    set pair [expr {$tail_current / 2}]
+    dict create pair $pair tail $tail_current sink [expr {$pair + $branch}] ncas $branch pcas $branch source $branch
+}
+
 # Operating points of every class at one corner
 proc ota::operating_points {kit targets classes corner nodes} {
+    set nodes [at $kit $nodes $corner]
     set currents [ota::currents $targets [dict get $classes pair current]]
     set pair_vsg 0.5
-    for {set pass 0} {$pass < 4} {incr pass} {
+    for {set pass 0} {$pass < 6} {incr pass} {
         set voltages [terminals $targets $corner $nodes $pair_vsg]
+        if {[dict exists $nodes bias]} {
+            set currents [delivered $kit $targets $classes $corner $nodes $voltages]
+        }
         lassign [dict get $voltages pair] vds vsb
         set pair_point [device_point $kit [dict get $classes pair] $corner [dict get $currents pair] $vds $vsb]
         set step [expr {abs([dict get $pair_point vgs] - $pair_vsg)}]
@@ -109,6 +138,7 @@ proc ota::operating_points {kit targets classes corner nodes} {
 # without, the booster gain of the targets.
 proc ota::predict {kit targets classes switches corner nodes {aux {}}} {
     variable pi
+    set nodes [at $kit $nodes $corner]
     set points [operating_points $kit $targets $classes $corner $nodes]
     foreach name [dict keys $classes] {
         set $name [dict get $points $name]

@@ -8,6 +8,8 @@ source [file join $sizer_folder budget.tcl]
 source [file join $sizer_folder switch.tcl]
 source [file join $sizer_folder main_ota.tcl]
 source [file join $sizer_folder boosters.tcl]
+source [file join $sizer_folder bias.tcl]
+source [file join $sizer_folder cmfb.tcl]
 source [file join $sizer_folder targets.tcl]
 
 namespace eval sizer {
@@ -72,20 +74,41 @@ proc sizer::predict_all {kit targets spec classes switches nodes} {
 
 # Predictions at every corner with both boosters in place: each booster's
 # operating point first, then the main amplifier with the boosters' gains,
-# poles and loads, then each booster's window and loop margin
+# poles and loads, then each booster's window and loop margin. With the
+# bias in place, its currents are the booster's and the booster's input
+# nodes move to where those currents balance, and the main amplifier is
+# predicted with its nodes moved as far.
 proc sizer::predict_boosted {kit targets spec classes switches nodes boosters} {
     set results [dict create]
     foreach name [dict keys [dict get $spec corners]] {
         set corner [corner $spec $name]
-        set points [ota::operating_points $kit $targets $classes $corner $nodes]
-        set aux [dict create]
-        foreach booster $booster::names {
-            set main [booster::main_side $targets $booster $classes $points $corner $nodes]
-            set op [booster::operating_point $kit $targets $booster [dict get $boosters $booster] $corner $main]
-            dict set op supply [booster::supply $booster $op]
-            dict set aux $booster $op
+        set here [ota::at $kit $nodes $corner]
+        for {set round 0} {$round < 2} {incr round} {
+            set points [ota::operating_points $kit $targets $classes $corner $here]
+            set aux [dict create]
+            foreach booster $booster::names {
+                set main [booster::main_side $targets $booster $classes $points $corner $here]
+                set op [booster::operating_point $kit $targets $booster [dict get $boosters $booster] $corner $main]
+                set design_bias [dict get $op bias]
+                if {[dict exists $nodes bias branches [bias_prefix $booster]_tail]} {
+                    dict set main currents [booster_currents $kit $nodes $booster $op $corner]
+                    set op [booster::operating_point $kit $targets $booster [dict get $boosters $booster] $corner $main]
+                }
+                dict set op design_bias $design_bias
+                dict set op supply [booster::supply $booster $op]
+                dict set aux $booster $op
+            }
+            if {![dict exists $nodes bias branches bp_tail] || $round == 1} {
+                break
+            }
+
+            # move the main nodes to where the boosters hold them
+            set design_nodes $here
+            dict set here folding [expr {[dict get $design_nodes folding] + [dict get $aux booster_p input_shift]}]
+            dict set here drop [expr {[dict get $design_nodes drop] + [dict get $aux booster_n input_shift]}]
         }
-        set result [ota::predict $kit $targets $classes $switches $corner $nodes $aux]
+        set result [ota::predict $kit $targets $classes $switches $corner $here $aux]
+        dict set result nodes [dict filter $here key folding drop booster_p_fold booster_n_fold]
         set recovery 0.0
         foreach booster $booster::names {
             set op [dict get $aux $booster]
@@ -97,6 +120,26 @@ proc sizer::predict_boosted {kit targets spec classes switches nodes boosters} {
         dict set results $name $result
     }
     return $results
+}
+
+# Prefix of a booster's bias branches
+proc sizer::bias_prefix {booster} {
+    expr {$booster eq "booster_p" ? "bp" : "bn"}
+}
+
+# Tail, fold and load currents that the bias gives a booster at one
+# corner, each at its own drain voltage in the operating point given
+proc sizer::booster_currents {kit nodes booster op corner} {
+    set bias [dict get $nodes bias]
+    set prefix [bias_prefix $booster]
+    set currents [dict create]
+    foreach role {tail fold load} {
+        set point [dict get $op points $role]
+        set class [dict get $op classes $role]
+        dict set currents $role [bias::delivered $kit $bias ${prefix}_$role \
+            [dict replace $class vds [dict get $point vds] vsb 0.0] $corner]
+    }
+    return $currents
 }
 
 # Refuse a booster that fails any of its checks at any corner
@@ -247,20 +290,56 @@ proc sizer::run {limits_path {config_path ""}} {
     set switches [with_cp $targets $switches $cin]
     set results [predict_all $kit $targets $spec $classes $switches $nodes]
 
-    # boosters, sized once on the main amplifier alone and again with the
-    # first boosters' input capacitance on the main nodes, then checked at
-    # every crossing
+    # CMFB on part of the sinks, then the main part of the bias, whose
+    # references set the nodes at every corner from here on
+    lassign [output_range $spec $results] low high
+    set cmfb [cmfb::size $kit $targets $spec $classes $nodes $results $low $high]
+    set bias [bias::design_main $kit $targets $spec $classes $nodes [dict get $cmfb fixed]]
+    set nodes [dict replace $nodes bias $bias]
+    set results [predict_all $kit $targets $spec $classes $switches $nodes]
+    puts [format "sizer: CMFB with %d of %d sink fingers controlled, common-mode loop near %.1f MHz; main bias set" \
+        [dict get $cmfb control] [dict get $classes sink fingers] [expr {[dict get $cmfb prediction cm_ugf] / 1e6}]]
+
+    # Boosters, sized once on the main amplifier alone and again with the
+    # first boosters' input capacitance on the main nodes, then the booster
+    # part of the bias. The bias delivers other currents at other corners,
+    # so the boosters are sized again for the least share of their design
+    # currents that it has delivered, until every booster check passes.
+    set main_bias $bias
     set boosters [dict create]
     foreach name $booster::names {
         dict set boosters $name [booster::size $kit $targets $spec $name $classes $nodes $results]
     }
-    set loaded [predict_boosted $kit $targets $spec $classes $switches $nodes $boosters]
+    set factors [dict create]
+    for {set pass 1} {$pass <= 4} {incr pass} {
+        set loaded [predict_boosted $kit $targets $spec $classes $switches $nodes $boosters]
+        foreach name $booster::names {
+            dict set boosters $name [booster::size $kit $targets $spec $name $classes $nodes $loaded \
+                [expr {[dict exists $factors $name] ? [dict get $factors $name] : {}}]]
+        }
+        set loaded [predict_boosted $kit $targets $spec $classes $switches $nodes $boosters]
+        set bias [bias::design_boosters $kit $targets $spec $main_bias $boosters $loaded]
+        set delivered [predict_boosted $kit $targets $spec $classes $switches [dict replace $nodes bias $bias] $boosters]
+        if {$pass > 1 && ![catch {check_boosters $targets $boosters $delivered}]} {
+            break
+        }
+        foreach name $booster::names {
+            dict for {corner result} $delivered {
+                set design [dict get $loaded $corner boosters $name]
+                set real [dict get $result boosters $name]
+                set before [expr {[dict exists $factors $name $corner] ? [dict get $factors $name $corner] : {input 1.0 load 1.0}}]
+                dict set factors $name $corner [dict create \
+                    input [expr {min([dict get $before input], [dict get $real input_current] / [dict get $design input_current])}] \
+                    load [expr {min([dict get $before load], [dict get $real load_current] / [dict get $design load_current])}]]
+            }
+        }
+    }
+    set nodes [dict replace $nodes bias $bias]
     set levels [dict create]
     foreach name $booster::names {
-        set sizes [booster::size $kit $targets $spec $name $classes $nodes $loaded]
-        dict set boosters $name $sizes
+        set sizes [dict get $boosters $name]
         dict set levels $name [booster::check_levels $kit $targets $name $sizes $classes $nodes]
-        lassign [booster::check_fold $kit $targets $name $sizes] fold_at fold_spare
+        lassign [booster::check_fold $kit $targets $name $sizes $nodes] fold_at fold_spare
         dict set levels $name fold [list $fold_at $fold_spare]
         set travel [dict get $sizes travel]
         puts [format "sizer: %s, %.2f uA an input, Cc %.1f um square, travel %.0f mV down at %s and %.0f mV up at %s" \
@@ -273,12 +352,54 @@ proc sizer::run {limits_path {config_path ""}} {
             $fold_at [expr {$fold_spare * 1e3}]]
     }
     set results [predict_boosted $kit $targets $spec $classes $switches $nodes $boosters]
+    set results [with_supply $kit $targets $spec $results $bias $cmfb [dict get $nodes vcm]]
+
+    # the CMFB stack over the output range that the amplifier has at 1.3 V
+    lassign [output_range $spec $results] low high
+    set cmfb_spot [cmfb::check $kit $targets $cmfb $low $high [dict get $nodes vcm]]
+    puts [format "sizer: CMFB stack from %.3f to %.3f V tightest at %s, %s, outputs at %.3f V, %.0f mV to spare" \
+        $low $high [lindex $cmfb_spot 2] [lindex $cmfb_spot 1] [lindex $cmfb_spot 3] [expr {[lindex $cmfb_spot 0] * 1e3}]]
+
     check_boosters $targets $boosters $results
     check_rows $spec $results
     check_gain_margin $targets $spec $results
     check_slew $targets $results
     dict create spec $spec budget $budget classes $classes switches $switches nodes $nodes results $results \
-        boosters $boosters levels $levels ugf_target $ugf_target noise_target $noise_target
+        boosters $boosters levels $levels cmfb $cmfb cmfb_spot $cmfb_spot output_range [list $low $high] \
+        bias $bias ugf_target $ugf_target noise_target $noise_target
+}
+
+# Supply current at every corner with the bias and CMFB as drawn: the main
+# branches and boosters as predicted, the bias with its reference, and the
+# CMFB with the outputs at vcm
+proc sizer::with_supply {kit targets spec results bias cmfb vcm} {
+    dict for {name result} $results {
+        set corner [corner $spec $name]
+        set bias_current [dict get [bias::voltages $kit $bias $corner] total]
+        set cmfb_current [cmfb::supply $kit $targets $cmfb $corner $vcm]
+        set supply [expr {[dict get $result main_ma] + [dict get $result booster_ma] + ($bias_current + $cmfb_current) * 1e3}]
+        dict set results $name [dict replace $result bias_ma [expr {$bias_current * 1e3}] \
+            cmfb_ma [expr {$cmfb_current * 1e3}] supply_ma $supply]
+    }
+    return $results
+}
+
+# Output range at the lowest supply that every corner there keeps in
+# saturation, the range about whose middle vcm sits
+proc sizer::output_range {spec results} {
+    set supply Inf
+    dict for {name result} $results {
+        set supply [expr {min($supply, [dict get [corner $spec $name] vdd])}]
+    }
+    set low -Inf
+    set high Inf
+    dict for {name result} $results {
+        if {[dict get [corner $spec $name] vdd] == $supply} {
+            set low [expr {max($low, [dict get $result output_low])}]
+            set high [expr {min($high, [dict get $result output_high])}]
+        }
+    }
+    list $low $high
 }
 
 # Refuse a gain that meets its row by less than the targets' margin
@@ -301,9 +422,11 @@ proc sizer::sizes_text {sizing} {
         "set sizes \{"]
     dict for {name class} $classes {
         set point [dict get $design points $name]
-        lappend lines [format "    %-7s {device %s length %s fingers %d width %.2f current %.4g vgs %.3f vds %.3f vsb %.3f}" \
+        set extra [expr {$name eq "sink" ? " control [dict get $cmfb control]" : ""}]
+        lappend lines [format "    %-7s {device %s length %s fingers %d width %.2f current %.4g vgs %.3f vds %.3f vsb %.3f gm %.4g gds %.4g%s}" \
             $name [dict get $class device] [dict get $class length] [dict get $class fingers] [dict get $class width] \
-            [dict get $class current] [dict get $point vgs] [dict get $point vds] [dict get $point vsb]]
+            [dict get $point current] [dict get $point vgs] [dict get $point vds] [dict get $point vsb] \
+            [dict get $point gm] [dict get $point gds] $extra]
     }
     lappend lines [format "    switch_n {device nfet_01v8_lvt length %s fingers %d width %.2f}" \
         [dict get $switches nfet_length] [dict get $switches nfet_fingers] [dict get $switches nfet_width]]
@@ -312,7 +435,7 @@ proc sizer::sizes_text {sizing} {
     lappend lines [format "    capacitors {cs %.4g cp %.4g cl %.4g}" \
         [dict get $::targets cs] [dict get $switches cp] [dict get $::targets cl]]
     lappend lines [format "    nodes {folding %.3f drop %.3f vcm %.3f input_cm %.3f}" \
-        [dict get $nodes folding] [dict get $nodes drop] [dict get $nodes vcm] [dict get $::targets input_cm]]
+        [dict get $design nodes folding] [dict get $design nodes drop] [dict get $nodes vcm] [dict get $::targets input_cm]]
     set vdd [dict get [corner $spec [dict get $::targets design_corner]] vdd]
     foreach name $booster::names {
         set sizes [dict get $boosters $name]
@@ -321,14 +444,15 @@ proc sizer::sizes_text {sizing} {
         foreach role $booster::roles {
             set class [dict get $sizes $role]
             set point [dict get $op points $role]
-            lappend lines [format "        %-9s {device %s length %s fingers %d width %.2f current %.4g vgs %.3f vds %.3f vsb %.3f}" \
+            lappend lines [format "        %-9s {device %s length %s fingers %d width %.2f current %.4g vgs %.3f vds %.3f vsb %.3f gm %.4g gds %.4g}" \
                 $role [dict get $class device] [dict get $class length] [dict get $class fingers] [dict get $class width] \
-                [dict get $point current] [dict get $point vgs] [dict get $point vds] [dict get $point vsb]]
+                [dict get $point current] [dict get $point vgs] [dict get $point vds] [dict get $point vsb] \
+                [dict get $point gm] [dict get $point gds]]
         }
         lappend lines [format "        %-9s {width %.2f length %.2f capacitance %.4g}" cc \
             [dict get $sizes cc width] [dict get $sizes cc length] [dict get $op cc]]
         set real {}
-        foreach {key value} [list input [dict get $sizes nodes input] folding [dict get $sizes nodes folding] \
+        foreach {key value} [list input [dict get $op input_node] folding [dict get $op points fold vds] \
                 tail [dict get $op tail_node] output [dict get $op points load vds]] {
             if {$key eq "output"} {
                 set value [expr {$vdd - $value}]
@@ -336,13 +460,56 @@ proc sizer::sizes_text {sizing} {
             lappend real $key [format %.3f [booster::real $name $vdd $value]]
         }
         lappend lines "        [format %-9s nodes] \{$real\}"
-        set bias {}
+        set gates {}
         foreach key {tail fold cascode load reference} {
-            lappend bias $key [format %.3f [booster::real $name $vdd [dict get $op bias $key]]]
+            lappend gates $key [format %.3f [booster::real $name $vdd [dict get $op bias $key]]]
         }
-        lappend lines "        [format %-9s bias] \{$bias\}"
+        lappend lines "        [format %-9s bias] \{$gates\}"
         lappend lines "    \}"
     }
+
+    # CMFB and bias devices
+    lappend lines "    cmfb \{"
+    foreach {role device length fingers} [list \
+            follower {*}[dict values [dict filter [dict get $cmfb follower] key device length fingers]] \
+            follower_sink {*}[lrange [dict get $::targets bias master] 0 1] [dict get $cmfb follower_sink] \
+            pair {*}[dict values [dict filter [dict get $cmfb pair] key device length fingers]] \
+            tail_sink {*}[lrange [dict get $::targets bias master] 0 1] [dict get $cmfb tail_sink] \
+            load {*}[dict values [dict filter [dict get $cmfb load] key device length fingers]] \
+            mirror [dict get $cmfb load device] [dict get $cmfb load length] [dict get $cmfb mirror] \
+            diode {*}[dict values [dict filter [dict get $cmfb diode] key device length fingers]] \
+            standing_feed {*}[lrange [dict get $::targets bias master] 0 1] [dict get $cmfb standing_feed] \
+            standing_diode {*}[dict values [dict filter [dict get $cmfb standing_diode] key device length fingers]] \
+            standing [dict get $cmfb standing_diode device] [dict get $cmfb standing_diode length] [dict get $cmfb standing]] {
+        lappend lines [format "        %-14s {device %s length %s fingers %d}" $role $device $length $fingers]
+    }
+    lappend lines "    \}"
+    lappend lines "    bias_gen \{" [format "        %-9s %.4g" reference [dict get $bias reference]]
+    foreach name {master pmaster} {
+        set device [dict get $bias $name]
+        set text "device [dict get $device device] length [dict get $device length] fingers [dict get $device fingers]"
+        if {[dict exists $device feed]} {
+            append text " feed [dict get $device feed]"
+        }
+        lappend lines [format "        %-9s {%s}" $name $text]
+    }
+    foreach name [dict get $bias order] {
+        set branch [dict get $bias branches $name]
+        set text "kind [dict get $branch kind]"
+        foreach key {input cascode_gate feed sink} {
+            if {[dict exists $branch $key]} {
+                append text " $key [dict get $branch $key]"
+            }
+        }
+        foreach key {class follower cascode} {
+            if {[dict exists $branch $key]} {
+                set device [dict get $branch $key]
+                append text " $key {device [dict get $device device] length [dict get $device length] fingers [dict get $device fingers]}"
+            }
+        }
+        lappend lines [format "        %-9s {%s}" $name $text]
+    }
+    lappend lines "        [format %-9s order] {[dict get $bias order]}" "    \}"
     lappend lines "\}"
     return "[join $lines \n]\n"
 }
@@ -353,7 +520,7 @@ proc sizer::report_text {sizing} {
     set corners [dict keys $results]
     set lines [list "# boost_ota sizing report" "" \
         "Written by sizer/size.tcl. Every figure is the sizer's prediction from the gm/ID tables, at the corners of the limits file." \
-        "The bias and CMFB are not sized yet, and their currents are estimates. The DC gain holds each booster's own gain, and the phase margin the booster doublet." \
+        "The bias sets the nodes and currents at every corner. The supply current holds the bias with its reference and the CMFB with the outputs at vcm. The DC gain holds each booster's own gain, and the phase margin the booster doublet." \
         "" \
         [format "The settling budget leaves %.2f time constants in %.1f ns and asks for f_u of at least %.1f MHz. The sizer designs for %.1f MHz and %.2f nV/rtHz at the worst corner." \
             [dict get $budget time_constants] [expr {[dict get $budget linear_time] * 1e9}] \
@@ -375,6 +542,8 @@ proc sizer::report_text {sizing} {
         supply_ma "supply current (mA)" supply_current %.3f
         main_ma "main branches (mA)" {} %.3f
         booster_ma "boosters (mA)" {} %.3f
+        bias_ma "bias with its reference (mA)" {} %.3f
+        cmfb_ma "CMFB (mA)" {} %.3f
         swing_vpp "differential swing (Vpp)" swing %.2f
         offset_mv "offset sigma (mV)" offset %.2f
         beta "beta" {} %.3f
@@ -468,6 +637,41 @@ proc sizer::report_text {sizing} {
             lappend lines "| $label | [join $cells { | }] |"
         }
     }
+
+    # bias and CMFB per corner
+    set kit [dict get $::targets kit]
+    lappend lines "" "## bias_gen and cmfb" "" \
+        [format "The bias draws %.3f mA with its %.0f uA reference at %s, against %.3f mA in the main branches there. Each replica needs at least one unit finger at the density of the device that it biases, so the bias draws more than the tenth of the main current that it was planned at. The CMFB stack is tightest at %s, %s, with the outputs at %.3f V and %.0f mV to spare." \
+            [dict get $results [dict get $::targets design_corner] bias_ma] [expr {[dict get $bias reference] * 1e6}] \
+            [dict get $::targets design_corner] [dict get $results [dict get $::targets design_corner] main_ma] \
+            [lindex $cmfb_spot 2] [lindex $cmfb_spot 1] [lindex $cmfb_spot 3] [expr {[lindex $cmfb_spot 0] * 1e3}]] "" \
+        "| Bias output, from vss | [join $corners { | }] |" \
+        "|---|[string repeat ---| [llength $corners]]"
+    set solved [dict create]
+    foreach corner $corners {
+        dict set solved $corner [bias::voltages $kit $bias [corner $spec $corner]]
+    }
+    foreach name [concat ibias pmaster [dict get $bias order]] {
+        set cells {}
+        foreach corner $corners {
+            lappend cells [format %.3f [dict get $solved $corner real $name]]
+        }
+        lappend lines "| $name (V) | [join $cells { | }] |"
+        if {[dict exists $bias branches $name] && [dict get $bias branches $name kind] in {ncas pcas nhs phs}} {
+            set cells {}
+            foreach corner $corners {
+                lappend cells [format %.3f [dict get $solved $corner real ${name}_node]]
+            }
+            lappend lines "| $name node (V) | [join $cells { | }] |"
+        }
+    }
+    foreach name [dict get $bias order] {
+        set cells {}
+        foreach corner $corners {
+            lappend cells [format %.2f [expr {[dict get $solved $corner currents $name] * 1e6}]]
+        }
+        lappend lines "| $name branch current (uA) | [join $cells { | }] |"
+    }
     return "[join $lines \n]\n"
 }
 
@@ -485,7 +689,8 @@ proc sizer::corners_text {sizing} {
             vdd $vdd vcm [dict get $nodes vcm] input_cm [dict get $::targets input_cm] \
             folding [dict get $nodes folding] drop [expr {$vdd - [dict get $nodes drop]}] \
             tail_node [expr {[dict get $::targets input_cm] + [dict get $points pair vgs]}] \
-            sink_gate [dict get $points sink vgs] source_gate [expr {$vdd - [dict get $points source vgs]}]]
+            sink_gate [dict get $points sink vgs] source_gate [expr {$vdd - [dict get $points source vgs]}] \
+            supply_ma [dict get $result supply_ma]]
         set formatted {}
         dict for {key value} $main {
             lappend formatted $key [format %.5f $value]
@@ -495,17 +700,20 @@ proc sizer::corners_text {sizing} {
         foreach name $booster::names {
             set booster [dict get $result boosters $name]
             set bias {}
+            set design_bias {}
             foreach key {tail fold cascode load reference} {
                 lappend bias $key [format %.5f [booster::real $name $vdd [dict get $booster bias $key]]]
+                lappend design_bias $key [format %.5f [booster::real $name $vdd [dict get $booster design_bias $key]]]
             }
             set shifts {}
             dict for {key value} [dict get $booster shifts] {
                 lappend shifts $key [format %.5g $value]
             }
-            lappend lines [format "        %s {bias {%s} a0 %.5g waux %.5g loop_crossing %.5g loop_margin %.3f low_margin %.4f high_margin %.4f fold_gm_id %.4f shifts {%s}}" \
-                $name $bias [dict get $booster a0] [dict get $booster waux] [dict get $booster loop_crossing] \
+            set shift [expr {[dict exists $booster input_shift] ? [booster::real $name 0.0 [dict get $booster input_shift]] : 0.0}]
+            lappend lines [format "        %s {bias {%s} design_bias {%s} a0 %.5g waux %.5g loop_crossing %.5g loop_margin %.3f low_margin %.4f high_margin %.4f fold_gm_id %.4f input_shift %.5g shifts {%s}}" \
+                $name $bias $design_bias [dict get $booster a0] [dict get $booster waux] [dict get $booster loop_crossing] \
                 [dict get $booster loop_margin] [dict get $booster low_margin] [dict get $booster high_margin] \
-                [expr {[dict get $booster points fold gm] / [dict get $booster points fold current]}] $shifts]
+                [expr {[dict get $booster points fold gm] / [dict get $booster points fold current]}] $shift $shifts]
         }
         lappend lines "    \}"
     }

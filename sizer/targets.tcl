@@ -40,7 +40,7 @@ dict set targets cmfb_current 30e-6
 dict set targets boosters {
     booster_p {
         node folding drives ncas step_current {0.01 2.0}
-        tail      {device pfet_01v8_lvt length 0.5  gm_id 12}
+        tail      {device pfet_01v8_lvt length 1.0  gm_id 12}
         input     {device pfet_01v8_lvt length 0.35 gm_id 14}
         fold      {device nfet_01v8_lvt length 1.0  gm_id 12}
         cascode   {device nfet_01v8_lvt length 0.5  gm_id 14}
@@ -48,7 +48,7 @@ dict set targets boosters {
     }
     booster_n {
         node drop drives pcas step_current {1.0 1.0}
-        tail      {device nfet_01v8_lvt length 0.5  gm_id 12}
+        tail      {device nfet_01v8_lvt length 1.0  gm_id 12}
         input     {device nfet_01v8_lvt length 0.5  gm_id 18}
         fold      {device pfet_01v8_lvt length 1.0  gm_id 12}
         cascode   {device pfet_01v8_lvt length 0.35 gm_id 14}
@@ -68,6 +68,7 @@ dict set targets loop_low_ratio 1.2
 dict set targets booster_margin_deg 60.0
 dict set targets wiring_cap 5e-15
 dict set targets gain_margin_db 3.0
+dict set targets booster_bias_margin 1.03
 
 # Branch current of the cascodes against the current of one input device
 dict set targets branch_ratio 1.0
@@ -76,9 +77,9 @@ dict set targets branch_ratio 1.0
 # and sources run at low gm/ID, because they add their noise to the pair's.
 dict set targets classes {
     pair    {device pfet_01v8_lvt length 0.35 gm_id 14}
-    tail    {device pfet_01v8_lvt length 0.5  gm_id 9}
+    tail    {device pfet_01v8_lvt length 1.0  gm_id 9}
     sink    {device nfet_01v8_lvt length 1.0  gm_id 9}
-    ncas    {device nfet_01v8_lvt length 0.25 gm_id 16}
+    ncas    {device nfet_01v8_lvt length 0.25 gm_id 17}
     pcas    {device pfet_01v8_lvt length 0.35 gm_id 14}
     source  {device pfet_01v8_lvt length 1.0  gm_id 9}
 }
@@ -94,3 +95,33 @@ dict set targets switch {
 
 # Starting current of one input device
 dict set targets start_current 50e-6
+
+# High-swing cascode bias: the master diode that sinks the reference
+# current, the PMOS master with its feed, the most fingers of a replica,
+# and the follower and sink fingers that the reference branches may use
+dict set targets bias {
+    reference 10e-6
+    master {nfet_01v8_lvt 1.0 8}
+    pmaster {pfet_01v8_lvt 1.0 4 4}
+    replica_limit 6
+    follower_fingers {1 2 3 4 6 8 12 16 24 32}
+    sink_fingers {2 3}
+    node_guard 0.005
+}
+
+# CMFB: three matched native followers with at least 20 um2 of gate each,
+# their sinks from the bias master, and two native sense pairs on PMOS
+# diode loads. The A load is mirrored into an NMOS diode that drives part
+# of the main sinks' fingers. The common-mode loop crosses over at cm_ugf.
+dict set targets cmfb {
+    follower {nfet_03v3_nvt 0.905 5}
+    follower_area 20.0
+    follower_sink 5
+    follower_floor 0.15
+    level_step 0.05
+    pair {nfet_03v3_nvt 0.905 1}
+    load {pfet_01v8_lvt 0.35 4}
+    tail_sink 4
+    standing_feed 4
+    cm_ugf 20e6
+}

@@ -114,21 +114,35 @@ test sizer-sizes-match {the sizes file is what the sizer writes now} -body {
     string equal [sizer::sizes_text $sizer_result] [read_file [file join $root design boost_ota.sizes]]
 } -result 1
 
+# Supply row on the committed results, the limit moved either side
+proc sizer_supply_check {limit} {
+    set spec [dict get $::sizer_result spec]
+    dict set spec rows supply_current max $limit
+    if {[catch {sizer::check_rows $spec [dict get $::sizer_result results]} message]} {
+        return $message
+    }
+    return ok
+}
+
 test sizer-supply-past {a supply limit just below the sized current is refused and named} -body {
-    set limit [format %.4f [expr {$sizer_supply - 0.0005}]]
-    set path [sizer_limits_with supply_tight [list apply {{limit text} {
-        regsub {(name = "supply_current"[^\[]*max = )[0-9.]+} $text "\\1$limit"
-    }} $limit]]
-    sizer_refusal $path
+    sizer_supply_check [expr {$sizer_supply - 0.0005}]
 } -match glob -result "row supply_current misses at *: supply_ma = * against at most *"
 
 test sizer-supply-inside {a supply limit just above the sized current is accepted} -body {
-    set limit [format %.4f [expr {$sizer_supply + 0.0005}]]
-    set path [sizer_limits_with supply_loose [list apply {{limit text} {
-        regsub {(name = "supply_current"[^\[]*max = )[0-9.]+} $text "\\1$limit"
-    }} $limit]]
-    sizer_refusal $path
+    sizer_supply_check [expr {$sizer_supply + 0.0005}]
 } -result ok
+
+# Supply counts the bias and CMFB as drawn
+test sizer-supply-parts {the supply is the sum of its parts at every corner} -body {
+    set bad {}
+    dict for {corner result} [dict get $sizer_result results] {
+        set sum [expr {[dict get $result main_ma] + [dict get $result booster_ma] + [dict get $result bias_ma] + [dict get $result cmfb_ma]}]
+        if {abs($sum - [dict get $result supply_ma]) > 1e-9 || [dict get $result bias_ma] <= 0 || [dict get $result cmfb_ma] <= 0} {
+            lappend bad $corner
+        }
+    }
+    set bad
+} -result {}
 
 # Noise of the pair against 4kT gamma/gm by hand, with the long-channel
 # gamma of 2/3. Both halves count, so the input-referred density is
@@ -189,3 +203,57 @@ test sizer-worst-unknown-sense {a sense other than min or max is refused} -body 
     catch {ota::worst_corner {tt 1.0} largest} message
     set message
 } -result {unknown sense largest; give min or max}
+
+# CMFB headroom: the follower sinks' floor, 10 mV either side of it, at
+# the crossing where the followers' sources sit lowest and at the one
+# where they sit highest, with the outputs at the low end of their range
+puts "tests: CMFB headroom"
+set cmfb_low [lindex [dict get $sizer_result output_range] 0]
+set cmfb_nodes {}
+foreach crossing [bias::crossings] {
+    set ngate [cmfb::master_gate [dict get $targets kit] $targets $crossing]
+    set follower [cmfb::follower [dict get $targets kit] $targets [dict get $sizer_result cmfb] $crossing $ngate $cmfb_low]
+    lappend cmfb_nodes [list [dict get $crossing name] [dict get $follower node]]
+}
+set cmfb_worst [lindex [lsort -real -index 1 $cmfb_nodes] 0 0]
+set cmfb_easy [lindex [lsort -real -index 1 $cmfb_nodes] end 0]
+set cmfb_floor [dict get $targets cmfb follower_floor]
+
+# Spots of both crossings, the worst one's sink node at the floor plus delta
+proc cmfb_spots {delta} {
+    set margin [dict get $::targets saturation_margin]
+    list [list [cmfb::sink_spare [expr {$::cmfb_floor + $delta}] 0.05 $margin $::cmfb_floor] "follower sink" $::cmfb_worst $::cmfb_low] \
+        [list [cmfb::sink_spare 0.40 0.05 $margin $::cmfb_floor] "follower sink" $::cmfb_easy $::cmfb_low]
+}
+
+test cmfb-floor-past {a follower sink 10 mV under 0.15 V is refused at its crossing, in either order} -body {
+    set spots [cmfb_spots -0.010]
+    list [catch {cmfb::tightest $spots} one] [catch {cmfb::tightest [lreverse $spots]} two] \
+        [string equal $one $two] [string match "*follower sink leaves its region at $cmfb_worst *10 mV short" $one]
+} -result {1 1 1 1}
+
+test cmfb-floor-inside {a follower sink 10 mV over 0.15 V passes and is the tightest, in either order} -body {
+    set spots [cmfb_spots 0.010]
+    list [lindex [cmfb::tightest $spots] 2] [lindex [cmfb::tightest [lreverse $spots]] 2] \
+        [format %.3f [lindex [cmfb::tightest $spots] 0]]
+} -result [list $cmfb_worst $cmfb_worst 0.010]
+
+test cmfb-crossings-differ {the worst and the easy crossing are not the same} -body {
+    expr {$cmfb_worst ne $cmfb_easy}
+} -result 1
+
+test cmfb-spot-garbled {a spot without a number is refused} -body {
+    catch {cmfb::tightest {{short "follower sink" tt 0.4}}} message
+    set message
+} -result {the CMFB check cannot read the spot {short "follower sink" tt 0.4}}
+
+test cmfb-spots-empty {no spot at all is refused} -body {
+    catch {cmfb::tightest {}} message
+    set message
+} -result {the CMFB check has no spot to judge}
+
+test cmfb-check-committed {the committed CMFB passes its check with the spot that the sizer reported} -body {
+    lassign [dict get $sizer_result output_range] low high
+    string equal [cmfb::check [dict get $targets kit] $targets [dict get $sizer_result cmfb] $low $high \
+        [dict get $sizer_result nodes vcm]] [dict get $sizer_result cmfb_spot]
+} -result 1

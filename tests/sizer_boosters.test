@@ -140,12 +140,12 @@ foreach name {booster_p booster_n} {
     lassign [dict get $sizer_result levels $name fold] fold_at fold_spare
     test booster-fold-past-$name "a fold margin 10 mV past the tightest crossing is refused ($name)" -body {
         set tight [dict replace $targets saturation_margin [expr {[dict get $targets saturation_margin] + $fold_spare + 0.010}]]
-        catch {booster::check_fold sky130 $tight $name $sizes} message
+        catch {booster::check_fold sky130 $tight $name $sizes [dict get $sizer_result nodes]} message
         set message
     } -match glob -result "the fold of $name leaves saturation at $fold_at: *"
     test booster-fold-inside-$name "a fold margin 10 mV inside the tightest crossing is accepted ($name)" -body {
         set tight [dict replace $targets saturation_margin [expr {[dict get $targets saturation_margin] + $fold_spare - 0.010}]]
-        lindex [booster::check_fold sky130 $tight $name $sizes] 0
+        lindex [booster::check_fold sky130 $tight $name $sizes [dict get $sizer_result nodes]] 0
     } -result $fold_at
 }
 
@@ -227,6 +227,18 @@ test bench-parse-garbled {a garbled figure is refused} -body {
 test bench-predictions-missing {a missing prediction file is refused} -body {
     catch {bench::read_corners [file join $booster_scratch none.tcl]} message
     string match "*none.tcl is missing*" $message
+} -result 1
+
+test bench-shift-past {an input node 1 mV past the sizer's shift fails, either side, and just inside passes} -body {
+    set predicted {input_shift 0.0052}
+    list [llength [bench::compare_shift {input_cm_error_mv 6.21} $predicted]] \
+        [llength [bench::compare_shift {input_cm_error_mv 4.19} $predicted]] \
+        [llength [bench::compare_shift {input_cm_error_mv 6.19} $predicted]] \
+        [llength [bench::compare_shift {input_cm_error_mv 4.21} $predicted]]
+} -result {1 1 0 0}
+
+test bench-shift-missing {a prediction without the input shift is refused} -body {
+    catch {bench::compare_shift {input_cm_error_mv 1.0} {a0 100.0}} message
 } -result 1
 
 # Second simulation of A_aux and w_aux, one point per booster

@@ -2,14 +2,14 @@
 
 lizboostsizer takes a written specification to signed-off silicon on SKY130. A Tcl sizer, driven by gm/ID tables that ngspice sweeps, sizes each block, and Magic Tcl scripts draw its layout from hand-painted leaf cells. The first block is `boost_ota`, the gain-boosted folded-cascode fully differential OTA of a pipeline ADC's sample-and-hold, at 1.3 to 1.5 V with low-threshold devices.
 
-So far the project builds the gm/ID tables of every device, sizes the main amplifier, the sample-and-hold switches and both gain boosters of `boost_ota`, types the booster netlists, and lays out its input pair at the sized width. The bias, CMFB, the whole block and its benches follow, and `signoff/pending` lists every part that is not built yet.
+So far the project builds the gm/ID tables of every device, sizes the main amplifier, the sample-and-hold switches, both gain boosters, the bias and the CMFB of `boost_ota`, types the netlist of the whole block, compares it with the sizer in the sizer bench, and lays out its input pair at the sized width. The loop, step and noise benches and the layout of the whole block follow, and `signoff/pending` lists every part that is not built yet.
 
 ## What you need
 
 | Tool | Used for |
 |---|---|
 | Magic 8.3 with the sky130A technology under `$PDK_ROOT` (default `/opt/pdk`) | painting and tiling the layouts |
-| ngspice 45 | the gm/ID tables and the second simulations of the tests |
+| ngspice 45 | the gm/ID tables, the benches and the second simulations of the tests |
 | tclsh 8.6 with tcltest and tcllib | the sizer, the netlist writer and the test suite |
 | `/usr/bin/python3` 3.11 or later | reading the limits file with tomllib, because Tcl has no TOML reader |
 | Python with the `klayout` module, as `$PYTHON_EXE` (default `/opt/eda/bin/python3`) | the layout check |
@@ -40,6 +40,8 @@ The steps can also be run one at a time.
 | `make tables` | gm/ID, noise and mismatch tables of every device in `build/tables/sky130/` |
 | `make size` | `design/boost_ota.sizes`, `build/sizing/report.md` and `build/sizing/corners.tcl`, written by `sizer/size.tcl` |
 | `make booster` | each booster alone on its cascodes at tt and at its tightest corner, against the sizer (`benches/booster.tcl`) |
+| `make op` | VDS - Vdsat of every device of the block and the supply current at every locked corner (`benches/op.tcl`) |
+| `make startup` | a supply ramp at ss_cold and ff_cold against the DC solution (`benches/startup.tcl`) |
 | `make plots` | gm/ID, gain and fT plots of every device in `build/plots/` |
 | `make unit` | the tcltest suite, which ends with the line `N passed, N failed` |
 | `make signoff` | `signoff run signoff/boost_ota.toml` on what was built |
@@ -82,9 +84,9 @@ The sizer reads every device from gm/ID tables, which ngspice sweeps from the SK
 |---|---|---|---|---|
 | pfet_01v8_lvt | 5 um | 0.35, 0.5, 0.75, 1.0 um | 0, 0.2, 0.4, 0.7, 1.0, 1.2 V | 0, 0.4, 1.2 V |
 | nfet_01v8_lvt | 4 um | 0.25, 0.5, 0.75, 1.0 um | 0, 0.2, 0.4, 0.7, 1.0 V | 0, 0.4, 1.0 V |
-| nfet_03v3_nvt | 5 um | 0.5, 0.7, 0.8, 0.905 um | 0, 0.2, 0.4, 0.7, 0.9 V | 0, 0.4, 0.9 V |
+| nfet_03v3_nvt | 5 um | 0.5, 0.7, 0.8, 0.905 um | 0, 0.2, 0.4, 0.7, 0.9, 1.1 V | 0, 0.4, 1.1 V |
 
-Every device is swept at the corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, with VGS from 0 V (-0.5 V for nfet_03v3_nvt) to 1.5 V in 10 mV steps and VDS from 10 mV to 0.4 V in 10 mV steps and on to 1.5 V in 50 mV steps. The noise tables step VGS by 0.1 V and hold VDS of 0.01, 0.05, 0.1, 0.2, 0.3, 0.5, 0.9 and 1.5 V. Voltages are magnitudes, so a p-channel device is described with positive values. The pfet tables go out to 1.2 V of body bias because the input pair's well is tied to vdd. The models of nfet_03v3_nvt end just below L = 0.908 um, so its longest length on the 5 nm grid is 0.905 um.
+Every device is swept at the corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, with VGS from 0 V (-0.5 V for nfet_03v3_nvt) to 1.5 V in 10 mV steps and VDS from 10 mV to 0.4 V in 10 mV steps and on to 1.5 V in 50 mV steps. The noise tables step VGS by 0.1 V and hold VDS of 0.01, 0.05, 0.1, 0.2, 0.3, 0.5, 0.9 and 1.5 V. Voltages are magnitudes, so a p-channel device is described with positive values. The pfet tables go out to 1.2 V of body bias because the input pair's well is tied to vdd, and the native tables to 1.1 V because a CMFB follower on the highest output has its source about that far above vss. The models of nfet_03v3_nvt end just below L = 0.908 um, so its longest length on the 5 nm grid is 0.905 um.
 
 The lookup interpolates between grid points and between body biases, in the logarithm for the current and the conductances, but not between lengths or temperatures. Noise is read at the point's own current density from the noise tables, as thermal noise over gm + gmb + gds and flicker noise over gm ID, and scaled by the point's own values. The lookup refuses a point outside the tables with a message rather than extrapolate, and it refuses the thermal noise of nfet_03v3_nvt in the parts of the triode region where the model gives NaN.
 
@@ -146,15 +148,16 @@ The plots need gnuplot with the pngcairo or png terminal. `sizer/plots.tcl` stop
 
 ## Sizer
 
-`make size` runs `sizer/size.tcl`. It reads the specification rows and corners from `signoff/boost_ota.limits.toml`, the project's own corner fs_cold from `signoff/boost_ota.toml`, and the design targets from `sizer/targets.tcl` (the S/H capacitors, margins, the gm/ID and length of every device class of the main amplifier and the boosters, and the currents of the bias and CMFB, which are not sized yet). It then sizes the amplifier in five steps.
+`make size` runs `sizer/size.tcl`. It reads the specification rows and corners from `signoff/boost_ota.limits.toml`, the project's own corner fs_cold from `signoff/boost_ota.toml`, and the design targets from `sizer/targets.tcl` (the S/H capacitors, margins, the gm/ID and length of every device class of the main amplifier and the boosters, and the fixed parts of the bias and CMFB). It then sizes the amplifier in these steps.
 
 1. The settling budget after "A Low-Power Low-Voltage High-Performance Fully Differential OTA in 65-nm CMOS Process", section III.A, takes the static error 1/(beta A) at the gain row's limit, leaves the rest of the 0.1% to linear settling in the time left after 5 ns of slewing and 2 ns for the clock edge, and gives the least unity-gain frequency. The sizer designs for the larger of that and the unity-gain row, times the margin in the targets.
 2. The hold switches are transmission gates sized at ss, -40 C, 1.3 V over outputs from 0.35 to 0.9 V, so that their pole into Cs (1 - beta) is at least five times beta w_u at the weakest level. Their on-resistance is the chord over the first 10 mV.
 3. The main amplifier's widths follow from the gm/ID targets at the design corner (tt). The pair current is then scaled until the slowest corner meets the f_u target and the noisiest meets the noise target. Every device is read at its own VDS and VSB, the folding and cascode source nodes are placed so that the sinks and sources stay saturated at every corner, and vcm is put at the middle of the narrowest output range. Cp is chosen so that beta is 0.5 with the pair's gate and the open reset switch. Every width is rounded up to whole unit fingers (an even count for the pair).
-4. The boosters are sized on the main amplifier's predictions, as described under Boosters below.
-5. The figures are predicted again at every corner with both boosters in place. A binding row that misses at any corner, a gain less than 3 dB over its row, a device that leaves saturation, a booster outside its window or its loop margin, or slewing and booster recovery longer than the 5 ns allowance stops the sizer with a message that names the row or booster, the corner and the figure, and no file is written.
+4. The CMFB is checked over the output range and sized, and the bias is designed for the main amplifier, as described under Bias and CMFB below. From here on, the bias sets the nodes and currents of every corner.
+5. The boosters are sized on the main amplifier's predictions, as described under Boosters below, and the booster part of the bias is designed for them.
+6. The figures are predicted again at every corner with both boosters and the bias in place, and the CMFB stack is checked again over the output range that the amplifier then has. A binding row that misses at any corner, a gain less than 3 dB over its row, a device that leaves saturation, a booster outside its window or its loop margin, or slewing and booster recovery longer than the 5 ns allowance stops the sizer with a message that names the row or booster, the corner and the figure, and no file is written.
 
-`design/boost_ota.sizes` holds the sizes, currents and node voltages of every device class and booster, the switches, Cs, Cp and vcm. It is committed, and CI fails when `make size` writes it differently. `build/sizing/report.md` lists the predicted figures at every corner beside their limits, with a table for each booster, and `build/sizing/corners.tcl` holds the biases and predictions of every corner for the booster bench. The effective load of equation 12 includes the cascodes' drains and the hold switch. The DC gain uses each booster's own gain at each corner. The phase margin is read where the loop gain crosses unity, with the boosted output impedance at that frequency (the booster doublet), the folding-node pole and the switch pole. In the run behind the committed sizes (`make size`, 21 s of CPU), the worst corners predict 77.8 dB of gain (ff_hot), f_u of 92.0 MHz (fs_hot), 74.0 deg of phase margin (sf_cold), 29.5 ns of settling (fs_hot), 13.6 nV/rtHz at 1 MHz (fs_hot) and 0.496 mA from vdd (every corner, with the bias and CMFB estimated).
+`design/boost_ota.sizes` holds the sizes, currents, node voltages and predicted gm and gds of every device class and booster, the switches, Cs, Cp and vcm, and the devices of the CMFB and bias_gen. It is committed, and CI fails when `make size` writes it differently. `build/sizing/report.md` lists the predicted figures at every corner beside their limits, with a table for each booster, and `build/sizing/corners.tcl` holds the biases and predictions of every corner for the booster bench. The effective load of equation 12 includes the cascodes' drains and the hold switch. The DC gain uses each booster's own gain at each corner. The phase margin is read where the loop gain crosses unity, with the boosted output impedance at that frequency (the booster doublet), the folding-node pole and the switch pole. The supply current adds the bias with its reference and the CMFB with the outputs at vcm, each solved at the corner. In the run behind the committed sizes (`make size`, 191 s of CPU), the worst corners predict 78.5 dB of gain (ff_hot), f_u of 92.5 MHz (ss_hot), 73.6 deg of phase margin (ff_cold), 29.0 ns of settling (ss_hot), 13.4 nV/rtHz at 1 MHz (ss_hot) and 0.868 mA from vdd (fs_hot).
 
 ## Boosters
 
@@ -166,11 +169,11 @@ Each booster holds its own input nodes at a reference with a reference device of
 |---|---|---|
 | inp, inn | folding nodes of the main amplifier | PMOS cascode sources |
 | outp, outn | NMOS cascode gates | PMOS cascode gates |
-| ref | folding-node target (0.27 V) | vdd minus the drop target (vdd - 0.29 V) |
+| ref | folding-node reference `refp` from bias_gen (0.246 V at tt) | PMOS cascode source reference `refn` from bias_gen (1.136 V at tt) |
 | vtail, vfold, vcas, vload | gates of the tail, folds, booster cascodes and loads | the same |
 | vdd, vss | supply | supply |
 
-The references and biases are ports until bias_gen makes them. The sizer sizes each booster in these steps:
+bias_gen makes the references and biases. The sizer sizes each booster in these steps:
 
 1. The output travel in the step is read from the tables at the worst of the 45 crossings of process, temperature and supply. For booster_p the starved cascode falls to 1% of its current and the other carries twice its own, for booster_n the current stays and the outputs move by half the step.
 2. The input current is the larger of what the slew condition asks, (Cc + C_par) times the fall over one main time constant beta w_u, and what keeps w_aux at least 1.5 times beta w_u. The load carries 0.3 of it and must meet the same condition for the rise. Cc is the smallest square plate (0.5 um steps) that is at least three times C_par at every corner, with the kit's cap corners.
@@ -178,25 +181,90 @@ The references and biases are ports until bias_gen makes them. The sizer sizes e
 4. The local loop, the booster's output pole, its own folding-node pole and the cascode's source pole with the cascode's follower gain, must keep 60 deg of phase margin and cross over at 1.2 times beta w_u or more at every corner.
 5. Both output branches must hold the cascode gate level, at the normal and at twice the cascode current, with every device 50 mV past its vdsat at all 45 crossings. The worst level that a branch cannot hold is refused with the booster, the crossing and the level. The fold's drain node is placed for the largest vdsat of any process and temperature, and checked there.
 
-Because no loop gain acts on the ratio of the booster's currents, the input nodes sit at `ref` only as well as the bias sets those currents. The report gives the input-node shift for 1% more fold, tail and load current at every corner, about 1.2 to 1.9 mV per 1% of fold current, which the bias of the block must keep small.
+Because no loop gain acts on the ratio of the booster's currents, the input nodes sit at `ref` only as well as the bias sets those currents. The report gives the input-node shift for 1% more fold, tail and load current at every corner, about 1.2 to 2.0 mV per 1% of fold current. The sizer reads the currents that the bias delivers at each corner, moves the booster's input nodes to where those currents balance, and predicts the main amplifier with its nodes moved as far.
 
-The committed sizing gives booster_p 10.05 uA in each input device and a 6.0 um square Cc (75.6 fF at tt), and booster_n 19.89 uA and a 13.5 um square Cc (372.6 fF). Over the corners the boosters predict 36.1 to 44.3 dB (booster_p) and 35.7 to 42.7 dB (booster_n), w_aux at 3.4 to 4.1 and 1.6 to 2.0 times beta w_u, 10.3 to 11.4 and 13.3 to 19.8 times below the upper edge, local loop crossovers at 2.47 and 1.20 times beta w_u at the least, and 68.1 and 76.2 deg of local loop margin at the least (`make size`).
+The committed sizing gives booster_p 14.52 uA in each input device and a 7.0 um square Cc (102.2 fF at tt), and booster_n 22.64 uA and a 13.5 um square Cc (372.6 fF). Over the corners the boosters predict 39.2 to 43.8 dB (booster_p) and 37.4 to 43.1 dB (booster_n), w_aux at 3.55 to 4.28 and 1.96 to 2.31 times beta w_u, 9.1 to 10.4 and 10.4 to 16.1 times below the upper edge, local loop crossovers at 2.64 and 1.44 times beta w_u at the least, and 70.6 and 74.2 deg of local loop margin at the least (`make size`).
 
 ### Booster bench
 
-`make booster` runs `benches/booster.tcl`, which runs the decks `benches/booster_p.spice` and `benches/booster_n.spice` with ngspice at tt and at the corner where the booster's window is tightest. Each deck holds one booster with the main cascodes at their sized widths as its load, their drains on vcm, and the main sinks and pair (or the main PMOS sources) on the booster's input nodes, all biased at the sizer's gate voltages of that corner. A 1 MH inductor closes the booster's loop at DC and opens it for AC, so the operating point is the closed loop's and one AC run gives the booster's own gain and the local loop gain. The run fails when the DC gain, w_aux or the local loop's crossover differs from the sizer by more than 10%, when the input common mode sits more than 5 mV from `ref`, or when the local loop keeps less than 60 deg.
+`make booster` runs `benches/booster.tcl`, which runs the decks `benches/booster_p.spice` and `benches/booster_n.spice` with ngspice at tt and at the corner where the booster's window is tightest. Each deck holds one booster with the main cascodes at their sized widths as its load, their drains on vcm, and the main sinks and pair (or the main PMOS sources) on the booster's input nodes, all biased at the sizer's gate voltages of that corner. A 1 MH inductor closes the booster's loop at DC and opens it for AC, so the operating point is the closed loop's and one AC run gives the booster's own gain and the local loop gain.
 
-| Booster | Corner | DC gain | Predicted | w_aux (MHz) | Predicted | Loop crossover (MHz) | Predicted | Input common mode (mV) | Loop margin (deg) |
-|---|---|---|---|---|---|---|---|---|---|
-| booster_p | tt | 128.0 | 127.4 | 197.7 | 195.8 | 156.4 | 145.9 | -0.04 | 70.4 |
-| booster_p | ss_hot | 76.3 | 75.8 | 157.2 | 160.0 | 121.8 | 117.1 | -0.02 | 71.8 |
-| booster_n | tt | 112.1 | 111.5 | 95.1 | 96.3 | 73.8 | 72.7 | -0.04 | 77.7 |
-| booster_n | ss_hot | 102.3 | 102.2 | 74.8 | 76.6 | 56.8 | 56.9 | -0.02 | 79.2 |
+Each corner runs twice. On the gate voltages that bias_gen gives, the run fails when the DC gain, w_aux or the local loop's crossover differs from the sizer by more than 10%, when the local loop keeps less than 60 deg, or when the input common mode sits more than 1 mV from where the sizer puts it. The bias delivers slightly other currents than the booster was designed for, and the sizer moves the input nodes by the shift that those currents cause. On the gate voltages that give the booster its design currents, the run fails when the input common mode sits more than 5 mV from `ref`.
 
-The sizer's figures include 5 fF of wiring on each booster node, which the schematic bench does not have, so its predicted crossovers read a few percent low.
+| Booster | Corner | DC gain | Predicted | w_aux (MHz) | Predicted | Loop crossover (MHz) | Predicted | Loop margin (deg) | Input common mode, design currents (mV) | Input common mode on the bias (mV) | Predicted |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| booster_p | tt | 130.0 | 129.2 | 207.2 | 205.5 | 161.3 | 154.1 | 73.3 | -0.05 | -3.11 | -3.20 |
+| booster_p | ss_hot | 93.0 | 90.9 | 160.8 | 162.8 | 123.8 | 121.1 | 74.3 | -0.05 | -3.28 | -3.25 |
+| booster_n | tt | 116.7 | 115.9 | 110.7 | 112.6 | 85.4 | 83.8 | 75.8 | -0.01 | 0.15 | 0.14 |
+| booster_n | ss_hot | 114.6 | 115.5 | 86.8 | 90.0 | 65.5 | 65.9 | 76.8 | -0.01 | 5.23 | 5.49 |
+
+The sizer's figures include 5 fF of wiring on each booster node, which the schematic bench does not have, so its predicted crossovers read a few percent low. Over all eight corners the sizer puts the input nodes up to 7.0 mV (booster_p, fs_hot) and 14.3 mV (booster_n, ss_cold) from their references, where the bias's current ratios differ most from the design.
 
 The figures above are from `make booster` on the committed sizes. The bench's main devices come from `netlist/main_devices.spice`, which `netlist/make.tcl` types from the sizes file as one cell for each class.
 
+## Bias and CMFB
+
+`bias_gen` makes every bias of the block from the 10 uA reference that is sunk at the `ibias` pin. An NMOS master diode (8 fingers, L = 1 um) takes the reference, and a PMOS master diode is fed from it. Every branch is fed by a mirror of one master, an NMOS mirror for a branch of PMOS devices and a PMOS mirror for a branch of NMOS devices, so the bias has no self-biased loop and needs no start-up path.
+
+| Output | Kind | Sets |
+|---|---|---|
+| vtail, bp_tail, bn_tail, bp_load, bn_load | replica diode at the biased device's density | the main tail, the booster tails and loads |
+| refp, vsink | cascode-gate branch and high-swing branch on the fixed sink fingers | booster_p's reference, which is the folding nodes' target, and the sink gates |
+| refn, vsrc | the same on the PMOS sources | booster_n's reference (vdd minus the drop) and the source gates |
+| bp_cas, bp_fold, bn_cas, bn_fold | the same on each booster's folds | each booster's cascode and fold gates |
+
+A cascode-gate branch has a follower whose gate is on the current source's gate, so its source sits one follower VGS from the rail. The follower's size is chosen so that this node keeps the current source's vdsat and 50 mV at every process and temperature, which makes the node track vdsat. A diode-connected cascode replica on that node gives the cascode gate. The high-swing branch is a replica of the current source held at that node by a cascode replica on that gate, and its gate is the bias of the current source. For the main sinks and sources the node is itself the booster's reference. Each replica is at least one unit finger at the density of the device that it biases, so the bias draws 0.180 mA with its reference at tt, 0.61 times the 0.296 mA of the main branches, not the tenth that the plan names (`make size`). The report `build/sizing/report.md` lists every bias voltage and branch current at every corner.
+
+The CMFB senses `outp`, `outn` and `vcm` with three matched nfet_03v3_nvt followers (5 fingers of 5 um, L = 0.905 um, 22.6 um2 of gate each), whose sinks are mirrors of the bias master. Two native pairs compare each output's follower with vcm's follower on PMOS diode loads A and B. An NMOS diode at the sinks' density drives one of the seven sink fingers on each side (`vcmfb`). It carries a standing current from the bias master, plus the current of A mirrored in and less the current of B mirrored and returned by an NMOS mirror. The loads run at low density, so that the pairs keep their headroom where the natives shift least, and this leaves them in weak inversion, where their mirror gain changes by about three times over the corners. Because A and B are mirrored alike and the standing current sets the balance, that gain sets only the loop gain. The sizer predicts the common-mode loop near 37.7 MHz at tt.
+
+Before it sizes the CMFB, and again with the boosters in place, `sizer/cmfb.tcl` checks the whole stack from the tables at the 15 crossings of process and temperature at 1.3 V, over the output range that every 1.3 V corner keeps (0.423 to 0.847 V). It moves each follower over the range alone, and both outputs apart about vcm. Every device must keep its vdsat and 50 mV, and each follower's sink must also keep 0.15 V. The check refuses with the crossing, the device and the output level of the worst spot. The committed sizing is tightest at sf, -40 C, in the device of pair 2 on A, with the outputs at 0.433 V and 8 mV to spare. The follower table of the native, pfet_01v8_lvt and nfet_01v8_lvt options from the review stays as the record of why the natives were chosen.
+
+## Block netlist
+
+`netlist/make.tcl` types `netlist/boost_ota.spice` from the sizes file, with `netlist/bias_gen.spice` and `netlist/cmfb.spice`. Every device is a repeated unit-finger instance of a kit device, and the block holds no ideal element.
+
+| Port | Use |
+|---|---|
+| vdd, vss | supply |
+| inp, inn | inputs |
+| outp, outn | outputs |
+| vcm | common-mode reference of the outputs |
+| ibias | 10 uA reference, sunk by the block |
+
+| Net | Node |
+|---|---|
+| xp, xn | folding nodes, the input pair's drains (xp under outp) |
+| zp, zn | PMOS cascode sources |
+| gp, gn | NMOS cascode gates, driven by booster_p |
+| hp, hn | PMOS cascode gates, driven by booster_n |
+| tail | the input pair's tail |
+
+`signoff/boost_ota.toml` lists boost_ota, bias_gen and cmfb as cells with `layout = ""` until they are drawn, so signoff notes the missing layouts and runs the benches on the schematic.
+
+## Sizer bench
+
+The bench `sizer` is run by signoff (`tclsh benches/sizer.tcl`, with the deck `benches/sizer.spice`). The deck holds the block in the hold phase of the S/H: each output drives Cs through its on transmission gate back to the opposite input, which also carries Cp, and each output carries CL. A 1 GOhm path through a level shift puts each input at its output's voltage less vcm - input_cm, so the pair sits at the sizer's input common mode. The script flattens the netlist that signoff gives it and finds each device class by its model and terminal nets, because net names survive extraction and device names do not. It adds a print line for every device of every class, solves the operating point, and prints the gm and gds of each side of each class against the sizes file, with the worst class as `gm_error_pct` and `gds_error_pct`. A class that the netlist does not hold, a side whose width differs from the sizes, a missing or garbled value and an ngspice error each stop the bench.
+
+At tt on the schematic (`signoff sim signoff/boost_ota.toml sizer`), the worst gm is 1.93% off (booster_n's input devices) and the worst gds 13.97% (booster_n's folds, whose drain sits 13 mV further from vdd than the sizer puts it). Every other class is within 4%.
+
+## Operating points and start-up
+
+`make op` solves the same hold-phase deck at every locked corner and prints VDS - Vdsat of every device, one line for each group of identical devices on the same nets. It fails when a device that the sizer places in saturation is not. Diodes, which the sizer reads at VDS = VGS, and the cascode replicas of the high-swing bias branches, which the sizer solves in whatever region they fall, are printed with a note and not judged. It also prints the supply current beside the sizer's prediction.
+
+| Corner | Least VDS - Vdsat (mV) | Device | Supply (mA) | Predicted (mA) | Output common mode (V) |
+|---|---|---|---|---|---|
+| tt | 63.5 | controlled sink | 0.755 | 0.754 | 0.646 |
+| ss_cold | 55.4 | controlled sink | 0.636 | 0.636 | 0.665 |
+| ss_hot | 48.3 | controlled sink | 0.723 | 0.723 | 0.657 |
+| ff_hot | 59.5 | fixed sink | 0.805 | 0.805 | 0.638 |
+| ff_cold | 74.1 | fixed sink | 0.789 | 0.787 | 0.638 |
+| sf_cold | 55.6 | controlled sink | 0.637 | 0.637 | 0.657 |
+| fs_hot | 47.3 | bn_fold replica in bias_gen | 0.867 | 0.868 | 0.624 |
+
+The outputs' common mode sits from 16 mV below to 25 mV above vcm (0.640 V) over the corners, against the 10 mV of the CMFB error row, which stays pending until the CMFB bench is built.
+
+`make startup` ramps vdd from 0 in 1 us, with the reference applied throughout, at ss_cold (1.3 V) and ff_cold (1.5 V), and fails unless 27 nodes (the outputs and inputs, the folding, cascode and booster nodes and every bias output) end within 1% of the DC solution at 8 us. Both corners pass (`make startup`, 76 s).
+
 ## Tests
 
-The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, and `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
+The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux, and `tests/sizer_bench.test` checks the sizer bench's worst-class pick, its limit, its class finding and its reading of ngspice, and compares the NMOS cascodes' gm, gds and vdsat from the bench with the tables at the same operating point. `tests/sizer.test` also checks the CMFB's sink floor 10 mV either side of 0.15 V. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
