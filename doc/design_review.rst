@@ -213,6 +213,78 @@ The plan leaves the boosters' circuit and their common-mode loops open. The circ
      - No change. C_par is taken at w_aux, where the cascode's source follows its gate (B1), and with that load the bench reaches the predicted w_aux within 2%. Against the whole gate capacitance Cc is 1.84 to 2.33 times C_par for booster_p and 2.12 to 3.21 times for booster_n, which is recorded here and not gated.
      - ``booster-cc-below`` and ``booster-cc-above`` on the definition used.
 
+Review of the bias and CMFB circuits
+------------------------------------
+
+The plan fixes neither the bias nor the CMFB circuit. The circuits chosen, described in the section Bias and CMFB of the README, were given with their netlists to one reviewer with the requirements and the plan only, before the standing current of the CMFB was added. The reviewer ran the whole block at all 45 crossings of process, temperature and supply, with supply ramps, the common-mode loop gain, differential sweeps, noise at 1 MHz and 40 mismatch samples at tt. It reproduced the expected operating point at tt exactly. What it found to hold: bias_gen has no self-biased loop and no zero-current state, the common-mode loop has the right sign and 60 to 89 deg of phase margin at zero swing with its crossover at 20 to 38 MHz, a ramp settles at every crossing tried when outp returns to inn, and the bias and CMFB add no differential noise in a matched circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Status
+   * - R1
+     - The output common mode sat 104 mV below to 74 mV above vcm over the crossings. The CMFB's loads and the mirror of A are short (L = 0.35 um) and in deep weak inversion, so the mirror's gain per finger ran from 1.03 to 4.85, and the pairs had to leave balance to supply the controlled current.
+     - high
+     - The diode that drives the controlled sinks takes a standing current from the bias master, plus the mirror of A and less the mirror of B. The balance point no longer depends on the mirror gain. Long loads were tried first and refused by the headroom check at sf, -40 C (79 to 132 mV short for L = 0.75 and 1 um).
+     - Partly fixed. ``make op`` puts the output common mode 16 mV below to 25 mV above vcm at the locked corners, against 10 mV in the stretch row, which stays pending (``boost_ota:spec:cmfb_error*``).
+   * - R2
+     - The native pairs run in weak inversion and saturate within tens of millivolts. At 0.4 V differential the common mode moved by up to 192 mV, the CMFB's loop gain fell from 33 to 17 dB at tt, and at fs, 85 C, 1.3 V the open-loop gain at 0.4 V differential fell to about 18 dB.
+     - high
+     - Widen the sense range, with triode MOS degeneration of the pairs or a triode transistor network, and run the cmfb bench at every crossing.
+     - Not fixed. The standing current removes the offset that the swing multiplied, but not the loss of loop gain. The step bench (``boost_ota:spec:settling*``) and the cmfb and swing benches (``boost_ota:spec:cmfb_error*``, ``boost_ota:spec:swing*``) are not built yet.
+   * - R3
+     - 40 mismatch samples at tt gave a common-mode sigma of 24 mV, of which 9 mV comes from the CMFB's own devices.
+     - medium
+     - More common-mode loop gain and larger loads and mirrors.
+     - Not fixed. The offset bench (``boost_ota:spec:offset*``) is not built yet.
+   * - R4
+     - The main tail carries 117 to 168 uA over the crossings against 146 uA designed, because the feed mirrors are not cascoded and the vtail diode does not copy the tail's drain voltage.
+     - medium
+     - Cascode the feeds, or have the sizer use what the bias delivers.
+     - The sizer reads every main and booster current from bias_gen at each corner, so its predictions carry the loss (60 uA a side at ss_cold in ``make size``, 60.1 uA in ``make op``). The feeds are not cascoded.
+   * - R5
+     - The cascode replica of the bn_fold branch is 42 mV short of saturation at fs, 85 C.
+     - medium
+     - Check the replicas' cascodes at every crossing, or raise their VSG.
+     - The sizer solves each high-swing replica's cascode in whatever region it falls, and ``make op`` prints it with a note instead of judging it. No change to the circuit.
+   * - R6
+     - bias_gen draws 180 uA with the reference, 0.62 of the main branches, against about a tenth in the requirements.
+     - medium
+     - Scale the replicas down, or record the deviation.
+     - Recorded in the README and the sizing report. Each replica is at least one unit finger at its device's density. The supply stays at 0.87 mA at the worst locked corner against 1.5 mA.
+   * - R7
+     - The proposal gave the mirror 19 fingers, the netlist 11.
+     - low
+     - None, the netlist is right.
+     - The sizes file and the netlists are written from one sizing.
+   * - R8
+     - With outp returned to inp instead of inn, ramps latch to the rails.
+     - low
+     - State the polarity in the benches.
+     - Every bench returns outp to inn through Cs (``benches/sizer.spice``, ``benches/startup.spice``), and ``make startup`` settles at ss_cold and ff_cold.
+   * - R9
+     - Each follower loads its output with about 26 fF before bootstrapping, which the sizer does not count.
+     - low
+     - Add it to the output parasitics.
+     - Not fixed in this change.
+   * - R10
+     - The bias and CMFB reach the differential output only through mismatch.
+     - low
+     - A MOS capacitor on vsink, vsrc and vtail would guard against kickback.
+     - Not added.
+   * - R11
+     - The followers shift from 175 mV down to 41 mV up, not the plan's 8 mV down to 0.23 V up, and the input pair's vss port is unused.
+     - low
+     - None needed for the stack, which still fits at 1.3 V.
+     - The headroom check uses the followers' real shift from the tables.
+
+The review did not run the S/H step, swing or offset benches, the common mode during the sampling phase or the step, mismatch away from tt, the passive corners, extraction or layout.
+
 Random fault draws
 ------------------
 
