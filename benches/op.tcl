@@ -117,7 +117,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         set header [join [list [operating::models $library $process $res $cap] ".temp $temp" ".param vdd=$vdd"] \n]
         if {[catch {
             set deck [operating::deck [file join $root benches sizer.spice] $header \
-                [operating::deck_parameters $sizes] [list $combined] [operating::print_lines $devices]]
+                [operating::deck_parameters $sizes] [list $combined $operating::network] [operating::print_lines $devices]]
             set output [operating::run [file join $root build op $corner] $deck]
             set values [operating::parse $output $devices]
             set supply [op::supply $output]
@@ -152,8 +152,10 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     puts [format "%-9s %-12s %-52s %10s %10s" corner "least (mV)" "device placed in saturation" "supply mA" predicted]
     foreach row $summary {
         lassign $row corner spare path supply expected
-        puts [format "%-9s %12.1f %-52s %10.3f %10s" $corner [expr {$spare * 1e3}] $path $supply \
-            [expr {$expected eq "none" ? "none" : [format %.3f $expected]}]]
+        if {$expected ne "none"} {
+            set expected [format %.3f $expected]
+        }
+        puts [format "%-9s %12.1f %-52s %10.3f %10s" $corner [expr {$spare * 1e3}] $path $supply $expected]
     }
     puts "op: [expr {$failed ? "FAIL" : "PASS"}]"
     exit $failed

@@ -1,5 +1,9 @@
 # Operating points of the block's devices
 
+if {![info exists ::diffusion_length]} {
+    source [file join [file dirname [file normalize [info script]]] .. design devices.tcl]
+}
+
 namespace eval operating {
     # Device classes of the sizes file, each found in the flattened block by
     # its model and terminal nets. A class has one group per drain net, and
@@ -25,6 +29,7 @@ namespace eval operating {
         booster_n.load      {model nfet_01v8_lvt drain {hp hn} gate bn_load source vss}
     }
     variable quantities {id gm gds vds vgs vbs vdsat}
+    variable network [file join [file dirname [file normalize [info script]]] hold_network.spice]
     variable kit_prefix sky130_fd_pr__
 }
 
@@ -351,9 +356,12 @@ proc operating::deck_parameters {sizes} {
         cs [dict get $sizes capacitors cs] cp [dict get $sizes capacitors cp] cl [dict get $sizes capacitors cl]]
     foreach name {switch_n switch_p} {
         set switch [dict get $sizes $name]
+        set finger [expr {[dict get $switch width] / [dict get $switch fingers]}]
         dict set values ${name}_length [dict get $switch length]
         dict set values ${name}_fingers [dict get $switch fingers]
-        dict set values ${name}_finger [expr {[dict get $switch width] / [dict get $switch fingers]}]
+        dict set values ${name}_finger $finger
+        dict set values ${name}_area [format %.4g [expr {$finger * $::diffusion_length}]]
+        dict set values ${name}_perimeter [format %.4g [expr {$finger + 2 * $::diffusion_length}]]
     }
     return $values
 }

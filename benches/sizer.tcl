@@ -34,7 +34,7 @@ proc measure {root netlist header folder} {
     }
 
     set deck [operating::deck [file join $root benches sizer.spice] ".include $header" \
-        [operating::deck_parameters $sizes] [list $netlist] [operating::print_lines $members]]
+        [operating::deck_parameters $sizes] [list $netlist $operating::network] [operating::print_lines $members]]
     set output [operating::run [file join $folder op] $deck]
     set values [operating::parse $output $members]
     dict create rows [operating::errors $found $values $predicted] values $values found $found

@@ -77,7 +77,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         set header [join [list [operating::models $library $process $res $cap] ".temp $temp" ".param vdd=$vdd"] \n]
         if {[catch {
             set deck [operating::deck [file join $root benches startup.spice] $header \
-                [operating::deck_parameters $sizes] [list $combined] [startup::control]]
+                [operating::deck_parameters $sizes] [list $combined $operating::network] [startup::control]]
             set output [operating::run [file join $root build startup $corner] $deck]
             set misses [startup::misses $output]
         } message]} {

@@ -19,17 +19,17 @@ Findings of the first review
      - The loop bench's probe measures the loop gain beta A. With f_u near 120 MHz and beta = 0.5, T crosses unity near 60 MHz and sits 6 dB below A at DC, so the 80 MHz and 70 dB rows would fail on an amplifier that meets them.
      - high
      - Gain and f_u are read from A = v(outp,outn)/v(inp,inn) at the OTA's pins in the same AC run, and the phase margin from T. The bench prints beta at the crossover.
-     - Not built yet. The loop bench (``boost_ota:spec:dc_gain*``) brings the comparison with an open-loop AC run with a DC servo at tt (0.5 dB, 5% on f_u) and the printed beta against Cs/(Cs + Cp + Cin).
+     - Built. The loop bench reads A at the pins and T by a double-injection probe (``signoff run``, every locked corner). ``loop-servo-second-simulation`` compares it at tt with an open-loop run with a DC servo (83.38 against 83.48 dB, 110.40 against 110.22 MHz). ``loop-beta-hand`` finds the printed beta 2.1% below Cs/(Cs + Cp + Cin) against its 2%, and is a listed miss.
    * - R2
      - At ss, -40 C, 1.3 V an lvt transmission gate passing 0.6 to 0.65 V has 116 to 321 kOhm*um. A 20 um gate with about 0.25 pF puts a pole at 40 to 100 MHz, next to the loop crossover.
      - high
      - The sizer sizes the S/H switches from the tables at that corner over the output range, keeps their pole at least five times beta w_u, and adds their capacitance to C_Leff and Cp. The loop bench holds the switches in their hold state.
-     - Partly built. ``sizer/switch.tcl`` sizes the gates at ss, -40 C, 1.3 V over outputs from 0.35 to 0.9 V, and ``sizer-switch-second-simulation`` in ``tests/sizer.test`` finds the sizer's 2708 Ohm within 0.2% of a direct ngspice run of the same gate (``make unit``). The step bench at ss_cold (``boost_ota:spec:settling*``) is not built yet.
+     - Partly built. ``sizer/switch.tcl`` sizes the gates at ss, -40 C, 1.3 V over outputs from 0.35 to 0.9 V, and ``sizer-switch-second-simulation`` in ``tests/sizer.test`` finds the sizer's 2708 Ohm within 0.2% of a direct ngspice run of the same gate (``make unit``). The loop bench showed that the gate's far terminal on Cs loads the output too. With it counted, no width brings the pole to five times beta w_u at the weakest level at ss_cold (149 MHz, 2.7 times), and the loop bench keeps 73.0 deg of phase margin there. The step bench at ss_cold (``boost_ota:spec:settling*``) is not built yet.
    * - R3
      - With gm = 1.05 mS on each input device and the sinks at 166 uA, the sinks give about 70% of the noise power, and the input noise is 15.6 to 16.2 nV/rtHz at ss, 85 C against 15.
      - high
      - The pair's gm comes from the larger of the speed and noise needs at the worst corner, every device class's noise is predicted from the tables, and the sinks run at low gm/ID. The pair's layout tiles any even finger count of 5 um fingers, so 22 to 28 fingers give the 110 to 140 um per side that the sizer may ask for.
-     - Partly built. ``tests/pair_pattern.test`` checks the common centroid at 22, 24 and 28 fingers. The sizer predicts the thermal and flicker noise of the pair, sinks and sources at every corner (13.6 nV/rtHz at fs_hot in ``make size``), and ``sizer-noise-hand`` checks the pair's part against 4kT gamma/gm. The noise row (``boost_ota:spec:input_noise*``) is not built yet.
+     - Partly built. ``tests/pair_pattern.test`` checks the common centroid at 22, 24 and 28 fingers. The sizer predicts the thermal and flicker noise of the pair, sinks and sources at every corner (13.6 nV/rtHz at fs_hot in ``make size``), and ``sizer-noise-hand`` checks the pair's part against 4kT gamma/gm. The noise bench meets the noise row at every locked corner on the schematic, worst 12.45 nV/rtHz at ff_hot (``signoff run``), where the sinks give 54% of the noise power.
    * - R4
      - For nfet_01v8_lvt at L = 0.5 um and 2 uA/um, gds/ID is 0.86, 0.49 and 0.23 /V at VDS = 0.15, 0.2 and 0.5 V. Interpolating between 0.2 and 0.5 V reads 30 to 48% high, so the sizer_gds row fails for the sinks.
      - high

@@ -25,6 +25,14 @@ XA20 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
 XA21 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
 XA22 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
 XA23 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XA24 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XA25 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XA26 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XA27 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XA28 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XA29 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XA30 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XA31 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
 XB0 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
 XB1 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
 XB2 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
@@ -49,4 +57,12 @@ XB20 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
 XB21 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
 XB22 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
 XB23 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XB24 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XB25 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XB26 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XB27 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XB28 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XB29 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XB30 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
+XB31 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=5.0 L=0.35
 .ends input_pair

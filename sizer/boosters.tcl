@@ -277,11 +277,31 @@ proc booster::operating_point {kit targets name sizes corner main} {
         reach_high [expr {max([real $name $vdd $low], [real $name $vdd $high])}] \
         tail_node $node input_current $input_current fold_current $fold_current \
         load_current $load_current tail_current $tail_current reference_current [dict get $ref current] \
-        gm_in $gm_in gm_aux $gm_aux gout $gout a0 [expr {$gm_aux / $gout}] \
+        gm_in $gm_in gm_aux $gm_aux gout $gout a0 [expr {$gm_aux / $gout}] share $share \
         cpar $cpar cc $cc ctot $ctot cin [dict get $in cgg] \
         waux [expr {$gm_aux / $ctot}] waux0 [expr {$gm_aux / $cpar0}] \
         wb0 [expr {$gout / $ctot}] \
         wby [expr {($transconductance + 1.0 / $below) / $cfold}]
+}
+
+# Differential input-referred noise density of a booster at its operating
+# point, both halves. The inputs and folds reach the output through the
+# share that the cascode takes, and the loads directly.
+proc booster::noise {kit name sizes corner op} {
+    set density 0.0
+    foreach role {input fold load} {
+        set class [dict get $sizes $role]
+        set device [dict get $op points $role]
+        set point [gmid::lookup $kit [dict get $class device] [dict get $corner process] [dict get $corner temp] \
+            [dict get $class length] [dict get $device vds] [expr {max(0.0, [dict get $device vsb])}] \
+            vgs [dict get $device vgs]]
+        set power [expr {([dict get $point thermal_w] + [dict get $point flicker_w]) * [dict get $class width]}]
+        if {$role eq "load"} {
+            set power [expr {$power / ([dict get $op share] ** 2)}]
+        }
+        set density [expr {$density + $power}]
+    }
+    expr {2 * $density / ([dict get $op gm_in] ** 2)}
 }
 
 # Capacitance that the booster output drives at its own unity-gain

@@ -166,12 +166,15 @@ proc ota::predict {kit targets classes switches corner nodes {aux {}}} {
     }
 
     # feedback factor and effective load, the input side holding Cp, the
-    # pair's gate and the open reset switch
+    # pair's gate and the open reset switch. Both terminals of the on
+    # switch load the output, the far one through the switch.
+    set gates [switch::at $kit [dict get $targets switch] $switches $corner [dict get $nodes vcm] [dict get $targets input_cm]]
     set cs [dict get $targets cs]
     set cin [dict get $pair cgg]
-    set input_side [expr {[dict get $switches cp] + $cin + [dict get $switches input_cap]}]
+    set input_side [expr {[dict get $switches cp] + $cin + [dict get $gates reset_cap]}]
     set beta [expr {$cs / ($cs + $input_side)}]
-    set outpar [expr {[dict get $ncas cdd] + [dict get $pcas cdd] + [dict get $switches output_cap]}]
+    set terminal [dict get $gates terminal_cap]
+    set outpar [expr {[dict get $ncas cdd] + [dict get $pcas cdd] + 2 * $terminal}]
     set cleff [budget::effective_load [dict get $targets cl] $outpar $beta $input_side]
     set gm1 [dict get $pair gm]
     set wu [expr {$gm1 / $cleff}]
@@ -198,7 +201,7 @@ proc ota::predict {kit targets classes switches corner nodes {aux {}}} {
 
     # loop gain beta A with the booster doublet, the folding-node pole and
     # the hold switch's pole, and the phase margin where it crosses unity
-    set wsw [dict get $switches pole]
+    set wsw [expr {1.0 / ([dict get $gates ron] * ($terminal + $beta * $input_side))}]
     lassign [loop_crossing $beta $gm1 $cleff $cascodes [array get boosters] $wp2 $wsw] loop_crossing phase
     set crossing [expr {$beta * $wu}]
 
@@ -213,15 +216,36 @@ proc ota::predict {kit targets classes switches corner nodes {aux {}}} {
         set settling Inf
     }
 
-    # input-referred noise of each class, both halves
-    set noise [dict create]
+    # Input-referred noise of each class, both halves. A source in series
+    # with the pair's gate would also drive the gate capacitance into the
+    # input node, so its figure is larger by the ratio kept as drive.
+    set drive [expr {($cs + $input_side) / ($cs + $input_side - $cin)}]
+    set noise [dict create drive $drive]
     set total 0.0
     foreach name {pair sink source} {
         set density [expr {[dict get [set $name] thermal] + [dict get [set $name] flicker]}]
         set referred [expr {2 * $density / ($gm1 * $gm1)}]
         dict set noise $name [expr {sqrt($referred)}]
-        dict set noise ${name}_thermal [expr {sqrt(2 * [dict get [set $name] thermal] / ($gm1 * $gm1))}]
-        dict set noise ${name}_flicker [expr {sqrt(2 * [dict get [set $name] flicker] / ($gm1 * $gm1))}]
+        foreach part {thermal flicker} {
+            dict set noise ${name}_$part [expr {sqrt(2 * [dict get [set $name] $part] / ($gm1 * $gm1))}]
+        }
+        set total [expr {$total + $referred}]
+    }
+
+    # Each booster holds its input nodes on its own input noise, which
+    # drives the admittance that the node sees besides the cascode
+    set frequency [expr {2 * $pi * $::noise_frequency}]
+    set admittances [dict create \
+        booster_p [list $gx [expr {$frequency * ([dict get $sink cdd] + [dict get $pair cdd] + $loading(down))}]] \
+        booster_n [list $gz [expr {$frequency * ([dict get $source cdd] + $loading(up))}]]]
+    foreach booster {booster_p booster_n} {
+        set referred 0.0
+        if {[dict exists $aux $booster noise]} {
+            lassign [dict get $admittances $booster] real imaginary
+            set referred [expr {[dict get $aux $booster noise] * ($real * $real + $imaginary * $imaginary) \
+                / ($gm1 * $gm1)}]
+        }
+        dict set noise $booster [expr {sqrt($referred)}]
         set total [expr {$total + $referred}]
     }
     dict set noise total [expr {sqrt($total)}]

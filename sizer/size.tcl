@@ -96,6 +96,7 @@ proc sizer::predict_boosted {kit targets spec classes switches nodes boosters} {
                 }
                 dict set op design_bias $design_bias
                 dict set op supply [booster::supply $booster $op]
+                dict set op noise [booster::noise $kit $booster [dict get $boosters $booster] $corner $op]
                 dict set aux $booster $op
             }
             if {![dict exists $nodes bias branches bp_tail] || $round == 1} {
@@ -152,6 +153,22 @@ proc sizer::check_boosters {targets boosters results} {
     }
 }
 
+# Refuse boosters whose noise outgrows the share that the main amplifier
+# left them
+proc sizer::check_booster_noise {targets target results} {
+    set allowed [expr {[dict get $targets booster_noise_share] * $target * $target}]
+    dict for {corner result} $results {
+        set power 0.0
+        foreach name $booster::names {
+            set power [expr {$power + ([dict get $result noise $name] * 1e9) ** 2}]
+        }
+        if {$power > $allowed} {
+            error [format "the boosters add %.2f nV/rtHz at %s, more than their share of %.2f nV/rtHz" \
+                [expr {sqrt($power)}] $corner [expr {sqrt($allowed)}]]
+        }
+    }
+}
+
 # Figure of every corner
 proc sizer::column {results figure} {
     set values [dict create]
@@ -184,15 +201,16 @@ proc sizer::place_nodes {targets results} {
 
 # Input side of the S/H: Cp brings beta to its target with the pair's gate
 # and the open reset switch at the design corner
-proc sizer::with_cp {targets switches cin} {
+proc sizer::with_cp {kit targets switches cin corner vcm} {
     set cs [dict get $targets cs]
     set beta [dict get $targets beta]
-    set cp [expr {$cs * (1 / $beta - 1) - $cin - [dict get $switches input_cap]}]
+    set reset [dict get [switch::at $kit [dict get $targets switch] $switches $corner $vcm [dict get $targets input_cm]] reset_cap]
+    set cp [expr {$cs * (1 / $beta - 1) - $cin - $reset}]
     if {$cp <= 0} {
         error [format "beta cannot reach %g: the pair's %.0f fF and the switch's %.0f fF exceed Cs (1/beta - 1)" \
-            $beta [expr {$cin * 1e15}] [expr {[dict get $switches input_cap] * 1e15}]]
+            $beta [expr {$cin * 1e15}] [expr {$reset * 1e15}]]
     }
-    dict replace $switches cp $cp
+    dict replace $switches cp $cp reset_cap $reset
 }
 
 # Refuse a sizing that misses a binding row at any corner
@@ -260,17 +278,19 @@ proc sizer::run {limits_path {config_path ""}} {
         [dict get $switches level] [expr {[dict get $switches pole] / (2 * $pi) / 1e6}]]
 
     # main amplifier: scale the pair current until the slowest and noisiest
-    # corners meet their targets, and move the nodes with it
+    # corners meet their targets, and move the nodes with it. The boosters
+    # are sized later, so the main classes leave their share of the noise.
+    set main_noise_target [expr {$noise_target * sqrt(1 - [dict get $targets booster_noise_share])}]
     set nodes [dict create folding 0.2 drop 0.2 vcm 0.625]
     set current [dict get $targets start_current]
     for {set pass 1} {$pass <= 30} {incr pass} {
         set classes [size_classes $kit $targets $design $nodes $current]
         set cin [dict get [ota::operating_points $kit $targets $classes $design $nodes] pair cgg]
-        set trial [with_cp $targets $switches $cin]
+        set trial [with_cp $kit $targets $switches $cin $design [dict get $nodes vcm]]
         set results [predict_all $kit $targets $spec $classes $trial $nodes]
         lassign [ota::worst_corner [column $results ugf_mhz] min] slowest ugf
         lassign [ota::worst_corner [column $results noise_nv] max] noisiest noise
-        set scale [expr {max($ugf_target / ($ugf * 1e6), ($noise / $noise_target) ** 2)}]
+        set scale [expr {max($ugf_target / ($ugf * 1e6), ($noise / $main_noise_target) ** 2)}]
         set moved [place_nodes $targets $results]
         puts [format "sizer: pass %d, %.1f uA a side, f_u %.1f MHz at %s, noise %.2f nV/rtHz at %s, nodes %s" \
             $pass [expr {$current * 1e6}] $ugf $slowest $noise $noisiest $moved]
@@ -287,7 +307,7 @@ proc sizer::run {limits_path {config_path ""}} {
     # whole fingers, then the first figures
     set classes [snap $classes]
     set cin [dict get [ota::operating_points $kit $targets $classes $design $nodes] pair cgg]
-    set switches [with_cp $targets $switches $cin]
+    set switches [with_cp $kit $targets $switches $cin $design [dict get $nodes vcm]]
     set results [predict_all $kit $targets $spec $classes $switches $nodes]
 
     # CMFB on part of the sinks, then the main part of the bias, whose
@@ -361,6 +381,7 @@ proc sizer::run {limits_path {config_path ""}} {
         $low $high [lindex $cmfb_spot 2] [lindex $cmfb_spot 1] [lindex $cmfb_spot 3] [expr {[lindex $cmfb_spot 0] * 1e3}]]
 
     check_boosters $targets $boosters $results
+    check_booster_noise $targets $noise_target $results
     check_rows $spec $results
     check_gain_margin $targets $spec $results
     check_slew $targets $results
@@ -585,7 +606,14 @@ proc sizer::report_text {sizing} {
             lappend lines "| $quantity of one $name device ($unit) | | [join $cells { | }] |"
         }
     }
-    lappend lines "" "The noise of the cascodes, the tail and the boosters is not counted: the cascodes are degenerated by the sinks and sources, and the tail's noise is common mode." \
+    foreach name $booster::names {
+        set cells {}
+        foreach corner $corners {
+            lappend cells [format %.2f [expr {[dict get $results $corner noise $name] * 1e9}]]
+        }
+        lappend lines "| noise of $name (nV/rtHz) | | [join $cells { | }] |"
+    }
+    lappend lines "" "Each class's noise current is referred to the input by the pair's gm. A booster holds its input nodes on its own input noise, which drives the conductance and capacitance of those nodes. The noise of the cascodes and the tail is not counted: the cascodes are degenerated by the sinks and sources, and the tail's noise is common mode." \
         "The phase margin counts the booster doublet, the folding-node pole and the hold switch's pole."
 
     # booster table per corner
@@ -690,10 +718,15 @@ proc sizer::corners_text {sizing} {
             folding [dict get $nodes folding] drop [expr {$vdd - [dict get $nodes drop]}] \
             tail_node [expr {[dict get $::targets input_cm] + [dict get $points pair vgs]}] \
             sink_gate [dict get $points sink vgs] source_gate [expr {$vdd - [dict get $points source vgs]}] \
-            supply_ma [dict get $result supply_ma]]
+            supply_ma [dict get $result supply_ma] settling_ns [dict get $result settling_ns] \
+            slew_ns [dict get $result slew_ns] recovery_ns [dict get $result recovery_ns] \
+            static_pct [dict get $result static_pct]]
         set formatted {}
         dict for {key value} $main {
             lappend formatted $key [format %.5f $value]
+        }
+        foreach key {pair_thermal pair_flicker sink_thermal sink_flicker source_thermal source_flicker booster_p booster_n drive total} {
+            lappend formatted noise_$key [format %.5g [dict get $result noise $key]]
         }
         lappend lines "    $corner \{" "        corner {[dict get $entry process] [dict get $entry temp] [dict get $entry res] [dict get $entry cap]}" \
             "        main {$formatted}"
@@ -710,10 +743,12 @@ proc sizer::corners_text {sizing} {
                 lappend shifts $key [format %.5g $value]
             }
             set shift [expr {[dict exists $booster input_shift] ? [booster::real $name 0.0 [dict get $booster input_shift]] : 0.0}]
-            lappend lines [format "        %s {bias {%s} design_bias {%s} a0 %.5g waux %.5g loop_crossing %.5g loop_margin %.3f low_margin %.4f high_margin %.4f fold_gm_id %.4f input_shift %.5g shifts {%s}}" \
+            set travel [dict get $boosters $name travel]
+            lappend lines [format "        %s {bias {%s} design_bias {%s} a0 %.5g waux %.5g loop_crossing %.5g loop_margin %.3f low_margin %.4f high_margin %.4f fold_gm_id %.4f input_shift %.5g shifts {%s} travel_down %.5f travel_up %.5f}" \
                 $name $bias $design_bias [dict get $booster a0] [dict get $booster waux] [dict get $booster loop_crossing] \
                 [dict get $booster loop_margin] [dict get $booster low_margin] [dict get $booster high_margin] \
-                [expr {[dict get $booster points fold gm] / [dict get $booster points fold current]}] $shift $shifts]
+                [expr {[dict get $booster points fold gm] / [dict get $booster points fold current]}] $shift $shifts \
+                [dict get $travel down] [dict get $travel up]]
         }
         lappend lines "    \}"
     }

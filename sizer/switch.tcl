@@ -38,7 +38,11 @@ proc switch::size {kit settings beta wu ratio cs} {
     lassign $weakest level conductance n p
 
     # The on switch drives Cs in series with the input side, which is
-    # Cs (1 - beta) / beta at the designed beta.
+    # Cs (1 - beta) / beta at the designed beta. Its width is set against
+    # that load alone. Its own terminal on Cs lowers the pole further, and
+    # at the weakest level of the slow cold corner no width can bring the
+    # pole to the ratio with it, so the pole is reported with that
+    # terminal counted.
     set load [expr {$cs * (1 - $beta)}]
     set pole_needed [expr {$ratio * $beta * $wu}]
     set width_needed [expr {$pole_needed * $load / $conductance}]
@@ -47,20 +51,44 @@ proc switch::size {kit settings beta wu ratio cs} {
     set pfet_fingers [ota::fingers pfet_01v8_lvt [expr {$nfet_width * $pfet_ratio}]]
     set pfet_width [expr {$pfet_fingers * [dict get $::devices pfet_01v8_lvt width]}]
     set actual [expr {$nfet_width * [lindex [conductance $kit [dict replace $settings pfet_ratio [expr {$pfet_width / $nfet_width}]] $level] 0]}]
-
-    # Each terminal of an on gate carries half its channel and its junction.
-    set output_cap [expr {$nfet_width * ([dict get $n cgg_w] / 2 + [dict get $n cdd_w]) \
-        + $pfet_width * ([dict get $p cgg_w] / 2 + [dict get $p cdd_w])}]
-    set input_cap [expr {$nfet_width * [dict get $n cdd_w] + $pfet_width * [dict get $p cdd_w]}]
+    set terminal [expr {$nfet_width * [terminal_per_width $n $p [expr {$pfet_width / $nfet_width}]]}]
 
     dict create \
         level $level \
         ron [expr {1.0 / $actual}] \
         load $load \
-        pole [expr {$actual / $load}] \
+        pole [expr {$actual / ($load + $terminal)}] \
         pole_needed $pole_needed \
         nfet_length $nfet_length pfet_length $pfet_length \
         nfet_fingers $nfet_fingers nfet_width $nfet_width \
         pfet_fingers $pfet_fingers pfet_width $pfet_width \
-        output_cap $output_cap input_cap $input_cap
+        terminal_cap $terminal
+}
+
+# Capacitance of one terminal of an on gate per um of nfet width. At VDS
+# near zero the drain capacitance of the tables already holds the drain's
+# half of the channel, its overlap and its junction.
+proc switch::terminal_per_width {n p pfet_ratio} {
+    expr {[dict get $n cdd_w] + $pfet_ratio * [dict get $p cdd_w]}
+}
+
+# The gates at one corner: the on gate's resistance and terminal
+# capacitance passing the output level, and the capacitance that the open
+# reset gate puts on an input at the input level, with both devices off
+proc switch::at {kit settings switches corner level input_level} {
+    set vdd [dict get $corner vdd]
+    set ratio [expr {[dict get $switches pfet_width] / [dict get $switches nfet_width]}]
+    set here [dict replace $settings process [dict get $corner process] temp [dict get $corner temp] vdd $vdd pfet_ratio $ratio]
+    lassign [conductance $kit $here $level] conductance n p
+    set nfet_width [dict get $switches nfet_width]
+    set pfet_width [dict get $switches pfet_width]
+    set drain 0.01
+    set off_n [gmid::lookup $kit nfet_01v8_lvt [dict get $corner process] [dict get $corner temp] \
+        [dict get $switches nfet_length] $drain $input_level vgs 0.0 dc]
+    set off_p [gmid::lookup $kit pfet_01v8_lvt [dict get $corner process] [dict get $corner temp] \
+        [dict get $switches pfet_length] $drain [expr {$vdd - $input_level}] vgs 0.0 dc]
+    dict create \
+        ron [expr {1.0 / ($nfet_width * $conductance)}] \
+        terminal_cap [expr {$nfet_width * [terminal_per_width $n $p $ratio]}] \
+        reset_cap [expr {$nfet_width * [dict get $off_n cdd_w] + $pfet_width * [dict get $off_p cdd_w]}]
 }

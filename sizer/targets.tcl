@@ -17,6 +17,9 @@ set targets [dict create \
 # Margins kept at the worst corner
 dict set targets ugf_margin 1.15
 dict set targets noise_margin 0.92
+
+# Share of the noise target, in power, left to the boosters
+dict set targets booster_noise_share 0.2
 dict set targets saturation_margin 0.05
 dict set targets switch_pole_ratio 5.0
 

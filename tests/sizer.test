@@ -192,7 +192,7 @@ proc sizer_switch_resistance {switches settings} {
 test sizer-switch-second-simulation {the hold switch's resistance and pole agree with a direct run} -body {
     set switches [dict get $sizer_result switches]
     set direct [sizer_switch_resistance $switches [dict get $targets switch]]
-    set hand_pole [expr {1.0 / (2 * acos(-1) * $direct * [dict get $switches load])}]
+    set hand_pole [expr {1.0 / (2 * acos(-1) * $direct * ([dict get $switches load] + [dict get $switches terminal_cap]))}]
     set sized_pole [expr {[dict get $switches pole] / (2 * acos(-1))}]
     puts [format "tests: switch %.0f Ohm by the sizer, %.0f Ohm direct; pole %.0f MHz against %.0f MHz by hand" \
         [dict get $switches ron] $direct [expr {$sized_pole / 1e6}] [expr {$hand_pole / 1e6}]]

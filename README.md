@@ -2,7 +2,7 @@
 
 lizboostsizer takes a written specification to signed-off silicon on SKY130. A Tcl sizer, driven by gm/ID tables that ngspice sweeps, sizes each block, and Magic Tcl scripts draw its layout from hand-painted leaf cells. The first block is `boost_ota`, the gain-boosted folded-cascode fully differential OTA of a pipeline ADC's sample-and-hold, at 1.3 to 1.5 V with low-threshold devices.
 
-So far the project builds the gm/ID tables of every device, sizes the main amplifier, the sample-and-hold switches, both gain boosters, the bias and the CMFB of `boost_ota`, types the netlist of the whole block, compares it with the sizer in the sizer bench, and lays out its input pair at the sized width. The loop, step and noise benches and the layout of the whole block follow, and `signoff/pending` lists every part that is not built yet.
+So far the project builds the gm/ID tables of every device, sizes the main amplifier, the sample-and-hold switches, both gain boosters, the bias and the CMFB of `boost_ota`, types the netlist of the whole block, compares it with the sizer in the sizer bench, measures its gain, f_u, phase margin, noise and supply current on the schematic at every locked corner, and lays out its input pair at the sized width. The step and common-mode benches and the layout of the whole block follow, and `signoff/pending` lists every part that is not built yet. `doc/boost_ota.rst` sets the simulated figures beside the sizer's predictions.
 
 ## What you need
 
@@ -60,7 +60,7 @@ The input pair is a pfet_01v8_lvt differential pair in two rows. Row 1 repeats A
 | vdd | metal1 | n-well ring, the body of both devices |
 | vss | metal1 | substrate ring |
 
-The finger is 5 um wide and 0.35 um long, on a 1.25 um pitch. The length and the finger count per side come from `design/boost_ota.sizes`, which the sizer writes. At 24 fingers per side (120 um) `make layout` draws the pair with its rings in 44.0 um by 26.8 um, and `signoff run signoff/boost_ota.toml` reports a bounding box of 1197.8 um2 (input_pair.area_um2), which includes the implants around the outer ring.
+The finger is 5 um wide and 0.35 um long, on a 1.25 um pitch. The length and the finger count per side come from `design/boost_ota.sizes`, which the sizer writes. At 32 fingers per side (160 um) `make layout` draws the pair with its rings in 54.0 um by 26.8 um, and `signoff run signoff/boost_ota.toml` reports a bounding box of 1468.5 um2 (input_pair.area_um2), which includes the implants around the outer ring.
 
 | Leaf cell | File | Contents |
 |---|---|---|
@@ -151,13 +151,13 @@ The plots need gnuplot with the pngcairo or png terminal. `sizer/plots.tcl` stop
 `make size` runs `sizer/size.tcl`. It reads the specification rows and corners from `signoff/boost_ota.limits.toml`, the project's own corner fs_cold from `signoff/boost_ota.toml`, and the design targets from `sizer/targets.tcl` (the S/H capacitors, margins, the gm/ID and length of every device class of the main amplifier and the boosters, and the fixed parts of the bias and CMFB). It then sizes the amplifier in these steps.
 
 1. The settling budget after "A Low-Power Low-Voltage High-Performance Fully Differential OTA in 65-nm CMOS Process", section III.A, takes the static error 1/(beta A) at the gain row's limit, leaves the rest of the 0.1% to linear settling in the time left after 5 ns of slewing and 2 ns for the clock edge, and gives the least unity-gain frequency. The sizer designs for the larger of that and the unity-gain row, times the margin in the targets.
-2. The hold switches are transmission gates sized at ss, -40 C, 1.3 V over outputs from 0.35 to 0.9 V, so that their pole into Cs (1 - beta) is at least five times beta w_u at the weakest level. Their on-resistance is the chord over the first 10 mV.
-3. The main amplifier's widths follow from the gm/ID targets at the design corner (tt). The pair current is then scaled until the slowest corner meets the f_u target and the noisiest meets the noise target. Every device is read at its own VDS and VSB, the folding and cascode source nodes are placed so that the sinks and sources stay saturated at every corner, and vcm is put at the middle of the narrowest output range. Cp is chosen so that beta is 0.5 with the pair's gate and the open reset switch. Every width is rounded up to whole unit fingers (an even count for the pair).
+2. The hold switches are transmission gates sized at ss, -40 C, 1.3 V over outputs from 0.35 to 0.9 V, so that their pole into Cs (1 - beta) is at least five times beta w_u at the weakest level. Their on-resistance is the chord over the first 10 mV. The gate's own terminal on Cs lowers that pole, and at the weakest level no width brings it to five times beta w_u, so the sizer reports the pole with the terminal counted (149 MHz, 2.7 times beta w_u at the design target). At every corner the predictions read the on gate at vcm, whose two terminals both load the output, and the open reset gate, whose drain capacitance adds to the input side.
+3. The main amplifier's widths follow from the gm/ID targets at the design corner (tt). The pair current is then scaled until the slowest corner meets the f_u target and the noisiest meets the noise target less the boosters' share (20% of its power), because the boosters are sized later. The noise counts the pair, sinks and sources, and each booster's input noise driving the conductance and capacitance of the nodes that it holds. Every device is read at its own VDS and VSB, the folding and cascode source nodes are placed so that the sinks and sources stay saturated at every corner, and vcm is put at the middle of the narrowest output range. Cp is chosen so that beta is 0.5 with the pair's gate and the open reset switch. Every width is rounded up to whole unit fingers (an even count for the pair).
 4. The CMFB is checked over the output range and sized, and the bias is designed for the main amplifier, as described under Bias and CMFB below. From here on, the bias sets the nodes and currents of every corner.
 5. The boosters are sized on the main amplifier's predictions, as described under Boosters below, and the booster part of the bias is designed for them.
 6. The figures are predicted again at every corner with both boosters and the bias in place, and the CMFB stack is checked again over the output range that the amplifier then has. A binding row that misses at any corner, a gain less than 3 dB over its row, a device that leaves saturation, a booster outside its window or its loop margin, or slewing and booster recovery longer than the 5 ns allowance stops the sizer with a message that names the row or booster, the corner and the figure, and no file is written.
 
-`design/boost_ota.sizes` holds the sizes, currents, node voltages and predicted gm and gds of every device class and booster, the switches, Cs, Cp and vcm, and the devices of the CMFB and bias_gen. It is committed, and CI fails when `make size` writes it differently. `build/sizing/report.md` lists the predicted figures at every corner beside their limits, with a table for each booster, and `build/sizing/corners.tcl` holds the biases and predictions of every corner for the booster bench. The effective load of equation 12 includes the cascodes' drains and the hold switch. The DC gain uses each booster's own gain at each corner. The phase margin is read where the loop gain crosses unity, with the boosted output impedance at that frequency (the booster doublet), the folding-node pole and the switch pole. The supply current adds the bias with its reference and the CMFB with the outputs at vcm, each solved at the corner. In the run behind the committed sizes (`make size`, 191 s of CPU), the worst corners predict 78.5 dB of gain (ff_hot), f_u of 92.5 MHz (ss_hot), 73.6 deg of phase margin (ff_cold), 29.0 ns of settling (ss_hot), 13.4 nV/rtHz at 1 MHz (ss_hot) and 0.868 mA from vdd (fs_hot).
+`design/boost_ota.sizes` holds the sizes, currents, node voltages and predicted gm and gds of every device class and booster, the switches, Cs, Cp and vcm, and the devices of the CMFB and bias_gen. It is committed, and CI fails when `make size` writes it differently. `build/sizing/report.md` lists the predicted figures at every corner beside their limits, with a table for each booster, and `build/sizing/corners.tcl` holds the biases and predictions of every corner for the booster bench. The effective load of equation 12 includes the cascodes' drains and the hold switch. The DC gain uses each booster's own gain at each corner. The phase margin is read where the loop gain crosses unity, with the boosted output impedance at that frequency (the booster doublet), the folding-node pole and the switch pole. The supply current adds the bias with its reference and the CMFB with the outputs at vcm, each solved at the corner. In the run behind the committed sizes (`make size`, 194 s of CPU), the worst corners predict 78.1 dB of gain (ff_hot), f_u of 96.3 MHz (ss_hot), 67.8 deg of phase margin (ss_cold), 28.2 ns of settling (ss_hot), 11.9 nV/rtHz at 1 MHz (ss_hot) and 1.066 mA from vdd (fs_hot).
 
 ## Boosters
 
@@ -169,7 +169,7 @@ Each booster holds its own input nodes at a reference with a reference device of
 |---|---|---|
 | inp, inn | folding nodes of the main amplifier | PMOS cascode sources |
 | outp, outn | NMOS cascode gates | PMOS cascode gates |
-| ref | folding-node reference `refp` from bias_gen (0.246 V at tt) | PMOS cascode source reference `refn` from bias_gen (1.136 V at tt) |
+| ref | folding-node reference `refp` from bias_gen (0.243 V at tt) | PMOS cascode source reference `refn` from bias_gen (1.134 V at tt) |
 | vtail, vfold, vcas, vload | gates of the tail, folds, booster cascodes and loads | the same |
 | vdd, vss | supply | supply |
 
@@ -181,9 +181,9 @@ bias_gen makes the references and biases. The sizer sizes each booster in these 
 4. The local loop, the booster's output pole, its own folding-node pole and the cascode's source pole with the cascode's follower gain, must keep 60 deg of phase margin and cross over at 1.2 times beta w_u or more at every corner.
 5. Both output branches must hold the cascode gate level, at the normal and at twice the cascode current, with every device 50 mV past its vdsat at all 45 crossings. The worst level that a branch cannot hold is refused with the booster, the crossing and the level. The fold's drain node is placed for the largest vdsat of any process and temperature, and checked there.
 
-Because no loop gain acts on the ratio of the booster's currents, the input nodes sit at `ref` only as well as the bias sets those currents. The report gives the input-node shift for 1% more fold, tail and load current at every corner, about 1.2 to 2.0 mV per 1% of fold current. The sizer reads the currents that the bias delivers at each corner, moves the booster's input nodes to where those currents balance, and predicts the main amplifier with its nodes moved as far.
+Because no loop gain acts on the ratio of the booster's currents, the input nodes sit at `ref` only as well as the bias sets those currents. The report gives the input-node shift for 1% more fold, tail and load current at every corner, about 1.2 to 2.1 mV per 1% of fold current. The sizer reads the currents that the bias delivers at each corner, moves the booster's input nodes to where those currents balance, and predicts the main amplifier with its nodes moved as far.
 
-The committed sizing gives booster_p 14.52 uA in each input device and a 7.0 um square Cc (102.2 fF at tt), and booster_n 22.64 uA and a 13.5 um square Cc (372.6 fF). Over the corners the boosters predict 39.2 to 43.8 dB (booster_p) and 37.4 to 43.1 dB (booster_n), w_aux at 3.55 to 4.28 and 1.96 to 2.31 times beta w_u, 9.1 to 10.4 and 10.4 to 16.1 times below the upper edge, local loop crossovers at 2.64 and 1.44 times beta w_u at the least, and 70.6 and 74.2 deg of local loop margin at the least (`make size`).
+The committed sizing gives booster_p 18.84 uA in each input device and a 7.5 um square Cc (117.0 fF at tt), and booster_n 32.83 uA and a 15.0 um square Cc (459.0 fF). Over the corners the boosters predict 37.8 to 44.0 dB (booster_p) and 37.2 to 43.2 dB (booster_n), w_aux at 3.40 to 4.65 and 1.93 to 2.60 times beta w_u, 7.9 to 9.1 and 9.3 to 14.3 times below the upper edge, local loop crossovers at 2.57 and 1.43 times beta w_u at the least, and 69.6 and 72.4 deg of local loop margin at the least (`make size`).
 
 ### Booster bench
 
@@ -193,12 +193,12 @@ Each corner runs twice. On the gate voltages that bias_gen gives, the run fails 
 
 | Booster | Corner | DC gain | Predicted | w_aux (MHz) | Predicted | Loop crossover (MHz) | Predicted | Loop margin (deg) | Input common mode, design currents (mV) | Input common mode on the bias (mV) | Predicted |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| booster_p | tt | 130.0 | 129.2 | 207.2 | 205.5 | 161.3 | 154.1 | 73.3 | -0.05 | -3.11 | -3.20 |
-| booster_p | ss_hot | 93.0 | 90.9 | 160.8 | 162.8 | 123.8 | 121.1 | 74.3 | -0.05 | -3.28 | -3.25 |
-| booster_n | tt | 116.7 | 115.9 | 110.7 | 112.6 | 85.4 | 83.8 | 75.8 | -0.01 | 0.15 | 0.14 |
-| booster_n | ss_hot | 114.6 | 115.5 | 86.8 | 90.0 | 65.5 | 65.9 | 76.8 | -0.01 | 5.23 | 5.49 |
+| booster_p | tt | 125.8 | 125.7 | 233.8 | 233.2 | 183.7 | 174.7 | 72.1 | 0.02 | 2.00 | 2.08 |
+| booster_p | ss_cold | 110.3 | 110.7 | 216.3 | 221.5 | 172.7 | 167.3 | 71.7 | -0.04 | 2.54 | 2.87 |
+| booster_n | tt | 116.1 | 115.6 | 123.1 | 126.8 | 95.2 | 93.8 | 74.0 | -0.07 | 0.90 | 1.02 |
+| booster_n | ss_cold | 139.7 | 142.1 | 119.8 | 126.0 | 90.3 | 92.8 | 75.0 | 0.04 | 14.82 | 15.50 |
 
-The sizer's figures include 5 fF of wiring on each booster node, which the schematic bench does not have, so its predicted crossovers read a few percent low. Over all eight corners the sizer puts the input nodes up to 7.0 mV (booster_p, fs_hot) and 14.3 mV (booster_n, ss_cold) from their references, where the bias's current ratios differ most from the design.
+The sizer's figures include 5 fF of wiring on each booster node, which the schematic bench does not have, so its predicted crossovers read a few percent low. Over all eight corners the sizer puts the input nodes up to 5.1 mV (booster_p, fs_cold) and 15.5 mV (booster_n, ss_cold) from their references, where the bias's current ratios differ most from the design.
 
 The figures above are from `make booster` on the committed sizes. The bench's main devices come from `netlist/main_devices.spice`, which `netlist/make.tcl` types from the sizes file as one cell for each class.
 
@@ -213,11 +213,11 @@ The figures above are from `make booster` on the committed sizes. The bench's ma
 | refn, vsrc | the same on the PMOS sources | booster_n's reference (vdd minus the drop) and the source gates |
 | bp_cas, bp_fold, bn_cas, bn_fold | the same on each booster's folds | each booster's cascode and fold gates |
 
-A cascode-gate branch has a follower whose gate is on the current source's gate, so its source sits one follower VGS from the rail. The follower's size is chosen so that this node keeps the current source's vdsat and 50 mV at every process and temperature, which makes the node track vdsat. A diode-connected cascode replica on that node gives the cascode gate. The high-swing branch is a replica of the current source held at that node by a cascode replica on that gate, and its gate is the bias of the current source. For the main sinks and sources the node is itself the booster's reference. Each replica is at least one unit finger at the density of the device that it biases, so the bias draws 0.180 mA with its reference at tt, 0.61 times the 0.296 mA of the main branches, not the tenth that the plan names (`make size`). The report `build/sizing/report.md` lists every bias voltage and branch current at every corner.
+A cascode-gate branch has a follower whose gate is on the current source's gate, so its source sits one follower VGS from the rail. The follower's size is chosen so that this node keeps the current source's vdsat and 50 mV at every process and temperature, which makes the node track vdsat. A diode-connected cascode replica on that node gives the cascode gate. The high-swing branch is a replica of the current source held at that node by a cascode replica on that gate, and its gate is the bias of the current source. For the main sinks and sources the node is itself the booster's reference. Each replica is at least one unit finger at the density of the device that it biases, so the bias draws 0.206 mA with its reference at tt, 0.56 times the 0.371 mA of the main branches, not the tenth that the plan names (`make size`). The report `build/sizing/report.md` lists every bias voltage and branch current at every corner.
 
-The CMFB senses `outp`, `outn` and `vcm` with three matched nfet_03v3_nvt followers (5 fingers of 5 um, L = 0.905 um, 22.6 um2 of gate each), whose sinks are mirrors of the bias master. Two native pairs compare each output's follower with vcm's follower on PMOS diode loads A and B. An NMOS diode at the sinks' density drives one of the seven sink fingers on each side (`vcmfb`). It carries a standing current from the bias master, plus the current of A mirrored in and less the current of B mirrored and returned by an NMOS mirror. The loads run at low density, so that the pairs keep their headroom where the natives shift least, and this leaves them in weak inversion, where their mirror gain changes by about three times over the corners. Because A and B are mirrored alike and the standing current sets the balance, that gain sets only the loop gain. The sizer predicts the common-mode loop near 37.7 MHz at tt.
+The CMFB senses `outp`, `outn` and `vcm` with three matched nfet_03v3_nvt followers (5 fingers of 5 um, L = 0.905 um, 22.6 um2 of gate each), whose sinks are mirrors of the bias master. Two native pairs compare each output's follower with vcm's follower on PMOS diode loads A and B. An NMOS diode at the sinks' density drives one of the nine sink fingers on each side (`vcmfb`). It carries a standing current from the bias master, plus the current of A mirrored in and less the current of B mirrored and returned by an NMOS mirror. The loads run at low density, so that the pairs keep their headroom where the natives shift least, and this leaves them in weak inversion, where their mirror gain changes by about three times over the corners. Because A and B are mirrored alike and the standing current sets the balance, that gain sets only the loop gain. The sizer predicts the common-mode loop near 31.8 MHz at tt.
 
-Before it sizes the CMFB, and again with the boosters in place, `sizer/cmfb.tcl` checks the whole stack from the tables at the 15 crossings of process and temperature at 1.3 V, over the output range that every 1.3 V corner keeps (0.423 to 0.847 V). It moves each follower over the range alone, and both outputs apart about vcm. Every device must keep its vdsat and 50 mV, and each follower's sink must also keep 0.15 V. The check refuses with the crossing, the device and the output level of the worst spot. The committed sizing is tightest at sf, -40 C, in the device of pair 2 on A, with the outputs at 0.433 V and 8 mV to spare. The follower table of the native, pfet_01v8_lvt and nfet_01v8_lvt options from the review stays as the record of why the natives were chosen.
+Before it sizes the CMFB, and again with the boosters in place, `sizer/cmfb.tcl` checks the whole stack from the tables at the 15 crossings of process and temperature at 1.3 V, over the output range that every 1.3 V corner keeps (0.427 to 0.845 V). It moves each follower over the range alone, and both outputs apart about vcm. Every device must keep its vdsat and 50 mV, and each follower's sink must also keep 0.15 V. The check refuses with the crossing, the device and the output level of the worst spot. The committed sizing is tightest at sf, -40 C, in the device of pair 2 on A, with the outputs at 0.435 V and 9 mV to spare. The follower table of the native, pfet_01v8_lvt and nfet_01v8_lvt options from the review stays as the record of why the natives were chosen.
 
 ## Block netlist
 
@@ -245,7 +245,32 @@ Before it sizes the CMFB, and again with the boosters in place, `sizer/cmfb.tcl`
 
 The bench `sizer` is run by signoff (`tclsh benches/sizer.tcl`, with the deck `benches/sizer.spice`). The deck holds the block in the hold phase of the S/H: each output drives Cs through its on transmission gate back to the opposite input, which also carries Cp, and each output carries CL. A 1 GOhm path through a level shift puts each input at its output's voltage less vcm - input_cm, so the pair sits at the sizer's input common mode. The script flattens the netlist that signoff gives it and finds each device class by its model and terminal nets, because net names survive extraction and device names do not. It adds a print line for every device of every class, solves the operating point, and prints the gm and gds of each side of each class against the sizes file, with the worst class as `gm_error_pct` and `gds_error_pct`. A class that the netlist does not hold, a side whose width differs from the sizes, a missing or garbled value and an ngspice error each stop the bench.
 
-At tt on the schematic (`signoff sim signoff/boost_ota.toml sizer`), the worst gm is 1.93% off (booster_n's input devices) and the worst gds 13.97% (booster_n's folds, whose drain sits 13 mV further from vdd than the sizer puts it). Every other class is within 4%.
+At tt on the schematic (`signoff sim signoff/boost_ota.toml sizer`), the worst gm is 1.52% off (booster_n's input devices) and the worst gds 9.12% (booster_n's folds, whose drain sits further from vdd than the sizer puts it). Every other class is within 4%.
+
+## Loop and noise benches
+
+The benches `loop` and `noise` are run by signoff at every locked corner (`tclsh benches/loop.tcl` and `tclsh benches/noise.tcl`). Both hold the block in the hold-phase network of the S/H in `benches/hold_network.spice`, which the sizer bench and `make startup` share: Cs and Cp from the sizes file, 1 pF on each output, the sized transmission gates held on, the open reset gates to input_cm, and a DC path of 1 GOhm through a level shift from each output to the opposite input.
+
+| Figure | Bench | How it is read |
+|---|---|---|
+| `dc_gain_db` | loop | A = v(outp,outn) / v(inp,inn) at the block's pins, at 1 Hz |
+| `ugf_mhz` | loop | where A falls through 1, interpolated in log magnitude and log frequency |
+| `phase_margin_deg` | loop | 180 deg plus the phase of T where T falls through 1, T by a double-injection probe in both halves |
+| `beta` | loop | T / A at that crossing, printed only |
+| `supply_ma` | loop | current from vdd into the block, the 10 uA reference not included |
+| `noise_1mhz_nv` | noise | output noise of the block's devices at 1 MHz over the noise gain A / (1 + T) from the loop deck |
+
+The noise bench also prints each device class's thermal and flicker part beside the sizer's, and the figure referred to the `.noise` source in series with the gate, which is 18% higher at tt because that source also drives the pair's gate capacitance. `benches/servo.spice` is an open-loop AC run with a DC servo that the tests use as the second simulation of A.
+
+On the design in `design/boost_ota.sizes` (`signoff run signoff/boost_ota.toml`), every row is met on the schematic at every corner, and the worst corners are these.
+
+| Row | Worst | Corner | Predicted there |
+|---|---|---|---|
+| dc_gain | 77.04 dB | ff_hot | 78.1 dB |
+| unity_gain_frequency | 95.43 MHz | ss_hot | 96.3 MHz |
+| phase_margin | 72.98 deg | ss_cold | 67.8 deg |
+| input_noise | 12.45 nV/rtHz | ff_hot | 12.66 nV/rtHz |
+| supply_current | 1.056 mA | fs_hot | 1.066 mA, with the reference |
 
 ## Operating points and start-up
 
@@ -253,18 +278,18 @@ At tt on the schematic (`signoff sim signoff/boost_ota.toml sizer`), the worst g
 
 | Corner | Least VDS - Vdsat (mV) | Device | Supply (mA) | Predicted (mA) | Output common mode (V) |
 |---|---|---|---|---|---|
-| tt | 63.5 | controlled sink | 0.755 | 0.754 | 0.646 |
-| ss_cold | 55.4 | controlled sink | 0.636 | 0.636 | 0.665 |
-| ss_hot | 48.3 | controlled sink | 0.723 | 0.723 | 0.657 |
-| ff_hot | 59.5 | fixed sink | 0.805 | 0.805 | 0.638 |
-| ff_cold | 74.1 | fixed sink | 0.789 | 0.787 | 0.638 |
-| sf_cold | 55.6 | controlled sink | 0.637 | 0.637 | 0.657 |
-| fs_hot | 47.3 | bn_fold replica in bias_gen | 0.867 | 0.868 | 0.624 |
+| tt | 60.9 | controlled sink | 0.930 | 0.930 | 0.650 |
+| ss_cold | 53.4 | controlled sink | 0.781 | 0.783 | 0.673 |
+| ss_hot | 43.4 | controlled sink | 0.891 | 0.891 | 0.666 |
+| ff_hot | 57.0 | controlled sink | 0.989 | 0.989 | 0.643 |
+| ff_cold | 76.2 | fixed sink | 0.972 | 0.971 | 0.640 |
+| sf_cold | 54.4 | controlled sink | 0.782 | 0.784 | 0.662 |
+| fs_hot | 55.9 | bn_fold replica in bias_gen | 1.066 | 1.066 | 0.626 |
 
-The outputs' common mode sits from 16 mV below to 25 mV above vcm (0.640 V) over the corners, against the 10 mV of the CMFB error row, which stays pending until the CMFB bench is built.
+The supply here is all that the bench draws from vdd, the 10 uA reference included, as the sizer counts it. The outputs' common mode sits from 14 mV below to 33 mV above vcm (0.640 V) over the corners, against the 10 mV of the CMFB error row, which stays pending until the CMFB bench is built.
 
-`make startup` ramps vdd from 0 in 1 us, with the reference applied throughout, at ss_cold (1.3 V) and ff_cold (1.5 V), and fails unless 27 nodes (the outputs and inputs, the folding, cascode and booster nodes and every bias output) end within 1% of the DC solution at 8 us. Both corners pass (`make startup`, 76 s).
+`make startup` ramps vdd from 0 in 1 us, with the reference applied throughout, at ss_cold (1.3 V) and ff_cold (1.5 V), and fails unless 27 nodes (the outputs and inputs, the folding, cascode and booster nodes and every bias output) end within 1% of the DC solution at 8 us. Both corners pass (`make startup`).
 
 ## Tests
 
-The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux, and `tests/sizer_bench.test` checks the sizer bench's worst-class pick, its limit, its class finding and its reading of ngspice, and compares the NMOS cascodes' gm, gds and vdsat from the bench with the tables at the same operating point. `tests/sizer.test` also checks the CMFB's sink floor 10 mV either side of 0.15 V. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
+The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux, `tests/loop_bench.test` checks the crossing search in both sweep directions, the phase margin either side of 55 deg and the reading of the AC results, and compares the loop bench at tt with the servo run and beta with the capacitances of the operating point, `tests/noise_bench.test` checks the reading of the raw spectra, the grouping by class and the noise gain, and compares the pair's thermal part at tt with 4kT gamma / gm and the noise gain with 1/beta, and `tests/sizer_bench.test` checks the sizer bench's worst-class pick, its limit, its class finding and its reading of ngspice, and compares the NMOS cascodes' gm, gds and vdsat from the bench with the tables at the same operating point. `tests/sizer.test` also checks the CMFB's sink floor 10 mV either side of 0.15 V. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
