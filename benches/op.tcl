@@ -88,6 +88,14 @@ proc op::supply {output} {
     expr {-$value * 1e3}
 }
 
+# Output common mode that a run printed, in V
+proc op::output_cm {output} {
+    if {![regexp -line {^output_cm\s*=\s*(\S+)\s*$} $output -> value] || ![string is double -strict $value]} {
+        error "the run printed no output_cm"
+    }
+    return $value
+}
+
 # Sizer's supply prediction at every corner
 proc op::predictions {root} {
     set path [file join $root build sizing corners.tcl]
@@ -117,10 +125,12 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         set header [join [list [operating::models $library $process $res $cap] ".temp $temp" ".param vdd=$vdd"] \n]
         if {[catch {
             set deck [operating::deck [file join $root benches sizer.spice] $header \
-                [operating::deck_parameters $sizes] [list $combined $operating::network] [operating::print_lines $devices]]
+                [operating::deck_parameters $sizes] [list $combined $operating::network] \
+                [concat [operating::print_lines $devices] {"let output_cm = (v(outp) + v(outn)) / 2" "print output_cm"}]]
             set output [operating::run [file join $root build op $corner] $deck]
             set values [operating::parse $output $devices]
             set supply [op::supply $output]
+            set common [op::output_cm $output]
         } message]} {
             puts stderr "op: $corner: $message"
             exit 2
@@ -146,16 +156,16 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
             }
         }
         set expected [expr {[dict exists $predicted $corner main supply_ma] ? [dict get $predicted $corner main supply_ma] : "none"}]
-        lappend summary [list $corner {*}$least $supply $expected]
+        lappend summary [list $corner {*}$least $supply $expected $common]
     }
     puts ""
-    puts [format "%-9s %-12s %-52s %10s %10s" corner "least (mV)" "device placed in saturation" "supply mA" predicted]
+    puts [format "%-9s %-12s %-52s %10s %10s %10s" corner "least (mV)" "device placed in saturation" "supply mA" predicted "output cm"]
     foreach row $summary {
-        lassign $row corner spare path supply expected
+        lassign $row corner spare path supply expected common
         if {$expected ne "none"} {
             set expected [format %.3f $expected]
         }
-        puts [format "%-9s %12.1f %-52s %10.3f %10s" $corner [expr {$spare * 1e3}] $path $supply $expected]
+        puts [format "%-9s %12.1f %-52s %10.3f %10s %10.4f" $corner [expr {$spare * 1e3}] $path $supply $expected $common]
     }
     puts "op: [expr {$failed ? "FAIL" : "PASS"}]"
     exit $failed

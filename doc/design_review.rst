@@ -19,7 +19,7 @@ Findings of the first review
      - The loop bench's probe measures the loop gain beta A. With f_u near 120 MHz and beta = 0.5, T crosses unity near 60 MHz and sits 6 dB below A at DC, so the 80 MHz and 70 dB rows would fail on an amplifier that meets them.
      - high
      - Gain and f_u are read from A = v(outp,outn)/v(inp,inn) at the OTA's pins in the same AC run, and the phase margin from T. The bench prints beta at the crossover.
-     - Built. The loop bench reads A at the pins and T by a double-injection probe (``signoff run``, every locked corner). ``loop-servo-second-simulation`` compares it at tt with an open-loop run with a DC servo (83.38 against 83.48 dB, 110.40 against 110.22 MHz). ``loop-beta-hand`` finds the printed beta 2.1% below Cs/(Cs + Cp + Cin) against its 2%, and is a listed miss.
+     - Built. The loop bench reads A at the pins and T by a double-injection probe (``signoff run``, every locked corner). ``loop-servo-second-simulation`` compares it at tt with an open-loop run with a DC servo (83.37 against 83.47 dB, 110.83 against 110.64 MHz). ``loop-beta-hand`` finds the printed beta 2.1% below Cs/(Cs + Cp + Cin) against its 2%, and is a listed miss.
    * - R2
      - At ss, -40 C, 1.3 V an lvt transmission gate passing 0.6 to 0.65 V has 116 to 321 kOhm*um. A 20 um gate with about 0.25 pF puts a pole at 40 to 100 MHz, next to the loop crossover.
      - high
@@ -81,12 +81,12 @@ A second reading of the plan raised three cases. Each was run as a short behavio
      - A common-mode loop with 5 deg of margin rings behind a settled differential output. In ``cm_ringing`` the differential output settles in 27.05 ns either way, while the output common mode is still 11.7 mV off at 40 ns and needs 212.9 ns to come within 1 mV. With 1% load mismatch only 127 uV peak to peak (-44.6 dB) of the ringing reaches the differential output.
      - high
      - The step bench kicks the common mode at the hold edge and fails settling unless the output common mode is within 1 mV at 40 ns. The cmloop bench probes the CMFB and both boosters' common-mode loops at every corner and fails below 45 deg.
-     - Not built yet (``plan:bench:cmloop``, ``boost_ota:spec:settling*``).
+     - Built. The step bench reports settling past the limit when the output common mode is more than 1 mV from its final value at 40 ns, and it is at most 0.94 mV (ss_cold) on the adopted design. The case held in the circuit: the first CMFB left 6.6 to 37.9 mV at 40 ns. The cmloop bench gives at least 55.5 deg (CMFB loop, ff_cold) against the project's row ``cm_phase_margin`` (``signoff run``, ``doc/boost_ota.rst``).
    * - S2
      - A band centred on the output's own final value leaves out the static error. In ``static_band``, with 70 dB, 80 MHz and a doublet at 2 MHz 3.3% apart, settling passes at 35.9 ns on the own value but takes 108.6 ns on the ideal held value, and the output holds 0.614 mV (0.154%) short at 40 ns. The study also found that a doublet 10% apart leaves 1.05 mV at 40 ns, not 0.36 mV.
      - high
      - The step bench centres the 0.4 mV band on the value that the same S/H network holds with an ideal high-gain amplifier, so that finite gain counts in settling.
-     - Not built yet (``boost_ota:spec:settling*``).
+     - Built. The step bench centres its band on the value held with an ideal amplifier of 10^6 in the same network. ``step-settle-off-ideal`` checks that a step settling 0.5 mV off that value never settles. The bench's static error against the ideal run is not the finite-gain error 1/(beta A), and ``step-static-loop`` is a listed miss (``doc/boost_ota.rst``).
    * - S3
      - The PMOS half of the complementary CMFB followers has no headroom at 1.3 V. In ``follower_headroom`` at sf, -40 C a pfet_01v8_lvt follower at 1 uA/um leaves 59 mV for its current source with its gate at 0.6 V and is off above 0.61 V. An nfet_01v8_lvt follower leaves 2 to 107 mV at 0.6 V over five corners. In ``follower_sense`` the complementary network leaves 18.6 to 35.3 mV of output common-mode error at 0.4 V differential, and matched nfet_03v3_nvt followers at L = 0.9 um leave at most 0.63 mV.
      - high
@@ -166,12 +166,12 @@ Before the boosters were designed, one more reviewer worked the booster, bias an
      - In the 0.4 V step booster_p must move a cascode gate by about 0.17 V at ss, -40 C, and nothing in the plan sized its current for it.
      - high
      - Each output current (the input device's for the fall, the load's for the rise) must be at least (Cc + C_par) times the travel over one main time constant at every corner. The travel is read from the tables at the worst crossing, with the starved cascode at 1% of its current: 243 mV at ss, 85 C, 1.3 V. The booster's recovery is added to the slew allowance and to the predicted settling.
-     - ``booster-slew-down-*`` and ``booster-slew-up-*``, 1% either side of the bound. The step bench at ss_cold and fs_cold (``boost_ota:spec:settling*``) is not built yet.
+     - ``booster-slew-down-*`` and ``booster-slew-up-*``, 1% either side of the bound. In the step bench the pair is never fully steered (0.09 ns at ff_cold only), and booster_p's outputs move 53 mV at ss_cold and 63 mV at fs_cold against the 239 mV that the sizer sizes for (``signoff run``).
    * - B4
      - An lvt NMOS sense stage has no tail voltage left at fs, -40 C, and an lvt PMOS one needs 1.35 V at sf, 85 C, behind native followers whose outputs run from 0.4 to 1.1 V.
      - high
      - The sense stage uses devices whose threshold tracks the followers, and the sizer checks the whole CMFB stack at every crossing at 1.3 V.
-     - Built. Two nfet_03v3_nvt pairs sense the followers, and ``cmfb::check`` runs before the CMFB is sized and again with the boosters in place. The committed sizing is tightest at sf, -40 C, in the device of pair 2 on load A, with the outputs at 0.433 V and 8 mV to spare (``make size``).
+     - Built. Two nfet_03v3_nvt pairs sense the followers, and ``cmfb::check`` runs before the CMFB is sized and again with the boosters in place. The committed sizing is tightest at fs, -40 C, in the tail of pair 1, with the outputs at 0.435 V and 28 mV to spare (``make size``).
    * - B5
      - The NMOS cascode gate is highest at fs, -40 C, 1.3 V, which no locked corner holds.
      - medium
@@ -231,12 +231,12 @@ The plan fixes neither the bias nor the CMFB circuit. The circuits chosen, descr
      - The output common mode sat 104 mV below to 74 mV above vcm over the crossings. The CMFB's loads and the mirror of A are short (L = 0.35 um) and in deep weak inversion, so the mirror's gain per finger ran from 1.03 to 4.85, and the pairs had to leave balance to supply the controlled current.
      - high
      - The diode that drives the controlled sinks takes a standing current from the bias master, plus the mirror of A and less the mirror of B. The balance point no longer depends on the mirror gain. Long loads were tried first and refused by the headroom check at sf, -40 C (79 to 132 mV short for L = 0.75 and 1 um).
-     - Partly fixed. ``make op`` puts the output common mode 16 mV below to 25 mV above vcm at the locked corners, against 10 mV in the stretch row, which stays pending (``boost_ota:spec:cmfb_error*``).
+     - Partly fixed. ``make op`` puts the output common mode 11 mV below to 16 mV above vcm at the locked corners with the outputs at rest, against 10 mV in the stretch row, which stays pending (``boost_ota:spec:cmfb_error*``).
    * - R2
      - The native pairs run in weak inversion and saturate within tens of millivolts. At 0.4 V differential the common mode moved by up to 192 mV, the CMFB's loop gain fell from 33 to 17 dB at tt, and at fs, 85 C, 1.3 V the open-loop gain at 0.4 V differential fell to about 18 dB.
      - high
      - Widen the sense range, with triode MOS degeneration of the pairs or a triode transistor network, and run the cmfb bench at every crossing.
-     - Not fixed. The standing current removes the offset that the swing multiplied, but not the loss of loop gain. The step bench (``boost_ota:spec:settling*``) and the cmfb and swing benches (``boost_ota:spec:cmfb_error*``, ``boost_ota:spec:swing*``) are not built yet.
+     - Partly fixed. The finding held in the step bench: with 4-finger sense tails and loads, the CMFB's loop gain fell from 33.6 to 5.3 with the outputs 0.417 V apart, and the common mode missed at 7 of 8 corners. The sense tails and loads are now 24 fingers and four sink fingers are controlled, which meets the settling row at every corner (``doc/boost_ota.rst``, attempts 1 to 7). The sense range is not widened by degeneration, and the cmfb and swing benches (``boost_ota:spec:cmfb_error*``, ``boost_ota:spec:swing*``) are not built yet.
    * - R3
      - 40 mismatch samples at tt gave a common-mode sigma of 24 mV, of which 9 mV comes from the CMFB's own devices.
      - medium

@@ -50,10 +50,10 @@ XSP1 xp vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd
 XSP2 xp vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XSP3 xp vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XSP4 xp vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XSP5 xp vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XSP6 xp vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XSP7 xp vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XKP0 xp vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XKP1 xp vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XKP2 xp vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XKP3 xp vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XNP0 outp gp xp vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XNP1 outp gp xp vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XNP2 outp gp xp vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
@@ -123,10 +123,10 @@ XSN1 xn vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd
 XSN2 xn vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XSN3 xn vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XSN4 xn vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XSN5 xn vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XSN6 xn vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XSN7 xn vsink vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XKN0 xn vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XKN1 xn vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XKN2 xn vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XKN3 xn vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XNN0 outn gn xn vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XNN1 outn gn xn vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XNN2 outn gn xn vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58

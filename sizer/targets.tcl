@@ -116,6 +116,12 @@ dict set targets bias {
 # their sinks from the bias master, and two native sense pairs on PMOS
 # diode loads. The A load is mirrored into an NMOS diode that drives part
 # of the main sinks' fingers. The common-mode loop crosses over at cm_ugf.
+# The pairs' tails and loads are 24 fingers and cm_ugf is 60 MHz because
+# each output moves 0.2 V in the step: with 4 fingers and 20 MHz the pairs
+# steer fully there, the loop gain falls from about 34 to 5 and the output
+# common mode is still up to 38 mV from its final value 40 ns after the
+# hold edge. 36 fingers leave a pair tail without headroom at fs -40 C, and
+# 100 MHz leaves 37 deg of margin at ff_cold.
 dict set targets cmfb {
     follower {nfet_03v3_nvt 0.905 5}
     follower_area 20.0
@@ -123,8 +129,8 @@ dict set targets cmfb {
     follower_floor 0.15
     level_step 0.05
     pair {nfet_03v3_nvt 0.905 1}
-    load {pfet_01v8_lvt 0.35 4}
-    tail_sink 4
+    load {pfet_01v8_lvt 0.35 24}
+    tail_sink 24
     standing_feed 4
-    cm_ugf 20e6
+    cm_ugf 60e6
 }

@@ -201,6 +201,10 @@ test op-supply-garbled {a run without the supply line is refused} -body {
     set message
 } -result {the run printed no i(vdd)}
 
+test op-output-cm {the output common mode is read from its print line, and a garbled one is refused} -body {
+    list [op::output_cm "output_cm = 6.452133e-01\ni(vdd) = -1e-3"] [catch {op::output_cm "output_cm = nan?"} message] $message
+} -result {6.452133e-01 1 {the run printed no output_cm}}
+
 # Start-up comparison
 puts "tests: start-up"
 source [file join $root benches startup.tcl]

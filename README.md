@@ -2,7 +2,7 @@
 
 lizboostsizer takes a written specification to signed-off silicon on SKY130. A Tcl sizer, driven by gm/ID tables that ngspice sweeps, sizes each block, and Magic Tcl scripts draw its layout from hand-painted leaf cells. The first block is `boost_ota`, the gain-boosted folded-cascode fully differential OTA of a pipeline ADC's sample-and-hold, at 1.3 to 1.5 V with low-threshold devices.
 
-So far the project builds the gm/ID tables of every device, sizes the main amplifier, the sample-and-hold switches, both gain boosters, the bias and the CMFB of `boost_ota`, types the netlist of the whole block, compares it with the sizer in the sizer bench, measures its gain, f_u, phase margin, noise and supply current on the schematic at every locked corner, and lays out its input pair at the sized width. The step and common-mode benches and the layout of the whole block follow, and `signoff/pending` lists every part that is not built yet. `doc/boost_ota.rst` sets the simulated figures beside the sizer's predictions.
+So far the project builds the gm/ID tables of every device, sizes the main amplifier, the sample-and-hold switches, both gain boosters, the bias and the CMFB of `boost_ota`, types the netlist of the whole block, compares it with the sizer in the sizer bench, measures its gain, f_u, phase margin, noise and supply current on the schematic at every locked corner, and lays out its input pair at the sized width. It also runs the S/H step and the common-mode loops, and every row is met on the schematic. The layout of the whole block follows, and `signoff/pending` lists every part that is not built yet. `doc/boost_ota.rst` sets the simulated figures beside the sizer's predictions.
 
 ## What you need
 
@@ -215,9 +215,9 @@ The figures above are from `make booster` on the committed sizes. The bench's ma
 
 A cascode-gate branch has a follower whose gate is on the current source's gate, so its source sits one follower VGS from the rail. The follower's size is chosen so that this node keeps the current source's vdsat and 50 mV at every process and temperature, which makes the node track vdsat. A diode-connected cascode replica on that node gives the cascode gate. The high-swing branch is a replica of the current source held at that node by a cascode replica on that gate, and its gate is the bias of the current source. For the main sinks and sources the node is itself the booster's reference. Each replica is at least one unit finger at the density of the device that it biases, so the bias draws 0.206 mA with its reference at tt, 0.56 times the 0.371 mA of the main branches, not the tenth that the plan names (`make size`). The report `build/sizing/report.md` lists every bias voltage and branch current at every corner.
 
-The CMFB senses `outp`, `outn` and `vcm` with three matched nfet_03v3_nvt followers (5 fingers of 5 um, L = 0.905 um, 22.6 um2 of gate each), whose sinks are mirrors of the bias master. Two native pairs compare each output's follower with vcm's follower on PMOS diode loads A and B. An NMOS diode at the sinks' density drives one of the nine sink fingers on each side (`vcmfb`). It carries a standing current from the bias master, plus the current of A mirrored in and less the current of B mirrored and returned by an NMOS mirror. The loads run at low density, so that the pairs keep their headroom where the natives shift least, and this leaves them in weak inversion, where their mirror gain changes by about three times over the corners. Because A and B are mirrored alike and the standing current sets the balance, that gain sets only the loop gain. The sizer predicts the common-mode loop near 31.8 MHz at tt.
+The CMFB senses `outp`, `outn` and `vcm` with three matched nfet_03v3_nvt followers (5 fingers of 5 um, L = 0.905 um, 22.6 um2 of gate each), whose sinks are mirrors of the bias master. Two native pairs compare each output's follower with vcm's follower on PMOS diode loads A and B. An NMOS diode at the sinks' density drives four of the nine sink fingers on each side (`vcmfb`). It carries a standing current from the bias master, plus the current of A mirrored in and less the current of B mirrored and returned by an NMOS mirror. The pairs' tails and loads are 24 fingers, so that the pairs leave weak inversion far enough to sense the common mode while each output carries 0.2 V of the step, and the loads still keep the pairs' headroom where the natives shift least. Because A and B are mirrored alike and the standing current sets the balance, the mirror gain sets only the loop gain. The sizer predicts the common-mode loop near 76.8 MHz at tt, and the cmloop bench finds 43.3 MHz (`doc/boost_ota.rst`).
 
-Before it sizes the CMFB, and again with the boosters in place, `sizer/cmfb.tcl` checks the whole stack from the tables at the 15 crossings of process and temperature at 1.3 V, over the output range that every 1.3 V corner keeps (0.427 to 0.845 V). It moves each follower over the range alone, and both outputs apart about vcm. Every device must keep its vdsat and 50 mV, and each follower's sink must also keep 0.15 V. The check refuses with the crossing, the device and the output level of the worst spot. The committed sizing is tightest at sf, -40 C, in the device of pair 2 on A, with the outputs at 0.435 V and 9 mV to spare. The follower table of the native, pfet_01v8_lvt and nfet_01v8_lvt options from the review stays as the record of why the natives were chosen.
+Before it sizes the CMFB, and again with the boosters in place, `sizer/cmfb.tcl` checks the whole stack from the tables at the 15 crossings of process and temperature at 1.3 V, over the output range that every 1.3 V corner keeps (0.427 to 0.845 V). It moves each follower over the range alone, and both outputs apart about vcm. Every device must keep its vdsat and 50 mV, and each follower's sink must also keep 0.15 V. The check refuses with the crossing, the device and the output level of the worst spot. The committed sizing is tightest at fs, -40 C, in the tail of pair 1, with the outputs at 0.435 V and 28 mV to spare. The follower table of the native, pfet_01v8_lvt and nfet_01v8_lvt options from the review stays as the record of why the natives were chosen.
 
 ## Block netlist
 
@@ -245,7 +245,7 @@ Before it sizes the CMFB, and again with the boosters in place, `sizer/cmfb.tcl`
 
 The bench `sizer` is run by signoff (`tclsh benches/sizer.tcl`, with the deck `benches/sizer.spice`). The deck holds the block in the hold phase of the S/H: each output drives Cs through its on transmission gate back to the opposite input, which also carries Cp, and each output carries CL. A 1 GOhm path through a level shift puts each input at its output's voltage less vcm - input_cm, so the pair sits at the sizer's input common mode. The script flattens the netlist that signoff gives it and finds each device class by its model and terminal nets, because net names survive extraction and device names do not. It adds a print line for every device of every class, solves the operating point, and prints the gm and gds of each side of each class against the sizes file, with the worst class as `gm_error_pct` and `gds_error_pct`. A class that the netlist does not hold, a side whose width differs from the sizes, a missing or garbled value and an ngspice error each stop the bench.
 
-At tt on the schematic (`signoff sim signoff/boost_ota.toml sizer`), the worst gm is 1.52% off (booster_n's input devices) and the worst gds 9.12% (booster_n's folds, whose drain sits further from vdd than the sizer puts it). Every other class is within 4%.
+At tt on the schematic (`signoff run signoff/boost_ota.toml`), the worst gm is 1.52% off (booster_n's input devices) and the worst gds 9.09% (booster_n's folds, whose drain sits further from vdd than the sizer puts it). Every other class is within 4%.
 
 ## Loop and noise benches
 
@@ -266,30 +266,46 @@ On the design in `design/boost_ota.sizes` (`signoff run signoff/boost_ota.toml`)
 
 | Row | Worst | Corner | Predicted there |
 |---|---|---|---|
-| dc_gain | 77.04 dB | ff_hot | 78.1 dB |
-| unity_gain_frequency | 95.43 MHz | ss_hot | 96.3 MHz |
-| phase_margin | 72.98 deg | ss_cold | 67.8 deg |
-| input_noise | 12.45 nV/rtHz | ff_hot | 12.66 nV/rtHz |
-| supply_current | 1.056 mA | fs_hot | 1.066 mA, with the reference |
+| dc_gain | 77.00 dB | ff_hot | 78.1 dB |
+| unity_gain_frequency | 95.63 MHz | ff_hot | 98.4 MHz |
+| phase_margin | 71.50 deg | ss_cold | 67.8 deg |
+| settling | 27.13 ns | ss_hot | 28.2 ns |
+| input_noise | 12.46 nV/rtHz | ff_hot | 12.66 nV/rtHz |
+| supply_current | 1.103 mA | fs_hot | 1.114 mA, with the reference |
+| cm_phase_margin | 55.47 deg | ff_cold | |
+
+## Step and common-mode loop benches
+
+The bench `step` (`tclsh benches/step.tcl`) runs the flip-around S/H of `benches/sample_hold.spice`: each Cs samples its half of the signal on phi1 with its top plate at input_cm, the outputs are shorted together, and on phi2 Cs flips round to its output. Every switch is the sized transmission gate. The hold edge begins when phi1e (the top-plate reset) falls, phi1 follows 0.5 ns later and phi2 is fully on 2 ns after the edge, the sizer's edge allowance. The held step is 0.4 V, rising and falling, about vcm. The same deck runs again with an ideal amplifier (differential gain 10^6, unity gain near 16 GHz, output common mode at vcm) in place of the block, and its final differential output is the centre of the 0.4 mV band.
+
+| Figure | How it is read |
+|---|---|
+| `settling_ns` | from the hold edge to the last time the differential output leaves the band, the slower direction; 100 ns (the whole run) where the output never settles or its common mode misses |
+| `static_error_pct` | the final differential output short of the ideal run's, in % of the ideal value, the larger of the two directions |
+| `cm_settle_mv` | the output common mode's distance from its final value (at 120 ns) 40 ns after the hold edge, which must be within 1 mV |
+| `steered_ns` | time after the hold edge that the smaller side of the pair carries less than 5% of the pair's current |
+| `booster_p_excursion_mv`, `booster_n_excursion_mv` | greatest distance of each booster's outputs from their level at the hold edge |
+
+The bench `cmloop` (`tclsh benches/cmloop.tcl`) opens the three common-mode loops where their drivers meet their loads: the CMFB's output at the controlled sinks' gates, and each booster's outputs at the cascode gates. It brings those nets out of the block as ports of a copy of the netlist, puts a probe in each, driven in phase in both halves, and reads each loop gain by double injection in the hold network of the loop bench. It prints each loop's unity-gain frequency and phase margin and, as `cm_phase_margin_deg`, the least margin, which the project's own row `cm_phase_margin` holds to at least 45 deg.
 
 ## Operating points and start-up
 
-`make op` solves the same hold-phase deck at every locked corner and prints VDS - Vdsat of every device, one line for each group of identical devices on the same nets. It fails when a device that the sizer places in saturation is not. Diodes, which the sizer reads at VDS = VGS, and the cascode replicas of the high-swing bias branches, which the sizer solves in whatever region they fall, are printed with a note and not judged. It also prints the supply current beside the sizer's prediction.
+`make op` solves the same hold-phase deck at every locked corner and prints VDS - Vdsat of every device, one line for each group of identical devices on the same nets. It fails when a device that the sizer places in saturation is not. Diodes, which the sizer reads at VDS = VGS, and the cascode replicas of the high-swing bias branches, which the sizer solves in whatever region they fall, are printed with a note and not judged. It also prints the supply current beside the sizer's prediction, and the output common mode.
 
 | Corner | Least VDS - Vdsat (mV) | Device | Supply (mA) | Predicted (mA) | Output common mode (V) |
 |---|---|---|---|---|---|
-| tt | 60.9 | controlled sink | 0.930 | 0.930 | 0.650 |
-| ss_cold | 53.4 | controlled sink | 0.781 | 0.783 | 0.673 |
-| ss_hot | 43.4 | controlled sink | 0.891 | 0.891 | 0.666 |
-| ff_hot | 57.0 | controlled sink | 0.989 | 0.989 | 0.643 |
-| ff_cold | 76.2 | fixed sink | 0.972 | 0.971 | 0.640 |
-| sf_cold | 54.4 | controlled sink | 0.782 | 0.784 | 0.662 |
-| fs_hot | 55.9 | bn_fold replica in bias_gen | 1.066 | 1.066 | 0.626 |
+| tt | 66.6 | controlled sink | 0.978 | 0.977 | 0.645 |
+| ss_cold | 64.7 | controlled sink | 0.826 | 0.827 | 0.656 |
+| ss_hot | 57.3 | controlled sink | 0.939 | 0.939 | 0.651 |
+| ff_hot | 61.5 | controlled sink | 1.039 | 1.039 | 0.638 |
+| ff_cold | 76.2 | fixed sink | 1.018 | 1.017 | 0.642 |
+| sf_cold | 62.8 | controlled sink | 0.830 | 0.831 | 0.651 |
+| fs_hot | 55.9 | bn_fold replica in bias_gen | 1.113 | 1.114 | 0.629 |
 
-The supply here is all that the bench draws from vdd, the 10 uA reference included, as the sizer counts it. The outputs' common mode sits from 14 mV below to 33 mV above vcm (0.640 V) over the corners, against the 10 mV of the CMFB error row, which stays pending until the CMFB bench is built.
+The supply here is all that the bench draws from vdd, the 10 uA reference included, as the sizer counts it. With both outputs at rest, their common mode sits from 11 mV below to 16 mV above vcm (0.640 V) over the corners, against the 10 mV of the CMFB error row, which is measured over the differential output range and stays pending until the CMFB bench is built.
 
 `make startup` ramps vdd from 0 in 1 us, with the reference applied throughout, at ss_cold (1.3 V) and ff_cold (1.5 V), and fails unless 27 nodes (the outputs and inputs, the folding, cascode and booster nodes and every bias output) end within 1% of the DC solution at 8 us. Both corners pass (`make startup`).
 
 ## Tests
 
-The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux, `tests/loop_bench.test` checks the crossing search in both sweep directions, the phase margin either side of 55 deg and the reading of the AC results, and compares the loop bench at tt with the servo run and beta with the capacitances of the operating point, `tests/noise_bench.test` checks the reading of the raw spectra, the grouping by class and the noise gain, and compares the pair's thermal part at tt with 4kT gamma / gm and the noise gain with 1/beta, and `tests/sizer_bench.test` checks the sizer bench's worst-class pick, its limit, its class finding and its reading of ngspice, and compares the NMOS cascodes' gm, gds and vdsat from the bench with the tables at the same operating point. `tests/sizer.test` also checks the CMFB's sink floor 10 mV either side of 0.15 V. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
+The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux, `tests/loop_bench.test` checks the crossing search in both sweep directions, the phase margin either side of 55 deg and the reading of the AC results, and compares the loop bench at tt with the servo run and beta with the capacitances of the operating point, `tests/step_bench.test` checks the settling measure on synthetic steps that leave the band 1 ns either side of 40 ns, settle 0.5 mV off the ideal value or keep their common mode 0.9 and 1.1 mV away, picks the slower of unequal steps in either order, and compares the static error at tt with 1/(beta A) of the loop bench, `tests/cmloop_bench.test` checks margins of 44 and 46 deg, the worst loop in either order and the opening of the loops in the netlist, `tests/noise_bench.test` checks the reading of the raw spectra, the grouping by class and the noise gain, and compares the pair's thermal part at tt with 4kT gamma / gm and the noise gain with 1/beta, and `tests/sizer_bench.test` checks the sizer bench's worst-class pick, its limit, its class finding and its reading of ngspice, and compares the NMOS cascodes' gm, gds and vdsat from the bench with the tables at the same operating point. `tests/sizer.test` also checks the CMFB's sink floor 10 mV either side of 0.15 V. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
