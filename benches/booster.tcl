@@ -78,22 +78,8 @@ proc bench::run {corners corner name folder {set bias}} {
     }
     lappend header ".include [file join $root netlist $name.spice]" ".include [file join $root netlist main_devices.spice]"
     file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk"
-    close $channel
-    set channel [open [file join $folder deck.spice] w]
-    puts -nonewline $channel "[join [concat $header [lrange $lines 1 end]] \n]"
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.spice < /dev/null 2>@1} output]
-    cd $here
-    set channel [open [file join $folder run.log] w]
-    puts -nonewline $channel $output
-    close $channel
-    if {$status} {
-        error "ngspice failed on $name at $corner: [lindex [split [string trim $output] \n] end]"
+    if {[catch {operating::run $folder [join [concat $header [lrange $lines 1 end]] \n]} output]} {
+        error "$name at $corner: $output"
     }
     parse $output
 }

@@ -96,15 +96,20 @@ proc loop::supply {output} {
     return $value
 }
 
+# Run one of the hold network's decks on a netlist in the folder of its
+# name, returning what ngspice printed
+proc loop::simulate {root name netlist header folder} {
+    set sizes [operating::read_sizes [file join $root design boost_ota.sizes]]
+    set deck [operating::deck [file join $root benches $name.spice] ".include $header" \
+        [operating::deck_parameters $sizes] [list $netlist $operating::network] {}]
+    operating::run [file join $folder $name] $deck
+}
+
 # Run the loop deck on a netlist in a folder, returning the rows and what
 # ngspice printed
 proc loop::run {root netlist header folder} {
-    set sizes [operating::read_sizes [file join $root design boost_ota.sizes]]
-    set deck [operating::deck [file join $root benches loop.spice] ".include $header" \
-        [operating::deck_parameters $sizes] [list $netlist $operating::network] {}]
-    set run [file join $folder loop]
-    set output [operating::run $run $deck]
-    list [read_rows [file join $run loop.txt]] $output
+    set output [simulate $root loop $netlist $header $folder]
+    list [read_rows [file join $folder loop loop.txt]] $output
 }
 
 # Figures of the loop deck on a netlist in a folder
@@ -118,12 +123,8 @@ proc loop::measure {root netlist header folder} {
 # Open-loop gain at the pins with a DC servo, in a folder: the gain at the
 # lowest frequency and its unity-gain frequency
 proc loop::servo {root netlist header folder} {
-    set sizes [operating::read_sizes [file join $root design boost_ota.sizes]]
-    set deck [operating::deck [file join $root benches servo.spice] ".include $header" \
-        [operating::deck_parameters $sizes] [list $netlist $operating::network] {}]
-    set run [file join $folder servo]
-    operating::run $run $deck
-    set rows [read_rows [file join $run servo.txt] {frequency a_mag a_phase}]
+    simulate $root servo $netlist $header $folder
+    set rows [read_rows [file join $folder servo servo.txt] {frequency a_mag a_phase}]
     dict create dc_gain_db [expr {20 * log10([lindex $rows 0 1])}] ugf_mhz [expr {[lindex [crossing $rows 1] 0] / 1e6}]
 }
 

@@ -315,11 +315,7 @@ proc noise::measure {root netlist header folder} {
     variable frequency
     set sizes [operating::read_sizes [file join $root design boost_ota.sizes]]
     set subckts [operating::read_netlist $netlist]
-    set map [dict create]
-    foreach port [dict get $subckts boost_ota ports] {
-        dict set map $port $port
-    }
-    set devices [operating::flatten $subckts boost_ota "" $map "xdut."]
+    set devices [operating::block_devices $subckts]
     set found [operating::classify $devices]
 
     set deck [operating::deck [file join $root benches noise.spice] ".include $header" \

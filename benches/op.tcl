@@ -30,11 +30,7 @@ proc op::devices {root} {
     puts -nonewline $channel $text
     close $channel
     set subckts [operating::read_netlist $combined]
-    set map [dict create]
-    foreach port [dict get $subckts boost_ota ports] {
-        dict set map $port $port
-    }
-    list [operating::flatten $subckts boost_ota "" $map "xdut."] $combined
+    list [operating::block_devices $subckts] $combined
 }
 
 # Headroom of every device, VDS - Vdsat as magnitudes, grouped by model,

@@ -104,6 +104,16 @@ proc operating::parameters {words} {
     return $values
 }
 
+# MOS devices of the block placed as xdut, its ports kept as the bench's
+# nets
+proc operating::block_devices {subckts} {
+    set map [dict create]
+    foreach port [dict get $subckts boost_ota ports] {
+        dict set map $port $port
+    }
+    flatten $subckts boost_ota "" $map "xdut."
+}
+
 # MOS devices of a subcircuit and all below it, with their nets named
 # from the top: a net of an instance below is path.net unless it is a
 # port. Each device has its ngspice name for @name[quantity].

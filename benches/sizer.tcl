@@ -11,12 +11,7 @@ proc measure {root netlist header folder} {
     set sizes [operating::read_sizes [file join $root design boost_ota.sizes]]
     set predicted [operating::predictions $sizes]
     set subckts [operating::read_netlist $netlist]
-    set ports [dict get $subckts boost_ota ports]
-    set map [dict create]
-    foreach port $ports {
-        dict set map $port $port
-    }
-    set devices [operating::flatten $subckts boost_ota "" $map "xdut."]
+    set devices [operating::block_devices $subckts]
     set found [operating::classify $devices]
     puts "sizer: [llength $devices] devices, [dict size $found] classes"
 

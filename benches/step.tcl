@@ -244,11 +244,7 @@ proc step::measure {root netlist header folder} {
     variable directions
     set sizes [operating::read_sizes [file join $root design boost_ota.sizes]]
     set subckts [operating::read_netlist $netlist]
-    set map [dict create]
-    foreach port [dict get $subckts boost_ota ports] {
-        dict set map $port $port
-    }
-    set found [operating::classify [operating::flatten $subckts boost_ota "" $map "xdut."]]
+    set found [operating::classify [operating::block_devices $subckts]]
 
     # one finger of each side of the pair
     set fingers {}

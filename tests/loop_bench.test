@@ -107,11 +107,7 @@ test loop-beta-hand {beta at the crossover agrees with Cs over the input node's 
     set cp [dict get $sizes capacitors cp]
     set lines {}
     set subckts [operating::read_netlist $loop_cells]
-    set map [dict create]
-    foreach port [dict get $subckts boost_ota ports] {
-        dict set map $port $port
-    }
-    foreach device [operating::flatten $subckts boost_ota "" $map "xdut."] {
+    foreach device [operating::block_devices $subckts] {
         if {[dict get $device gate] eq "inp" && [dict get $device model] eq "pfet_01v8_lvt"} {
             foreach quantity {cgg cgso cgdo cgbo} {
                 lappend lines "print @[dict get $device vector]\[$quantity\]"

@@ -163,11 +163,7 @@ proc noise_grouped {} {
     set path [file join $::noise_scratch case.spice]
     write_file $path $::noise_case
     set subckts [operating::read_netlist $path]
-    set map [dict create]
-    foreach port [dict get $subckts boost_ota ports] {
-        dict set map $port $port
-    }
-    set devices [operating::flatten $subckts boost_ota "" $map "xdut."]
+    set devices [operating::block_devices $subckts]
     set found [operating::classify $devices $::noise_rule]
     set powers [dict create \
         m.xdut.xa0.msky130_fd_pr__pfet_01v8_lvt {thermal 4e-18 flicker 1e-18} \
