@@ -12,8 +12,10 @@ LAYOUTS := pair_unit dummy_unit guard_segment_n guard_segment_p input_pair
 DEVICES := pfet_01v8_lvt nfet_01v8_lvt nfet_03v3_nvt
 CORNERS := tt ss ff sf fs
 TABLES := build/tables/sky130
+STACK_DEVICES := nfet_01v8_lvt pfet_01v8_lvt
+STACK_STAMPS := $(foreach device,$(STACK_DEVICES),$(foreach corner,$(CORNERS),$(TABLES)/$(device)/stacks/$(corner)/done))
 TABLE_STAMPS := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),$(TABLES)/$(device)/$(corner)/done)) \
-	$(foreach device,$(DEVICES),$(TABLES)/$(device)/avt.txt)
+	$(foreach device,$(DEVICES),$(TABLES)/$(device)/avt.txt) $(STACK_STAMPS)
 TABLE_SOURCES := design/devices.tcl characterise/common.tcl
 JOBS ?= $(shell nproc)
 
@@ -48,7 +50,8 @@ booster: size netlist
 op: size netlist
 	@SECONDS=0; tclsh benches/op.tcl && echo "stage op: $${SECONDS} s"
 
-# Supply ramp at ss_cold and ff_cold against the DC solution
+# Supply ramp at every corner, two runs at once, against the DC solution
+# and timed for every bias voltage
 startup: size netlist
 	@SECONDS=0; tclsh benches/startup.tcl && echo "stage startup: $${SECONDS} s"
 
@@ -60,8 +63,8 @@ check: layout
 	$(PYTHON_EXE) layout/check_layout.py segment build/gds/guard_segment_p.gds guard_segment_p vss && \
 	echo "stage check: $${SECONDS} s"
 
-# gm/ID tables, one ngspice run a device and corner, as many at once as
-# there are cores
+# gm/ID and stack tables, one ngspice run of each kind a device and
+# corner, as many at once as there are cores
 tables:
 	@SECONDS=0; $(MAKE) --no-print-directory -j$(JOBS) table-runs && echo "stage tables: $${SECONDS} s"
 
@@ -73,6 +76,11 @@ $(TABLES)/%/done: characterise/tables.tcl $(TABLE_SOURCES)
 
 $(TABLES)/%/avt.txt: characterise/mismatch.tcl $(TABLE_SOURCES)
 	@tclsh characterise/mismatch.tcl $*
+
+# Stamps of the stack tables, which also match the pattern above. The stack
+# run sources the DC run's deck helpers, so it depends on tables.tcl too.
+$(STACK_STAMPS): $(TABLES)/%/done: characterise/stacks.tcl characterise/tables.tcl $(TABLE_SOURCES)
+	@tclsh characterise/stacks.tcl $(filter-out stacks,$(subst /, ,$*))
 
 # gm/ID plots of every device at tt, ss and ff
 plots: tables

@@ -9,14 +9,27 @@ source [file join $root sizer spec.tcl]
 
 namespace eval op {
     variable cells {bias_gen cmfb input_pair booster_p booster_n boost_ota}
+
+    # 0 V source between vdd and bias_gen's supply port, placed in
+    # boost_ota of the bench's own copy of the cells
+    variable sense vbias_supply
+    variable sensed_net bias_vdd
+    variable bench [file join [file dirname [file normalize [info script]]] sizer.spice]
 }
 
-# Every MOS device of the block, nets from the top
-proc op::devices {root} {
+# Every MOS device of the block, nets from the top, and the combined
+# cells that it was read from
+proc op::devices {root {folder ""} {combined ""}} {
     variable cells
+    if {$folder eq ""} {
+        set folder [file join $root netlist]
+    }
+    if {$combined eq ""} {
+        set combined [file join $root build op cells.spice]
+    }
     set text {}
     foreach cell $cells {
-        set path [file join $root netlist $cell.spice]
+        set path [file join $folder $cell.spice]
         if {![file exists $path]} {
             error "$path is missing; make netlist writes it"
         }
@@ -24,13 +37,92 @@ proc op::devices {root} {
         append text [read $channel] \n
         close $channel
     }
-    set combined [file join $root build op cells.spice]
     file mkdir [file dirname $combined]
     set channel [open $combined w]
     puts -nonewline $channel $text
     close $channel
     set subckts [operating::read_netlist $combined]
     list [operating::block_devices $subckts] $combined
+}
+
+# Copy of the combined cells in which bias_gen draws its supply through
+# the sense source. Continuation lines are joined in the copy, so that
+# the instance line can be edited whole.
+proc op::sensed {combined path} {
+    variable sense
+    variable sensed_net
+    set subckts [operating::read_netlist $combined]
+    foreach cell {boost_ota bias_gen} {
+        if {![dict exists $subckts $cell]} {
+            error "$combined has no .subckt $cell"
+        }
+    }
+    set port [lsearch -exact [dict get $subckts bias_gen ports] vdd]
+    if {$port < 0} {
+        error "bias_gen in $combined has no vdd port"
+    }
+
+    # join continuation lines
+    set channel [open $combined]
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $channel
+
+    # move bias_gen's supply port behind the source
+    set out {}
+    set cell ""
+    set placed 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set cell [string tolower [lindex $words 1]]
+        } elseif {$first eq ".ends"} {
+            set cell ""
+        } elseif {$cell eq "boost_ota" && [string match x* $first]} {
+            set nodes {}
+            foreach word [lrange $words 1 end] {
+                if {[string match *=* $word]} {
+                    break
+                }
+                lappend nodes $word
+            }
+            if {[string tolower [lindex $nodes end]] eq "bias_gen"} {
+                incr placed
+                set supply [lindex $nodes $port]
+                lset words [expr {$port + 1}] $sensed_net
+                lappend out [join $words] "$sense $supply $sensed_net 0"
+                continue
+            }
+        }
+        lappend out $line
+    }
+    if {$placed != 1} {
+        error "boost_ota in $combined places bias_gen $placed times, not once"
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [join $out \n]
+    close $channel
+    return $path
+}
+
+# Saturation margin of the targets, in V
+proc op::margin {path} {
+    if {![file exists $path]} {
+        error "the targets file $path is missing"
+    }
+    if {[catch {apply {{path} {source $path; dict get $targets saturation_margin}} $path} margin]
+            || ![string is double -strict $margin] || $margin <= 0} {
+        error "the targets file $path gives no saturation_margin: $margin"
+    }
+    return $margin
 }
 
 # Headroom of every device, VDS - Vdsat as magnitudes, grouped by model,
@@ -56,24 +148,131 @@ proc op::headroom {sizes devices values} {
     lsort -real -index 0 $list
 }
 
-# Devices that the sizer does not place in saturation: the cascode
-# replica of every high-swing bias branch, which the sizer solves in
-# whatever region its drain leaves it, and every diode, which is
-# saturated by its connection and is read from the tables at VDS = VGS
-# even where weak inversion leaves VDS under a few kT/q
+# Stacked classes of the sizes, as the instance path up to the stack
+# index -> stack counts. Only bias_gen and the main devices are looked
+# up, because the netlist types the other cells from plain classes.
+proc op::stacked {sizes} {
+    set entries {xdut.xt tail xdut.xnp ncas xdut.xnn ncas xdut.xpp pcas xdut.xpn pcas xdut.xup source xdut.xun source
+        xdut.xbias.xm {bias_gen master} xdut.xbias.xpm {bias_gen pmaster}
+        xdut.xcmfb.xst {cmfb standing_tail} xdut.xcmfb.xss {cmfb standing_source}}
+    if {[dict exists $sizes bias_gen order]} {
+        foreach name [dict get $sizes bias_gen order] {
+            foreach {role key} {d class r class w follower c cascode f {copy class}} {
+                lappend entries xdut.xbias.x$name$role [list bias_gen $name {*}$key]
+            }
+        }
+    }
+    set found [dict create]
+    foreach {stem key} $entries {
+        if {[dict exists $sizes {*}$key stacks]} {
+            dict set found $stem [dict get $sizes {*}$key stacks]
+        }
+    }
+    return $found
+}
+
+# Why a device is not placed in saturation, or "" when it is: every
+# diode, which is saturated by its connection and is read from the
+# tables at VDS = VGS even where weak inversion leaves VDS under a few
+# kT/q; the cascode replica of every high-swing bias branch, which the
+# sizer solves in whatever region its drain leaves it; the inner fingers
+# of a stack, whose drain is the finger above; and the bypass capacitors
 proc op::unplaced {sizes device} {
+    set path [dict get $device path]
     if {[dict get $device drain] eq [dict get $device gate]} {
         return diode
     }
-    dict for {name branch} [dict get $sizes bias_gen] {
-        if {[catch {dict get $branch kind} kind] || $kind ni {nhs phs}} {
+    set bias [expr {[dict exists $sizes bias_gen] ? [dict get $sizes bias_gen] : {}}]
+
+    # note the CMFB's degeneration, fingers in series between a pair's
+    # sources with the gate on vdd, which work in triode
+    if {[regexp {^xdut\.xcmfb\.xg[12]\d+_s\d+$} $path] && [dict get $device gate] eq "vdd"
+            && [dict exists $sizes cmfb degeneration stacks]} {
+        return "degeneration, in triode"
+    }
+
+    # note the high-swing cascode replicas, plain or stacked, and the
+    # outer fingers of stacked high-swing replicas, which the sizer reads
+    # from their own tables at the node wherever the fingers below leave
+    # the outer one
+    if {[dict exists $bias order]} {
+        foreach name [dict get $bias order] {
+            if {![dict exists $bias $name kind] || [dict get $bias $name kind] ni {nhs phs}} {
+                continue
+            }
+            if {[regexp "^xdut\\.xbias\\.x[string tolower $name]c\\d+(_s\\d+)?\$" $path]} {
+                return "high-swing cascode"
+            }
+            if {[regexp "^xdut\\.xbias\\.x[string tolower $name]r(\\d+)_s0\$" $path -> stack]
+                    && [dict exists $bias $name class stacks] && [lindex [dict get $bias $name class stacks] $stack] > 1} {
+                return "high-swing replica stack"
+            }
+        }
+    }
+
+    # note the bypass capacitors on their line and rail
+    if {[dict exists $bias bypass]} {
+        dict for {line entry} [dict get $bias bypass] {
+            set line [string tolower $line]
+            if {![regexp "^xdut\\.xbias\\.xcap${line}\\d+\$" $path] || ![dict exists $entry device]} {
+                continue
+            }
+            set rail [expr {[string match pfet* [dict get $entry device]] ? "vdd" : "vss"}]
+            if {[dict get $device model] eq [dict get $entry device] && [dict get $device gate] in [list $line xbias.$line]
+                    && [dict get $device drain] eq $rail && [dict get $device source] eq $rail
+                    && [dict get $device body] eq $rail} {
+                return "bypass capacitor"
+            }
+        }
+    }
+
+    # note the inner fingers of a stack, each drain on the node above
+    dict for {stem stacks} [stacked $sizes] {
+        if {![string equal -length [string length $stem] $stem $path]
+                || ![regexp {^(\d+)_s(\d+)$} [string range $path [string length $stem] end] -> stack finger]} {
             continue
         }
-        if {[string match "xdut.xbias.x[string tolower $name]c\[0-9\]*" [dict get $device path]]} {
-            return "high-swing cascode"
+        set stack [scan $stack %d]
+        set finger [scan $finger %d]
+        if {$finger < 1 || $stack >= [llength $stacks] || $finger >= [lindex $stacks $stack]} {
+            continue
+        }
+        set cell [join [lrange [split $stem .] 1 end-1] .]
+        set tag [string range [lindex [split $stem .] end] 1 end]
+        set above "$tag${stack}_[expr {$finger - 1}]"
+        if {[dict get $device drain] eq [expr {$cell eq "" ? $above : "$cell.$above"}]} {
+            return "stack inner finger"
         }
     }
     return ""
+}
+
+# Least headroom of the devices placed in saturation, as {spare path}
+proc op::least {list} {
+    set least {}
+    foreach item $list {
+        lassign $item spare key count path note
+        if {$note eq "" && ($least eq "" || $spare < [lindex $least 0])} {
+            set least [list $spare $path]
+        }
+    }
+    if {$least eq ""} {
+        error "no device of the block is placed in saturation"
+    }
+    return $least
+}
+
+# Groups placed in saturation that keep less than the margin, as
+# {spare path}
+proc op::misses {list margin} {
+    set misses {}
+    foreach item $list {
+        lassign $item spare key count path note
+        if {$note eq "" && $spare < $margin} {
+            lappend misses [list $spare $path]
+        }
+    }
+    return $misses
 }
 
 # Supply current that a run printed, in mA
@@ -92,6 +291,63 @@ proc op::output_cm {output} {
     return $value
 }
 
+# Current that bias_gen drew from vdd in a run, in A, without the
+# reference
+proc op::bias_supply {output} {
+    variable sense
+    if {![regexp -line -nocase "^i\\(v\\.xdut\\.$sense\\)\\s*=\\s*(\\S+)\\s*\$" $output -> value]
+            || ![string is double -strict $value]} {
+        error "the run printed no current of bias_gen's supply"
+    }
+    if {$value <= 0} {
+        error "the run printed bias_gen's supply current as $value A, which does not flow from vdd"
+    }
+    return $value
+}
+
+# Drain currents of the main tail and of both PMOS sources, in A, as
+# {tail sources}. A stacked device counts once, by its outer finger,
+# which alone has its drain on the class's drain net.
+proc op::main_current {devices values} {
+    set sums [dict create tail 0.0 zp 0.0 zn 0.0]
+    set counts [dict create tail 0 zp 0 zn 0]
+    foreach class {tail source} {
+        set rule [dict get $operating::classes $class]
+        foreach device $devices {
+            if {[dict get $device model] eq [dict get $rule model] && [dict get $device drain] in [dict get $rule drain]
+                    && [dict get $device gate] in [dict get $rule gate]} {
+                set drain [dict get $device drain]
+                dict set sums $drain [expr {[dict get $sums $drain] + abs([dict get $values [dict get $device path] id])}]
+                dict incr counts $drain
+            }
+        }
+    }
+    dict for {drain count} $counts {
+        if {$count == 0} {
+            error "the block has no main [expr {$drain eq "tail" ? "tail" : "source"}] with its drain on $drain"
+        }
+    }
+    list [dict get $sums tail] [expr {[dict get $sums zp] + [dict get $sums zn]}]
+}
+
+# Solve one corner and read it back: the headroom groups, the supply,
+# the output common mode, and the bias and main currents
+proc op::corner {library sizes devices sensed entry folder} {
+    dict with entry {}
+    set header [join [list [operating::models $library $process $res $cap] ".temp $temp" ".param vdd=$vdd"] \n]
+    set extra [concat [operating::print_lines $devices] \
+        {"let output_cm = (v(outp) + v(outn)) / 2" "print output_cm"} [list "print i(v.xdut.$op::sense)"]]
+    set deck [operating::deck $op::bench $header \
+        [operating::deck_parameters $sizes] [list $sensed $operating::network] $extra]
+    set output [operating::run $folder $deck]
+    set values [operating::parse $output $devices]
+    set bias [expr {[bias_supply $output] + [dict get $sizes bias_gen reference]}]
+    lassign [main_current $devices $values] tail sources
+    set main [expr {$tail + $sources}]
+    dict create list [headroom $sizes $devices $values] supply [supply $output] common [output_cm $output] \
+        bias $bias tail $tail sources $sources main $main ratio [expr {$bias / $main}]
+}
+
 # Sizer's supply prediction at every corner
 proc op::predictions {root} {
     set path [file join $root build sizing corners.tcl]
@@ -105,63 +361,61 @@ proc op::predictions {root} {
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {[catch {
-        set spec [spec::read [file join $root signoff boost_ota.limits.toml]]
+        set spec [spec::with_corners [spec::read [file join $root signoff boost_ota.limits.toml]] \
+            [file join $root signoff boost_ota.toml]]
         set sizes [operating::read_sizes [file join $root design boost_ota.sizes]]
+        set margin [op::margin [file join $root sizer targets.tcl]]
         set predicted [op::predictions $root]
         lassign [op::devices $root] devices combined
+        set sensed [op::sensed $combined [file join $root build op sensed.spice]]
     } message]} {
         puts stderr "op: $message"
         exit 2
     }
-    puts "op: [llength $devices] devices at [dict size [dict get $spec corners]] corners"
+    puts [format "op: %d devices at %d corners, %.0f mV of VDS - Vdsat required" \
+        [llength $devices] [dict size [dict get $spec corners]] [expr {$margin * 1e3}]]
     set failed 0
     set summary {}
     dict for {corner entry} [dict get $spec corners] {
-        dict with entry {}
-        set header [join [list [operating::models $library $process $res $cap] ".temp $temp" ".param vdd=$vdd"] \n]
         if {[catch {
-            set deck [operating::deck [file join $root benches sizer.spice] $header \
-                [operating::deck_parameters $sizes] [list $combined $operating::network] \
-                [concat [operating::print_lines $devices] {"let output_cm = (v(outp) + v(outn)) / 2" "print output_cm"}]]
-            set output [operating::run [file join $root build op $corner] $deck]
-            set values [operating::parse $output $devices]
-            set supply [op::supply $output]
-            set common [op::output_cm $output]
+            set result [op::corner $library $sizes $devices $sensed $entry [file join $root build op $corner]]
+            set least [op::least [dict get $result list]]
         } message]} {
             puts stderr "op: $corner: $message"
             exit 2
         }
-        set list [op::headroom $sizes $devices $values]
         puts ""
-        puts [format "op: %s (%s, %s C, %s V), VDS - Vdsat of every device group, least first" $corner $process $temp $vdd]
-        set least {}
-        foreach item $list {
+        puts [format "op: %s (%s, %s C, %s V), VDS - Vdsat of every device group, least first" $corner \
+            [dict get $entry process] [dict get $entry temp] [dict get $entry vdd]]
+        foreach item [dict get $result list] {
             lassign $item spare key count path note
             lassign $key model drain gate source body
             puts [format "  %8.1f mV  %-14s d %-18s g %-14s s %-18s %2d x %s%s" [expr {$spare * 1e3}] $model $drain $gate \
                 $source $count $path [expr {$note eq "" ? "" : " ($note)"}]]
-            if {$note ne ""} {
-                continue
-            }
-            if {$least eq ""} {
-                set least [list $spare $path]
-            }
-            if {$spare < 0} {
-                puts "op: FAIL $corner: $path is out of saturation by [format %.1f [expr {-$spare * 1e3}]] mV"
-                set failed 1
-            }
         }
+        foreach miss [op::misses [dict get $result list] $margin] {
+            lassign $miss spare path
+            puts [format "op: FAIL %s: %s keeps %.1f mV of VDS - Vdsat, less than the %.0f mV margin" \
+                $corner $path [expr {$spare * 1e3}] [expr {$margin * 1e3}]]
+            set failed 1
+        }
+        puts [format "op: %s: bias_gen draws %.2f uA with the %.0f uA reference, the tail %.2f uA and both sources %.2f uA, ratio %.4f" \
+            $corner [expr {[dict get $result bias] * 1e6}] [expr {[dict get $sizes bias_gen reference] * 1e6}] \
+            [expr {[dict get $result tail] * 1e6}] [expr {[dict get $result sources] * 1e6}] [dict get $result ratio]]
         set expected [expr {[dict exists $predicted $corner main supply_ma] ? [dict get $predicted $corner main supply_ma] : "none"}]
-        lappend summary [list $corner {*}$least $supply $expected $common]
+        lappend summary [list $corner {*}$least [dict get $result supply] $expected [dict get $result common] \
+            [dict get $result bias] [dict get $result main] [dict get $result ratio]]
     }
     puts ""
-    puts [format "%-9s %-12s %-52s %10s %10s %10s" corner "least (mV)" "device placed in saturation" "supply mA" predicted "output cm"]
+    puts [format "%-9s %10s %-34s %9s %9s %9s %9s %9s %7s" corner "least mV" "device placed in saturation" \
+        "supply mA" predicted "output V" "bias uA" "main uA" ratio]
     foreach row $summary {
-        lassign $row corner spare path supply expected common
+        lassign $row corner spare path supply expected common bias main ratio
         if {$expected ne "none"} {
             set expected [format %.3f $expected]
         }
-        puts [format "%-9s %12.1f %-52s %10.3f %10s %10.4f" $corner [expr {$spare * 1e3}] $path $supply $expected $common]
+        puts [format "%-9s %10.1f %-34s %9.3f %9s %9.4f %9.2f %9.2f %7.4f" $corner [expr {$spare * 1e3}] $path $supply \
+            $expected $common [expr {$bias * 1e6}] [expr {$main * 1e6}] $ratio]
     }
     puts "op: [expr {$failed ? "FAIL" : "PASS"}]"
     exit $failed

@@ -432,6 +432,16 @@ proc operating::deck {bench header parameters cells extra} {
 
 # Run ngspice on a deck in a folder of its own, one thread
 proc operating::run {folder text} {
+    prepare $folder $text
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.spice < /dev/null 2>@1} output]
+    cd $here
+    finish $folder $status $output
+}
+
+# Write a deck and its one-thread settings into a run folder
+proc operating::prepare {folder text} {
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk"
@@ -439,10 +449,10 @@ proc operating::run {folder text} {
     set channel [open [file join $folder deck.spice] w]
     puts -nonewline $channel $text
     close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.spice < /dev/null 2>@1} output]
-    cd $here
+}
+
+# Log a finished run and refuse one that failed or reported an error
+proc operating::finish {folder status output} {
     set channel [open [file join $folder run.log] w]
     puts -nonewline $channel $output
     close $channel

@@ -16,6 +16,7 @@ namespace eval step {
     variable steered 0.05
     variable ideal_gain 1e6
     variable directions {rise 1 fall -1}
+    variable lines {ibias xbias.pgate vtail vsink vsrc bc_sink bp_tail bp_load bp_fold bn_tail bn_load bn_fold}
 }
 
 # Columns of a written transient, as a dict of name -> values. The header
@@ -162,6 +163,12 @@ proc step::direction {real ideal sign} {
     set settling [settling $times $differential $target $band $hold_edge]
     set final [lindex $differential end]
     set cm [expr {abs([at $times $common [expr {$hold_edge + $limit}]] - [lindex $common end])}]
+    set residuals [dict create]
+    variable lines
+    foreach line $lines {
+        set values [dict get $real $line]
+        dict set residuals $line [expr {([at $times $values [expr {$hold_edge + $limit}]] - [lindex $values end]) * 1e3}]
+    }
     dict create \
         settling [expr {$settling eq "" ? "" : $settling * 1e9}] \
         static [expr {($target - $final) / $target * 100}] \
@@ -170,7 +177,8 @@ proc step::direction {real ideal sign} {
         target $target final $final \
         steered [expr {[steered_time $times [dict get $real first] [dict get $real second] $steered $hold_edge] * 1e9}] \
         booster_p [expr {max([excursion $times [dict get $real gp] $hold_edge], [excursion $times [dict get $real gn] $hold_edge]) * 1e3}] \
-        booster_n [expr {max([excursion $times [dict get $real hp] $hold_edge], [excursion $times [dict get $real hn] $hold_edge]) * 1e3}]
+        booster_n [expr {max([excursion $times [dict get $real hp] $hold_edge], [excursion $times [dict get $real hn] $hold_edge]) * 1e3}] \
+        lines $residuals
 }
 
 # Settling time to report for one direction: past the limit where the
@@ -194,6 +202,9 @@ proc step::worst {results} {
         set values [dict create settling [reported $figures] static [expr {abs([dict get $figures static])}] \
             cm [dict get $figures cm] steered [dict get $figures steered] \
             booster_p [dict get $figures booster_p] booster_n [dict get $figures booster_n]]
+        dict for {line residual} [dict get $figures lines] {
+            dict set values line_$line [expr {abs($residual)}]
+        }
         dict for {key value} $values {
             if {![dict exists $worst $key] || $value > [lindex [dict get $worst $key] 0]} {
                 dict set worst $key [list $value $name]
@@ -259,8 +270,10 @@ proc step::measure {root netlist header folder} {
         error "the pair has no finger on each input"
     }
 
-    set names {time outp outn gp gn hp hn first second}
-    set vectors [concat outp outn xdut.gp xdut.gn xdut.hp xdut.hn $fingers]
+    variable lines
+    set names [concat {time outp outn gp gn hp hn first second} $lines]
+    set vectors [concat outp outn xdut.gp xdut.gn xdut.hp xdut.hn $fingers \
+        [lmap line $lines {expr {$line eq "ibias" ? "ibias" : "xdut.$line"}}]]
     set run [file join $folder step]
     operating::run $run [deck_text $root $netlist $header $sizes $vectors real block]
     set ideal_run [file join $folder ideal]
@@ -304,11 +317,24 @@ proc step::predictions {path corner} {
         }
         dict set prediction $booster [expr {max([dict get $entry $booster travel_down], [dict get $entry $booster travel_up]) * 1e3}]
     }
+    if {![dict exists $entry lines]} {
+        return [list {} "$path holds no bias line residuals for $corner"]
+    }
     dict for {key value} $prediction {
         if {![string is double -strict $value]} {
             error "the entry for $corner in $path gives $key as '$value'"
         }
     }
+    set lines [dict get $entry lines]
+    if {[catch {dict size $lines}]} {
+        error "the entry for $corner in $path gives its bias lines as '$lines'"
+    }
+    dict for {line pair} $lines {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]] || ![string is double -strict [lindex $pair 1]]} {
+            error "the entry for $corner in $path gives the bias line $line as '$pair'"
+        }
+    }
+    dict set prediction lines $lines
     list $prediction ""
 }
 
@@ -353,6 +379,17 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
             [dict get $prediction settling_ns] [dict get $prediction slew_ns] [dict get $prediction recovery_ns] \
             [dict get $prediction static_pct] [dict get $prediction booster_p] [dict get $prediction booster_n]]
     }
+    # each bias line beside the sizer's residual
+    set measured {}
+    foreach line $step::lines {
+        set name [string map {xbias. ""} $line]
+        set text [format "%s %.4f" $name [lindex [dict get $worst line_$line] 0]]
+        if {$note eq "" && [dict exists $prediction lines $name]} {
+            append text [format " (%.4f)" [expr {abs([lindex [dict get $prediction lines $name] 0]) * 1e3}]]
+        }
+        lappend measured $text
+    }
+    puts "step: bias lines 40 ns after the hold edge, mV from their final values, the sizer's in brackets: [join $measured {, }]"
     set static [lindex [dict get $worst static] 1]
     puts [format "settling_ns = %.4g" [lindex [dict get $worst settling] 0]]
     puts [format "static_error_pct = %.4g" [dict get $results $static static]]

@@ -13,6 +13,12 @@ set table_columns {vgs vds id gm gds gmb cgg cgs cgd cdd vth vdsat}
 # Columns of a noise table, both densities of the drain current in A^2/Hz
 set noise_columns {vgs vds id gm gds gmb thermal flicker}
 
+# Columns of a stack table. The current and conductances are those of the
+# whole stack, cgg is summed over every finger, and cgd and cdd are the top
+# finger's. vdsat is the stack's drain voltage at which the top finger
+# reaches its own vdsat.
+set stack_columns {vgs vds id gm gds cgg cgd cdd vdsat}
+
 # Where the tables of one device and corner live
 proc table_folder {device corner} {
     file join $::table_root $::kit $device $corner
@@ -24,6 +30,15 @@ proc dc_table_path {device corner temperature length vsb} {
 
 proc noise_table_path {device corner temperature length vsb} {
     file join [table_folder $device $corner] [format "noise_t%d_l%.3f_vsb%.1f.txt.gz" $temperature $length $vsb]
+}
+
+# Stack tables sit beside the corner folders, which the DC run deletes
+proc stack_folder {device corner} {
+    file join $::table_root $::kit $device stacks $corner
+}
+
+proc stack_table_path {device corner temperature length count vsb} {
+    file join [stack_folder $device $corner] [format "stack_t%d_l%.3f_k%d_vsb%.1f.txt.gz" $temperature $length $count $vsb]
 }
 
 # Body biases of the noise tables: none, 0.4 V and the largest

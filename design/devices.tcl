@@ -41,6 +41,23 @@ set devices {
     }
 }
 
+# Stacked mirror fingers of the bias replicas, swept as devices of their
+# own: for each finger length, the counts of unit fingers in series and the
+# body biases of the bottom source. Every finger has the unit width and
+# diffusion of the tables, and all bodies sit on one rail. Mirror stacks
+# stand on their rail, so VSB = 0 is enough; the stacked cascode replicas
+# of booster_p's cascode gate stand on a node about 0.16 to 0.28 V up,
+# and the bias solver tries nodes up to 0.7 V.
+set stacks {
+    nfet_01v8_lvt {
+        1.0 {counts {2 3 4 6 8 12 16} body_biases {0.0}}
+        0.5 {counts {2 4 8} body_biases {0.0 0.2 0.4 0.7}}
+    }
+    pfet_01v8_lvt {
+        1.0 {counts {2 3 4 6 8 12 16} body_biases {0.0}}
+    }
+}
+
 set kit sky130
 set corners {tt ss ff sf fs}
 set temperatures {-40 27 85}

@@ -44,6 +44,8 @@ XM5 d g s b sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4
 XM6 d g s b sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XM7 d g s b sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XM8 d g s b sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XM9 d g s b sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XM10 d g s b sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 .ends main_sink
 .subckt main_ncas d g s b
 XM0 d g s b sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58

@@ -49,7 +49,7 @@ proc device_entry {sizes path args} {
     if {[catch {dict size $entry}]} {
         error "the $label entry of $path is garbled: '$entry'"
     }
-    foreach key {device length fingers} {
+    foreach key {device length} {
         if {![dict exists $entry $key]} {
             error "the $label entry of $path has no $key"
         }
@@ -58,10 +58,25 @@ proc device_entry {sizes path args} {
         error "the $label entry of $path names an unknown device '[dict get $entry device]'"
     }
     set length [dict get $entry length]
-    set fingers [dict get $entry fingers]
     if {![string is double -strict $length] || $length <= 0} {
         error "the $label entry of $path has a garbled length '$length'"
     }
+    if {[dict exists $entry stacks] == [dict exists $entry fingers]} {
+        error "the $label entry of $path must give either fingers or stacks"
+    }
+    if {[dict exists $entry stacks]} {
+        set stacks [dict get $entry stacks]
+        if {[catch {llength $stacks} count] || $count < 1} {
+            error "the $label entry of $path has garbled stacks '$stacks'"
+        }
+        foreach stack $stacks {
+            if {![string is integer -strict $stack] || $stack < 1} {
+                error "the $label entry of $path has a garbled stack count '$stack'"
+            }
+        }
+        return $entry
+    }
+    set fingers [dict get $entry fingers]
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "the $label entry of $path has a garbled finger count '$fingers'"
     }
@@ -87,15 +102,31 @@ proc cc_entry {sizes path name} {
 }
 
 # Instance lines of one class, one unit finger each, with the source and
-# drain areas of the finger that the tables were swept with
+# drain areas of the finger that the tables were swept with. A stacked
+# class puts each stack's fingers in series from the drain, finger S0
+# outermost, with the stack's inner nodes named after it.
 proc fingers {prefix entry drain gate source body} {
     set device [dict get $entry device]
     set unit [dict get $::devices $device width]
     set area [format %.4g [expr {$unit * $::diffusion_length}]]
     set perimeter [format %.4g [expr {$unit + 2 * $::diffusion_length}]]
+    set size "w=$unit l=[dict get $entry length] ad=$area as=$area pd=$perimeter ps=$perimeter"
     set lines {}
-    for {set i 0} {$i < [dict get $entry fingers]} {incr i} {
-        lappend lines "X$prefix$i $drain $gate $source $body sky130_fd_pr__$device w=$unit l=[dict get $entry length] ad=$area as=$area pd=$perimeter ps=$perimeter"
+    if {![dict exists $entry stacks]} {
+        for {set i 0} {$i < [dict get $entry fingers]} {incr i} {
+            lappend lines "X$prefix$i $drain $gate $source $body sky130_fd_pr__$device $size"
+        }
+        return $lines
+    }
+    set j 0
+    foreach count [dict get $entry stacks] {
+        set top $drain
+        for {set i 0} {$i < $count} {incr i} {
+            set bottom [expr {$i == $count - 1 ? $source : "[string tolower $prefix]${j}_$i"}]
+            lappend lines "X$prefix${j}_S$i $top $gate $bottom $body sky130_fd_pr__$device $size"
+            set top $bottom
+        }
+        incr j
     }
     return $lines
 }
@@ -137,6 +168,19 @@ proc booster_netlist {sizes path name} {
     return "[join $lines \n]\n"
 }
 
+# Feed or sink entry of a bias branch: count fingers of a master, each a
+# stack of unit fingers where the branch gives a unit
+proc feed_entry {master branch count} {
+    set unit [expr {[dict exists $branch unit] ? [dict get $branch unit] : 1}]
+    if {![string is integer -strict $unit] || $unit < 1} {
+        error "a bias_gen branch has a garbled feed unit '$unit'"
+    }
+    if {$unit > 1} {
+        return [dict create device [dict get $master device] length [dict get $master length] stacks [lrepeat $count $unit]]
+    }
+    dict create device [dict get $master device] length [dict get $master length] fingers $count
+}
+
 # Net of a bias branch's gate or node: the branch's own name where it is
 # the one that leaves the cell
 proc bias_net {name part} {
@@ -158,7 +202,7 @@ proc bias_netlist {sizes path} {
     set pmaster [device_entry $sizes $path bias_gen pmaster]
     set nfeed [dict create device [dict get $master device] length [dict get $master length]]
     set pfeed [dict create device [dict get $pmaster device] length [dict get $pmaster length]]
-    set ports {ibias vtail vsink vsrc refp refn bp_tail bp_fold bp_cas bp_load bn_tail bn_fold bn_cas bn_load vdd vss}
+    set ports {ibias vtail vsink vsrc refp refn bp_tail bp_fold bp_cas bp_load bn_tail bn_fold bn_cas bn_load bc_sink vdd vss}
     set lines [list "* bias_gen" $header ".subckt bias_gen [join $ports]" "* masters"]
     lappend lines {*}[fingers M $master ibias ibias vss vss]
     lappend lines {*}[fingers PM $pmaster pgate pgate vdd vdd]
@@ -176,7 +220,7 @@ proc bias_netlist {sizes path} {
             pdiode - ndiode {
                 set net [bias_net $name gate]
                 lappend lines {*}[fingers ${tag}D [device_entry $sizes $path bias_gen $name class] $net $net $rail $rail]
-                lappend lines {*}[fingers ${tag}F [dict replace [expr {$p ? $nfeed : $pfeed}] fingers [dict get $branch feed]] \
+                lappend lines {*}[fingers ${tag}F [feed_entry [expr {$p ? $nfeed : $pfeed}] $branch [dict get $branch feed]] \
                     $net [expr {$p ? "ibias" : "pgate"}] $far $far]
             }
             ncas - pcas {
@@ -186,9 +230,9 @@ proc bias_netlist {sizes path} {
                 lappend lines {*}[fingers ${tag}R [device_entry $sizes $path bias_gen $name class] $gate $gate $node $rail]
                 lappend lines {*}[fingers ${tag}W [device_entry $sizes $path bias_gen $name follower] $far $input $node \
                     [expr {$p ? $node : $rail}]]
-                lappend lines {*}[fingers ${tag}F [dict replace [expr {$p ? $nfeed : $pfeed}] fingers [dict get $branch feed]] \
+                lappend lines {*}[fingers ${tag}F [feed_entry [expr {$p ? $nfeed : $pfeed}] $branch [dict get $branch feed]] \
                     $gate [expr {$p ? "ibias" : "pgate"}] $far $far]
-                lappend lines {*}[fingers ${tag}S [dict replace [expr {$p ? $pfeed : $nfeed}] fingers [dict get $branch sink]] \
+                lappend lines {*}[fingers ${tag}S [feed_entry [expr {$p ? $pfeed : $nfeed}] $branch [dict get $branch sink]] \
                     $node [expr {$p ? "pgate" : "ibias"}] $rail $rail]
             }
             nhs - phs {
@@ -197,12 +241,29 @@ proc bias_netlist {sizes path} {
                 set cascode_gate [bias_net [dict get $branch cascode_gate] gate]
                 lappend lines {*}[fingers ${tag}R [device_entry $sizes $path bias_gen $name class] $drain $gate $rail $rail]
                 lappend lines {*}[fingers ${tag}C [device_entry $sizes $path bias_gen $name cascode] $gate $cascode_gate $drain $rail]
-                lappend lines {*}[fingers ${tag}F [dict replace [expr {$p ? $nfeed : $pfeed}] fingers [dict get $branch feed]] \
-                    $gate [expr {$p ? "ibias" : "pgate"}] $far $far]
+                if {[dict exists $branch copy]} {
+                    set copy [dict get $branch copy]
+                    if {[catch {dict get $copy line} line] || $line ni [dict get $bias order] || ![dict exists $copy class]} {
+                        error "the bias_gen branch $name of $path has a garbled copy '$copy'"
+                    }
+                    lappend lines {*}[fingers ${tag}F [device_entry $sizes $path bias_gen $name copy class] \
+                        $gate [bias_net $line gate] $far $far]
+                } else {
+                    lappend lines {*}[fingers ${tag}F [feed_entry [expr {$p ? $nfeed : $pfeed}] $branch [dict get $branch feed]] \
+                        $gate [expr {$p ? "ibias" : "pgate"}] $far $far]
+                }
             }
             default {
                 error "the bias_gen branch $name of $path has an unknown kind '$kind'"
             }
+        }
+    }
+    if {[dict exists $bias bypass]} {
+        lappend lines "* bypass capacitors, each line to its own rail"
+        dict for {line entry} [dict get $bias bypass] {
+            set entry [device_entry $sizes $path bias_gen bypass $line]
+            set rail [expr {[string match pfet* [dict get $entry device]] ? "vdd" : "vss"}]
+            lappend lines {*}[fingers CAP[string toupper $line] $entry $rail $line $rail $rail]
         }
     }
     lappend lines ".ends bias_gen"
@@ -216,27 +277,32 @@ proc bias_netlist {sizes path} {
 # return mirror, less the B load's.
 proc cmfb_netlist {sizes path} {
     global header
-    foreach role {follower follower_sink pair tail_sink load mirror diode standing_feed standing_diode standing} {
+    foreach role {follower follower_sink pair tail_sink degeneration load mirror diode returned standing_tail standing_source} {
         set $role [device_entry $sizes $path cmfb $role]
     }
-    set lines [list "* cmfb" $header ".subckt cmfb outp outn vcm vcmfb ibias vdd vss" "* followers and their sinks"]
+    if {[dict get $tail_sink fingers] % 2} {
+        error "the CMFB's tail_sink entry of $path has an odd finger count, which cannot split between a pair's sources"
+    }
+    set half_tail [dict replace $tail_sink fingers [expr {[dict get $tail_sink fingers] / 2}]]
+    set lines [list "* cmfb" $header ".subckt cmfb outp outn vcm vcmfb bc_sink vtail vsrc vdd vss" "* followers and their sinks"]
     foreach side {p n r} gate {outp outn vcm} {
         lappend lines {*}[fingers F[string toupper $side] $follower vdd $gate f$side vss]
-        lappend lines {*}[fingers S[string toupper $side] $follower_sink f$side ibias vss vss]
+        lappend lines {*}[fingers S[string toupper $side] $follower_sink f$side bc_sink vss vss]
     }
-    lappend lines "* sense pairs on the A and B loads"
+    lappend lines "* sense pairs on the A and B loads, each degenerated between its sources"
     foreach index {1 2} input {fp fn} {
-        lappend lines {*}[fingers P${index}A $pair a $input t$index vss]
-        lappend lines {*}[fingers P${index}B $pair b fr t$index vss]
-        lappend lines {*}[fingers T$index $tail_sink t$index ibias vss vss]
+        lappend lines {*}[fingers P${index}A $pair a $input t${index}a vss]
+        lappend lines {*}[fingers P${index}B $pair b fr t${index}b vss]
+        lappend lines {*}[fingers T${index}A $half_tail t${index}a bc_sink vss vss]
+        lappend lines {*}[fingers T${index}B $half_tail t${index}b bc_sink vss vss]
+        lappend lines {*}[fingers G$index $degeneration t${index}a vdd t${index}b vss]
     }
     lappend lines {*}[fingers LA $load a a vdd vdd] {*}[fingers LB $load b b vdd vdd]
     lappend lines "* A into the diode that drives the controlled sinks, B out of it"
     lappend lines {*}[fingers MA $mirror vcmfb a vdd vdd] {*}[fingers D $diode vcmfb vcmfb vss vss]
-    lappend lines {*}[fingers MB $mirror m b vdd vdd] {*}[fingers DM $diode m m vss vss] {*}[fingers RM $diode vcmfb m vss vss]
-    lappend lines "* standing current from the bias master"
-    lappend lines {*}[fingers SF $standing_feed sd ibias vss vss] {*}[fingers SD $standing_diode sd sd vdd vdd] \
-        {*}[fingers SI $standing vcmfb sd vdd vdd]
+    lappend lines {*}[fingers MB $mirror m b vdd vdd] {*}[fingers DM $returned m m vss vss] {*}[fingers RM $returned vcmfb m vss vss]
+    lappend lines "* standing current from copies of the main tail and a source"
+    lappend lines {*}[fingers ST $standing_tail vcmfb vtail vdd vdd] {*}[fingers SS $standing_source vcmfb vsrc vdd vdd]
     lappend lines ".ends cmfb"
     return "[join $lines \n]\n"
 }
@@ -257,8 +323,8 @@ proc block_netlist {sizes path} {
     set fixed [dict replace $sink fingers [expr {[dict get $sink fingers] - $control}]]
     set controlled [dict replace $sink fingers $control]
     set lines [list "* boost_ota" $header ".subckt boost_ota vdd vss inp inn outp outn vcm ibias"]
-    lappend lines "Xbias ibias vtail vsink vsrc refp refn bp_tail bp_fold bp_cas bp_load bn_tail bn_fold bn_cas bn_load vdd vss bias_gen"
-    lappend lines "Xcmfb outp outn vcm vcmfb ibias vdd vss cmfb"
+    lappend lines "Xbias ibias vtail vsink vsrc refp refn bp_tail bp_fold bp_cas bp_load bn_tail bn_fold bn_cas bn_load bc_sink vdd vss bias_gen"
+    lappend lines "Xcmfb outp outn vcm vcmfb bc_sink vtail vsrc vdd vss cmfb"
     lappend lines "Xpair inp inn xn xp tail vdd vss input_pair"
     lappend lines "Xbooster_p xp xn gp gn refp bp_tail bp_fold bp_cas bp_load vdd vss booster_p"
     lappend lines "Xbooster_n zp zn hp hn refn bn_tail bn_fold bn_cas bn_load vdd vss booster_n"

@@ -13,35 +13,145 @@ proc bias::device {device length fingers {name bias}} {
     dict create device $device length $length fingers $fingers width $width name $name
 }
 
+# Class dict of a replica drawn as parallel stacks of unit fingers in
+# series, a count of 1 being a plain finger
+proc bias::stacked {device length stacks {name bias}} {
+    set stacks [lsort -integer $stacks]
+    set fingers [tcl::mathop::+ {*}$stacks]
+    dict create device $device length $length stacks $stacks fingers $fingers \
+        width [expr {[llength $stacks] * [dict get $::devices $device width]}] name $name
+}
+
 # A class with another finger count
 proc bias::with_fingers {class fingers} {
     dict replace $class fingers $fingers width [expr {$fingers * [dict get $::devices [dict get $class device] width]}]
 }
 
-# Gate voltage of a device at a current, from the current column alone
-proc bias::vgs_at {kit class corner current vds vsb} {
+# Sizes-file text of a class: its plain fingers or its stacks
+proc bias::class_text {class} {
+    set text "device [dict get $class device] length [dict get $class length]"
+    if {[dict exists $class stacks]} {
+        return "$text stacks {[dict get $class stacks]}"
+    }
+    return "$text fingers [dict get $class fingers]"
+}
+
+# Stack counts of a class and how many of each, plain fingers as count 1
+proc bias::parts {class} {
+    if {![dict exists $class stacks]} {
+        return [list 1 [dict get $class fingers]]
+    }
+    set parts [dict create]
+    foreach count [dict get $class stacks] {
+        dict incr parts $count
+    }
+    return $parts
+}
+
+# Logarithm of the current of one unit finger or one stack
+proc bias::part_log {kit class corner count vgs vds vsb} {
+    set device [dict get $class device]
+    set process [dict get $corner process]
+    set temp [dict get $corner temp]
+    set length [dict get $class length]
+    if {$count == 1} {
+        return [expr {[gmid::current_log $kit $device $process $temp $length $vgs $vds $vsb] \
+            + log([dict get $::devices $device width])}]
+    }
+    gmid::stack_current_log $kit $device $process $temp $length $count $vgs $vds $vsb
+}
+
+# Refuse a point that a device or its stacks have no table for
+proc bias::check_class {kit class corner vds} {
     if {$vds <= 0} {
         error [format "the %s has no headroom at %s: VDS = %.3f V" [dict get $class name] [dict get $corner name] $vds]
     }
     gmid::check_point $kit [dict get $class device] [dict get $corner process] [dict get $corner temp] [dict get $class length]
-    gmid::solve_vgs $kit [dict get $class device] [dict get $corner process] [dict get $corner temp] \
-        [dict get $class length] $vds [expr {max($vsb, 0.0)}] id_w [expr {$current / [dict get $class width]}]
+}
+
+# Gate voltage of a device at a current, from the current column alone.
+# A class of mixed stacks is solved on the sum of its parts, by a secant
+# on the logarithm of the current inside a bracket that only narrows.
+proc bias::vgs_at {kit class corner current vds vsb} {
+    check_class $kit $class $corner $vds
+    set vsb [expr {max($vsb, 0.0)}]
+    set parts [parts $class]
+    if {[dict size $parts] == 1} {
+        lassign $parts count many
+        if {$count == 1} {
+            return [gmid::solve_vgs $kit [dict get $class device] [dict get $corner process] [dict get $corner temp] \
+                [dict get $class length] $vds $vsb id_w [expr {$current / ($many * [dict get $::devices [dict get $class device] width])}]]
+        }
+        return [gmid::stack_solve_vgs $kit [dict get $class device] [dict get $corner process] [dict get $corner temp] \
+            [dict get $class length] $count $vds [expr {double($current) / $many}] $vsb]
+    }
+    set goal [expr {log($current)}]
+    set low 0.0
+    set high 1.5
+    set low_value [expr {log([id_at $kit $class $corner $low $vds $vsb])}]
+    set high_value [expr {log([id_at $kit $class $corner $high $vds $vsb])}]
+    if {$goal < $low_value || $goal > $high_value} {
+        error [format "the %s cannot carry %.4g A at %s within the tables' gate voltages" \
+            [dict get $class name] $current [dict get $corner name]]
+    }
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set vgs [expr {$low + ($goal - $low_value) * ($high - $low) / ($high_value - $low_value)}]
+        set vgs [expr {min(max($vgs, $low + 0.02 * ($high - $low)), $high - 0.02 * ($high - $low))}]
+        set value [expr {log([id_at $kit $class $corner $vgs $vds $vsb])}]
+        if {abs($value - $goal) < 1e-7 || $high - $low < 1e-7} {
+            return $vgs
+        }
+        if {$value < $goal} {
+            set low $vgs
+            set low_value $value
+        } else {
+            set high $vgs
+            set high_value $value
+        }
+    }
+    error "the gate voltage of the [dict get $class name] did not settle at [dict get $corner name]"
 }
 
 # Current of a device at a gate voltage, from the current column alone
 proc bias::id_at {kit class corner vgs vds vsb} {
-    if {$vds <= 0} {
-        error [format "the %s has no headroom at %s: VDS = %.3f V" [dict get $class name] [dict get $corner name] $vds]
+    check_class $kit $class $corner $vds
+    set vsb [expr {max($vsb, 0.0)}]
+    set total 0.0
+    dict for {count many} [parts $class] {
+        set total [expr {$total + $many * exp([part_log $kit $class $corner $count $vgs $vds $vsb])}]
     }
-    gmid::check_point $kit [dict get $class device] [dict get $corner process] [dict get $corner temp] [dict get $class length]
-    expr {exp([gmid::current_log $kit [dict get $class device] [dict get $corner process] [dict get $corner temp] \
-        [dict get $class length] $vgs $vds [expr {max($vsb, 0.0)}]]) * [dict get $class width]}
+    return $total
+}
+
+# Small-signal figures of a device at a gate voltage: current, gm, gds
+# and the gate capacitance, summed over its parts
+proc bias::point_at {kit class corner vgs vds vsb} {
+    check_class $kit $class $corner $vds
+    set vsb [expr {max($vsb, 0.0)}]
+    set device [dict get $class device]
+    set process [dict get $corner process]
+    set temp [dict get $corner temp]
+    set length [dict get $class length]
+    set unit [dict get $::devices $device width]
+    set sums [dict create current 0.0 gm 0.0 gds 0.0 cgg 0.0 cgd 0.0]
+    dict for {count many} [parts $class] {
+        if {$count == 1} {
+            set point [ota::absolute [gmid::lookup $kit $device $process $temp $length $vds $vsb vgs $vgs dc] $unit]
+        } else {
+            set point [gmid::stack_lookup $kit $device $process $temp $length $count $vds vgs $vgs $vsb]
+            dict set point current [dict get $point id]
+        }
+        foreach key {current gm gds cgg cgd} {
+            dict set sums $key [expr {[dict get $sums $key] + $many * [dict get $point $key]}]
+        }
+    }
+    return $sums
 }
 
 # Gate voltage of a diode-connected device at a current, VDS = VGS
 proc bias::diode {kit class corner current {vsb 0.0} {vgs 0.5}} {
     for {set pass 0} {$pass < 30} {incr pass} {
-        set next [vgs_at $kit $class $corner $current $vgs $vsb]
+        set next [vgs_at $kit $class $corner $current [expr {max($vgs, 0.01)}] $vsb]
         if {abs($next - $vgs) < 1e-5} {
             return [dict create vgs $next]
         }
@@ -57,12 +167,20 @@ proc bias::feed {kit class corner gate vds} {
 
 # Feed devices: NMOS mirrors of the master, which sink current, and PMOS
 # mirrors of the PMOS master, which source it
-proc bias::nfeed {sizes fingers {name "n feed"}} {
+# mirrors of the PMOS master, which source it. A feed of unit k is made
+# of stacks of k master fingers, which carry about a kth of a finger.
+proc bias::nfeed {sizes fingers {name "n feed"} {unit 1}} {
     set master [dict get $sizes master]
+    if {$unit > 1} {
+        return [stacked [dict get $master device] [dict get $master length] [lrepeat $fingers $unit] $name]
+    }
     device [dict get $master device] [dict get $master length] $fingers $name
 }
-proc bias::pfeed {sizes fingers {name "p feed"}} {
+proc bias::pfeed {sizes fingers {name "p feed"} {unit 1}} {
     set master [dict get $sizes pmaster]
+    if {$unit > 1} {
+        return [stacked [dict get $master device] [dict get $master length] [lrepeat $fingers $unit] $name]
+    }
     device [dict get $master device] [dict get $master length] $fingers $name
 }
 
@@ -92,10 +210,11 @@ proc bias::masters {kit sizes corner} {
 proc bias::feeder {sizes branch key side ngate vsg} {
     set fingers [dict get $branch $key]
     set name "[dict get $branch name] $key"
+    set unit [expr {[dict exists $branch unit] ? [dict get $branch unit] : 1}]
     if {$side eq "n"} {
-        list [pfeed $sizes $fingers $name] $vsg
+        list [pfeed $sizes $fingers $name $unit] $vsg
     } else {
-        list [nfeed $sizes $fingers $name] $ngate
+        list [nfeed $sizes $fingers $name $unit] $ngate
     }
 }
 
@@ -188,18 +307,22 @@ proc bias::cascode_branch {kit sizes branch corner input ngate vsg {start {}}} {
         error [format "%s has no follower current at %s: the sink takes %.2f uA and the replica %.2f uA" \
             [dict get $branch name] [dict get $corner name] [expr {$sink_current * 1e6}] [expr {$replica_current * 1e6}]]
     }
-    dict create node $node gate $gate current $sink_current
+    dict create node $node gate $gate current $sink_current follower [expr {$sink_current - $replica_current}]
 }
 
 # A high-swing branch: a replica of a current source at its density, held
 # at the source's own drain voltage by a cascode replica whose gate comes
 # from the matching cascode-gate branch. The replica's gate is tied to the
 # cascode replica's drain, where the feed enters.
-proc bias::swing_branch {kit sizes branch corner cascode_gate ngate vsg {start {}}} {
+proc bias::swing_branch {kit sizes branch corner cascode_gate ngate vsg {start {}} {copy_gate {}}} {
     set vdd [dict get $corner vdd]
     set replica [dict replace [dict get $branch class] name "[dict get $branch name] replica"]
     set cascode [dict replace [dict get $branch cascode] name "[dict get $branch name] cascode"]
     lassign [feeder $sizes $branch feed [side $branch] $ngate $vsg] feeder gate_of_feed
+    if {[dict exists $branch copy]} {
+        set feeder [dict replace [dict get $branch copy class] name "[dict get $branch name] copy"]
+        set gate_of_feed $copy_gate
+    }
 
     # The drain is found by halving: at a drain too high the cascode
     # replica passes less than the feed gives, at one too low more.
@@ -212,8 +335,12 @@ proc bias::swing_branch {kit sizes branch corner cascode_gate ngate vsg {start {
     set gate 0.6
     if {$start ne ""} {
         lassign $start gate previous
-        set low [expr {max($low, $previous - 0.01)}]
-        set high [expr {min($high, $previous + 0.01)}]
+        if {$previous - 0.01 > $low && $previous + 0.01 < $high} {
+            set low [expr {$previous - 0.01}]
+            set high [expr {$previous + 0.01}]
+        } else {
+            set start {}
+        }
     }
     for {set i 0} {$i < 40} {incr i} {
         set drain [expr {($low + $high) / 2}]
@@ -244,7 +371,7 @@ proc bias::swing_branch {kit sizes branch corner cascode_gate ngate vsg {start {
         }
     }
     if {$start ne "" && (abs($drain - [lindex $start 1] - 0.01) < 1e-4 || abs($drain - [lindex $start 1] + 0.01) < 1e-4)} {
-        return [swing_branch $kit $sizes $branch $corner $cascode_gate $ngate $vsg]
+        return [swing_branch $kit $sizes $branch $corner $cascode_gate $ngate $vsg {} $copy_gate]
     }
     if {$drain <= 0.011} {
         error [format "%s has no drain voltage at %s: its cascode replica leaves %.3f V" \
@@ -260,18 +387,35 @@ proc bias::swing_branch {kit sizes branch corner cascode_gate ngate vsg {start {
 # the first passes.
 proc bias::voltages {kit sizes corner} {
     variable cache
+    variable last
     set key [list $sizes [dict get $corner process] [dict get $corner temp] [dict get $corner vdd]]
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
     }
+
+    # Start from the last solution of the same bias at another corner, and
+    # from the defaults where that start leads a branch to no solution
+    set result {}
+    if {[info exists last] && [dict exists $last $sizes]} {
+        if {[catch {solve $kit $sizes $corner [dict get $last $sizes]} result]} {
+            set result {}
+        }
+    }
+    if {$result eq ""} {
+        set result [solve $kit $sizes $corner {}]
+    }
+    dict set cache $key $result
+    dict set last $sizes [dict get $result values]
+    return $result
+}
+
+# Solve every branch of the bias at one corner from a start
+proc bias::solve {kit sizes corner start} {
     set vdd [dict get $corner vdd]
     lassign [masters $kit $sizes $corner] ngate vsg pmaster_current
-
-    # start from the last solution of the same bias at another corner
-    variable last
-    set warm [expr {[info exists last] && [dict exists $last $sizes]}]
+    set warm [expr {$start ne ""}]
     if {$warm} {
-        set values [dict get $last $sizes]
+        set values $start
     } else {
         set values [dict create]
         dict for {name branch} [dict get $sizes branches] {
@@ -282,8 +426,10 @@ proc bias::voltages {kit sizes corner} {
     dict set values ngate $ngate
     dict set values pgate $vsg
     set currents [dict create]
+    set followers [dict create]
     for {set pass 0} {$pass < 60} {incr pass} {
         set moved 0.0
+        set unsettled 0
         foreach name [dict get $sizes order] {
             set branch [dict replace [dict get $sizes branches $name] name $name]
             switch -- [dict get $branch kind] {
@@ -293,9 +439,21 @@ proc bias::voltages {kit sizes corner} {
                     set node [dict get $values ${name}_node]
                 }
                 ncas - pcas {
+                    # The line that the follower follows may still hold the
+                    # value of another corner in the first passes, where a
+                    # follower can find no current; the branch then keeps
+                    # its values until that line has moved. The same holds
+                    # for a high-swing branch and its cascode gate below.
                     set input [dict get $values [dict get $branch input]]
                     set start [expr {$pass > 0 || $warm ? [list [dict get $values ${name}_node] [dict get $values $name]] : ""}]
-                    set result [cascode_branch $kit $sizes $branch $corner $input $ngate $vsg $start]
+                    if {[catch {cascode_branch $kit $sizes $branch $corner $input $ngate $vsg $start} result]} {
+                        if {$pass >= 5} {
+                            error $result
+                        }
+                        set result [dict create gate [dict get $values $name] node [dict get $values ${name}_node] \
+                            current [expr {[dict exists $currents $name] ? [dict get $currents $name] : 0.0}] follower 0.0]
+                        set unsettled 1
+                    }
                     set gate [dict get $result gate]
                     set node [dict get $result node]
                 }
@@ -305,7 +463,15 @@ proc bias::voltages {kit sizes corner} {
                         set cascode_gate [expr {$vdd - $cascode_gate}]
                     }
                     set start [expr {$pass > 0 || $warm ? [list [dict get $values $name] [dict get $values ${name}_node]] : ""}]
-                    set result [swing_branch $kit $sizes $branch $corner $cascode_gate $ngate $vsg $start]
+                    set copy_gate [expr {[dict exists $branch copy] ? [dict get $values [dict get $branch copy line]] : ""}]
+                    if {[catch {swing_branch $kit $sizes $branch $corner $cascode_gate $ngate $vsg $start $copy_gate} result]} {
+                        if {$pass >= 5} {
+                            error $result
+                        }
+                        set result [dict create gate [dict get $values $name] drain [dict get $values ${name}_node] \
+                            current [expr {[dict exists $currents $name] ? [dict get $currents $name] : 0.0}]]
+                        set unsettled 1
+                    }
                     set gate [dict get $result gate]
                     set node [dict get $result drain]
                 }
@@ -321,8 +487,11 @@ proc bias::voltages {kit sizes corner} {
             dict set values $name $gate
             dict set values ${name}_node $node
             dict set currents $name [dict get $result current]
+            if {[dict exists $result follower]} {
+                dict set followers $name [dict get $result follower]
+            }
         }
-        if {$moved < 1e-4} {
+        if {$moved < 1e-4 && !$unsettled} {
             break
         }
         if {$pass == 59} {
@@ -341,10 +510,8 @@ proc bias::voltages {kit sizes corner} {
     dict for {name current} $currents {
         set total [expr {$total + $current}]
     }
-    set result [dict create values $values currents $currents real $real total $total]
-    dict set cache $key $result
-    dict set last $sizes $values
-    return $result
+    dict create values $values currents $currents real $real total $total pmaster_current $pmaster_current \
+        followers $followers
 }
 
 # Current that a device carries with its gate on a bias output, at its own
@@ -368,111 +535,264 @@ proc bias::crossings {} {
     return $list
 }
 
-# Replica and feed fingers that carry a current source's density. Each
-# replica count is tried, the feed rounded to whole fingers, and the least
-# current within 2% kept, else the nearest.
-proc bias::replica {kit sizes side device length density vgs vds corner ngate vsg limit} {
-    set vdd [dict get $corner vdd]
-    set best {}
-    for {set count 1} {$count <= $limit} {incr count} {
-        set needed [expr {$density * $count * [dict get $::devices $device width]}]
-        set unit_class [expr {$side eq "n" ? [pfeed $sizes 1] : [nfeed $sizes 1]}]
-        set unit [feed $kit $unit_class $corner [expr {$side eq "n" ? $vsg : $ngate}] $vds]
-        set feeds [expr {max(1, round($needed / $unit))}]
-        set error [expr {$feeds * $unit / $needed - 1}]
-        set candidate [list $count $feeds $error [expr {$feeds * $unit}]]
-        if {$best eq ""
-                || (abs($error) <= 0.02 && (abs([lindex $best 2]) > 0.02 || [lindex $candidate 3] < [lindex $best 3]))
-                || (abs([lindex $best 2]) > 0.02 && abs($error) < abs([lindex $best 2]))} {
-            set best $candidate
+# Stack counts swept for a device and length at a body bias, none where
+# the tables hold no stacks there
+proc bias::stack_counts {device length vsb} {
+    if {![dict exists $::stacks $device]} {
+        return {}
+    }
+    dict for {swept entry} [dict get $::stacks $device] {
+        set biases [dict get $entry body_biases]
+        if {abs($swept - $length) < 1e-9 && $vsb >= [lindex $biases 0] - 1e-9 && $vsb <= [lindex $biases end] + 1e-9} {
+            return [dict get $entry counts]
         }
     }
-    lrange $best 0 1
+    return {}
+}
+
+# Stack sets that a replica may use: up to three parts, each a plain
+# finger or a stack of a swept count
+proc bias::stack_sets {device length vsb} {
+    variable sets
+    set counts [concat 1 [stack_counts $device $length $vsb]]
+    set key [list $device $length $counts]
+    if {[info exists sets] && [dict exists $sets $key]} {
+        return [dict get $sets $key]
+    }
+    set list {}
+    foreach a $counts {
+        lappend list [list $a]
+        foreach b $counts {
+            if {$b < $a} {
+                continue
+            }
+            lappend list [list $a $b]
+            foreach c $counts {
+                if {$c >= $b} {
+                    lappend list [list $a $b $c]
+                }
+            }
+        }
+    }
+    dict set sets $key $list
+    return $list
+}
+
+# Replica that carries whole feed units at one gate voltage, units being
+# given as a dict of unit stack count and the current of one unit. Every
+# feed count and unit is tried from the least current up, and the first
+# whose closest stack set lies within the tolerance is kept, the set with
+# the fewest fingers among equals; failing that, the closest of all.
+# Returns the feed count, the stacks, the current error of the feed
+# against the replica and the unit.
+proc bias::match {kit device length corner vgs vds vsb units settings {feeds {}} {tolerance {}} {floor {}}} {
+    if {$tolerance eq ""} {
+        set tolerance [dict get $settings replica_tolerance]
+    }
+    if {$feeds eq ""} {
+        for {set count 1} {$count <= [dict get $settings feed_limit]} {incr count} {
+            lappend feeds $count
+        }
+    }
+    set trials {}
+    dict for {unit unit_current} $units {
+        foreach feed $feeds {
+            lappend trials [list [expr {$feed * $unit_current}] $feed $unit]
+        }
+    }
+    # A high-swing replica gives a floor for the margin of each part's
+    # outer finger, and a part below it is left out
+    set probe [device $device $length 1 "$device replica"]
+    set part_current [dict create]
+    foreach count [concat 1 [stack_counts $device $length $vsb]] {
+        if {$floor ne ""} {
+            if {$count == 1} {
+                set vdsat [dict get [gmid::lookup $kit $device [dict get $corner process] [dict get $corner temp] $length \
+                    $vds $vsb vgs $vgs dc] vdsat]
+            } else {
+                set vdsat [dict get [gmid::stack_lookup $kit $device [dict get $corner process] [dict get $corner temp] \
+                    $length $count $vds vgs $vgs $vsb] vdsat]
+            }
+            if {$vds - $vdsat < $floor} {
+                continue
+            }
+        }
+        dict set part_current $count [expr {exp([part_log $kit $probe $corner $count $vgs $vds $vsb])}]
+    }
+    if {[dict size $part_current] == 0} {
+        error [format "no replica of %s at L = %s um keeps %.0f mV past vdsat at VDS = %.3f V" $device $length [expr {$floor * 1e3}] $vds]
+    }
+    set closest {}
+    foreach trial [lsort -real -index 0 $trials] {
+        lassign $trial given feed unit
+        set best {}
+        foreach set [stack_sets $device $length $vsb] {
+            set usable 1
+            foreach count $set {
+                if {![dict exists $part_current $count]} {
+                    set usable 0
+                }
+            }
+            if {!$usable} {
+                continue
+            }
+            set current 0.0
+            foreach count $set {
+                set current [expr {$current + [dict get $part_current $count]}]
+            }
+            set error [expr {$given / $current - 1}]
+            set fingers [tcl::mathop::+ {*}$set]
+            if {$best eq "" || abs($error) < abs([lindex $best 2]) - 1e-4
+                    || (abs($error) < abs([lindex $best 2]) + 1e-4 && $fingers < [lindex $best 3])} {
+                set best [list $feed $set $error $fingers $unit]
+            }
+        }
+        if {abs([lindex $best 2]) <= $tolerance} {
+            return [concat [lrange $best 0 2] $unit]
+        }
+        if {$closest eq "" || abs([lindex $best 2]) < abs([lindex $closest 2])} {
+            set closest $best
+        }
+    }
+    concat [lrange $closest 0 2] [lindex $closest 4]
+}
+
+# Current of one feed unit of each kind at a corner and drain voltage: a
+# PMOS mirror for a branch of NMOS devices, an NMOS mirror for a PMOS
+# branch. Returns a dict of unit stack count and current.
+proc bias::unit_feeds {kit sizes side corner ngate vsg vds settings {units {}}} {
+    if {$units eq ""} {
+        set units [dict get $settings feed_units]
+    }
+    set result [dict create]
+    foreach unit $units {
+        set class [expr {$side eq "n" ? [pfeed $sizes 1 "unit feed" $unit] : [nfeed $sizes 1 "unit feed" $unit]}]
+        dict set result $unit [feed $kit $class $corner [expr {$side eq "n" ? $vsg : $ngate}] $vds]
+    }
+    return $result
 }
 
 # A diode branch for a target device at its own drain voltage
-proc bias::size_diode {kit sizes name target corner ngate vsg limit} {
+proc bias::size_diode {kit sizes name target corner ngate vsg settings} {
     set side [expr {[string match nfet* [dict get $target device]] ? "n" : "p"}]
     set goal [booster::point $kit [dict replace $target name $name] $corner current [dict get $target current] \
         [dict get $target vds] [dict get $target vsb]]
     set vgs [dict get $goal vgs]
-    set probe [device [dict get $target device] [dict get $target length] 1 "$name replica"]
-    set density [expr {[dict get [booster::point $kit $probe $corner vgs $vgs $vgs 0.0] current] / [dict get $probe width]}]
-    lassign [replica $kit $sizes $side [dict get $target device] [dict get $target length] $density $vgs \
-        [expr {[dict get $corner vdd] - $vgs}] $corner $ngate $vsg $limit] count feeds
-    dict create kind ${side}diode class [device [dict get $target device] [dict get $target length] $count] feed $feeds
+    set units [unit_feeds $kit $sizes $side $corner $ngate $vsg [expr {[dict get $corner vdd] - $vgs}] $settings]
+    lassign [match $kit [dict get $target device] [dict get $target length] $corner $vgs $vgs 0.0 $units $settings] \
+        feeds stacks - unit
+    dict create kind ${side}diode class [stacked [dict get $target device] [dict get $target length] $stacks] feed $feeds unit $unit
 }
 
 # A pair of branches for a current source held at a tracking drain
 # voltage: the cascode-gate branch, whose node follows the source's gate
 # down by one follower VGS, and the high-swing branch that replicates the
-# source at that drain voltage. The cascode replicas of both branches run
-# at one density: the density given, or one feed finger on one replica
-# finger. needs is a command that returns the least drain voltage that a
-# crossing allows.
-proc bias::size_pair {kit sizes names target cascode_device cascode_length cascode_density settings needs} {
+# source at that drain voltage. Without a cascode density the cascode
+# replicas run one feed finger on one plain finger. With one, as for the
+# boosters' folds, both cascode replicas run at the density of the
+# cascode that the gate biases, read at that cascode's own gate voltage
+# and source, and the high-swing branch takes the least feed count that
+# both of its replicas match. needs is a command that returns the least
+# drain voltage that a crossing allows.
+proc bias::size_pair {kit sizes names target cascode settings needs {copy {}}} {
     lassign $names gate_name swing_name
     set design [dict get $settings design]
-    set limit [dict get $settings replica_limit]
     set vdd [dict get $design vdd]
     set side [expr {[string match nfet* [dict get $target device]] ? "n" : "p"}]
     lassign [masters $kit $sizes $design] ngate vsg
-    set w [dict get $::devices $cascode_device width]
+    set cascode_device [dict get $cascode device]
+    set cascode_length [dict get $cascode length]
 
-    # replica of the current source and its feed, at the design drain voltage
+    # replica of the current source at its design drain voltage
     set goal [booster::point $kit [dict replace $target name $swing_name] $design current [dict get $target current] \
         [dict get $target vds] 0.0]
-    set density [expr {[dict get $target current] / [dict get $target width]}]
-    lassign [replica $kit $sizes $side [dict get $target device] [dict get $target length] $density \
-        [dict get $goal vgs] [expr {$vdd - [dict get $goal vgs]}] $design $ngate $vsg $limit] count feeds
-    set replica_current [expr {$density * $count * [dict get $::devices [dict get $target device] width]}]
-
-    # cascode replica fingers at the cascode density, and the gate branch's
-    # replica on one finger fed by whole fingers
-    set unit_class [expr {$side eq "n" ? [pfeed $sizes 1] : [nfeed $sizes 1]}]
-    set unit [feed $kit $unit_class $design [expr {$side eq "n" ? $vsg : $ngate}] 0.5]
-    if {$cascode_density eq ""} {
-        set cascode_density [expr {$unit / $w}]
+    set vgs [dict get $goal vgs]
+    set node [dict get $target vds]
+    set device [dict get $target device]
+    set length [dict get $target length]
+    if {$copy eq ""} {
+        set units [unit_feeds $kit $sizes $side $design $ngate $vsg [expr {$vdd - $vgs}] $settings]
+        lassign [match $kit $device $length $design $vgs $node 0.0 $units $settings {} {} [dict get $settings replica_floor]] \
+            feeds stacks - unit
+        set swing_current [expr {$feeds * [dict get $units $unit]}]
+    } else {
+        lassign [size_copy $kit $copy $device $length $design $vgs $node $settings] copy_class stacks swing_current
+        set feeds 1
+        set unit 1
     }
-    set cascode_count [expr {max(1, round($replica_current / ($cascode_density * $w)))}]
-    set gate_feeds [expr {max(1, round($cascode_density * $w / $unit))}]
 
-    set swing [dict create kind ${side}hs cascode_gate $gate_name feed $feeds \
-        class [device [dict get $target device] [dict get $target length] $count] \
-        cascode [device $cascode_device $cascode_length $cascode_count]]
-    set follower_device [dict get $target device]
-    set gate [dict create kind ${side}cas input $swing_name feed $gate_feeds sink [expr {$gate_feeds + 1}] \
-        class [device $cascode_device $cascode_length 1] \
-        follower [device $follower_device [dict get $target length] 1]]
+    if {![dict exists $cascode current]} {
+        # one unit on one plain finger in both cascode replicas, the
+        # high-swing one rounded to whole fingers of its own current
+        set gate_current [dict get [unit_feeds $kit $sizes $side $design $ngate $vsg [expr {$vdd - $vgs}] $settings 1] 1]
+        set swing_cascode [stacked $cascode_device $cascode_length [lrepeat [expr {max(1, round($swing_current / $gate_current))}] 1]]
+        set gate_replica [stacked $cascode_device $cascode_length {1}]
+        set gate_feeds 1
+        set gate_unit 1
+    } else {
+        # the cascode that the gate biases, at its own point
+        set point [booster::point $kit [dict replace $cascode name "$gate_name cascode"] $design current \
+            [dict get $cascode current] [dict get $cascode vds] [dict get $cascode vsb]]
+        set cascode_vgs [dict get $point vgs]
+        set cascode_units [unit_feeds $kit $sizes $side $design $ngate $vsg [expr {$vdd - $node - $cascode_vgs}] $settings]
+        lassign [match $kit $cascode_device $cascode_length $design $cascode_vgs $cascode_vgs $node $cascode_units \
+            $settings] gate_feeds gate_stacks - gate_unit
+        set gate_replica [stacked $cascode_device $cascode_length $gate_stacks]
 
-    # Follower and sink that keep the node in saturation at every crossing,
-    # with a few millivolts to spare for the checks that read the node at
-    # its own drain voltage, tried on the pair alone, the hot crossings
-    # first, because vdsat is largest there
-    set sinks {}
+        # The high-swing branch's cascode replica only holds its replica's
+        # drain near the node, where a few millivolts move the replica's
+        # current by a fraction of a percent, so its density is matched to
+        # the looser holding tolerance.
+        lassign [match $kit $cascode_device $cascode_length $design $cascode_vgs [expr {$vgs - $node}] $node \
+            [dict create 1 $swing_current] $settings 1 [dict get $settings holding_tolerance]] - cascode_stacks
+        set swing_cascode [stacked $cascode_device $cascode_length $cascode_stacks]
+    }
+    set swing [dict create kind ${side}hs cascode_gate $gate_name feed $feeds unit $unit \
+        class [stacked $device $length $stacks] cascode $swing_cascode]
+    if {$copy ne ""} {
+        dict set swing copy [dict create line [dict get $copy line] class $copy_class]
+    }
+    set gate [dict create kind ${side}cas input $swing_name feed $gate_feeds unit $gate_unit sink [expr {$gate_feeds + 1}] \
+        class $gate_replica follower [device $device $length 1]]
+
+    # Follower and sink that keep the node in saturation at every crossing
+    # of process, temperature and supply, with a few millivolts to spare
+    # for the checks that read the node at its own drain voltage, tried on
+    # the pair alone, the hot crossings first, because vdsat is largest
+    # there. The sink is a mirror of the other master, whose fingers carry
+    # another current, so it takes as many fingers as carry the replica's
+    # feed and the extra ones for the follower.
+    set crossings [lsort -command {apply {{a b} {expr {[dict get $b temp] - [dict get $a temp]}}}} [booster::crossings]]
+    set far [expr {$side eq "n" ? "p" : "n"}]
+    set feed_unit [dict get [unit_feeds $kit $sizes $side $design $ngate $vsg [expr {$vdd - $node - $vgs}] $settings $gate_unit] $gate_unit]
+    set sink_unit [dict get [unit_feeds $kit $sizes $far $design $ngate $vsg $node $settings $gate_unit] $gate_unit]
+    set carried [expr {int(ceil($gate_feeds * $feed_unit / $sink_unit - 1e-9))}]
     foreach extra [dict get $settings sink_fingers] {
-        lappend sinks [expr {$gate_feeds + $extra}]
-    }
-    set crossings [lsort -command {apply {{a b} {expr {[dict get $b temp] - [dict get $a temp]}}}} [crossings]]
-    foreach sink $sinks {
         foreach fingers [dict get $settings follower_fingers] {
             dict set gate follower [with_fingers [dict get $gate follower] $fingers]
-            dict set gate sink $sink
-            set trial [dict replace $sizes branches [dict create $gate_name $gate $swing_name $swing] \
-                order [list $gate_name $swing_name]]
+            dict set gate sink [expr {$carried + $extra}]
+            if {$copy eq ""} {
+                set trial [dict replace $sizes branches [dict create $gate_name $gate $swing_name $swing] \
+                    order [list $gate_name $swing_name]]
+            } else {
+                set trial [dict replace $sizes branches [dict merge [dict get $sizes branches] \
+                    [dict create $gate_name $gate $swing_name $swing]] order [concat [dict get $sizes order] $gate_name $swing_name]]
+            }
             set least Inf
+            set thinnest Inf
             if {[catch {
                 foreach crossing $crossings {
-                    set values [dict get [voltages $kit $trial $crossing] values]
-                    set least [expr {min($least, [dict get $values ${gate_name}_node] - [{*}$needs $crossing])}]
-                    if {$least < 0} {
+                    set solved [voltages $kit $trial $crossing]
+                    set least [expr {min($least, [dict get $solved values ${gate_name}_node] - [{*}$needs $crossing])}]
+                    set thinnest [expr {min($thinnest, [dict get $solved followers $gate_name])}]
+                    if {$least < 0 || $thinnest < [dict get $settings follower_share] * $sink_unit} {
                         break
                     }
                 }
             } err]} {
                 continue
             }
-            if {$least >= [dict get $settings node_guard]} {
+            if {$least >= [dict get $settings node_guard] && $thinnest >= [dict get $settings follower_share] * $sink_unit} {
                 dict set sizes branches $gate_name $gate
                 dict set sizes branches $swing_name $swing
                 dict lappend sizes order $gate_name $swing_name
@@ -481,6 +801,47 @@ proc bias::size_pair {kit sizes names target cascode_device cascode_length casco
         }
     }
     error "no follower and sink of $gate_name keep its node in saturation at every crossing"
+}
+
+# Feed of a high-swing branch taken from another bias line instead of a
+# master: a copy of the device on that line at its density, drawn as
+# plain fingers and stacks, which makes the branch follow that device's
+# current over process and temperature. The copies are tried from the
+# least current up within the targets' window, and the first whose
+# closest replica lies within the tolerance is kept, else the closest.
+# copy gives the line, the device it biases (with its current, VDS and
+# finger count) and the gate voltage of that device. Returns the copy's
+# class, the replica's stacks and the branch current.
+proc bias::size_copy {kit copy device length corner vgs node settings} {
+    set source [dict get $copy device]
+    set vdd [dict get $corner vdd]
+    set probe [bias::device [dict get $source device] [dict get $source length] 1 "copy"]
+    set trials {}
+    foreach set [stack_sets [dict get $source device] [dict get $source length] 0.0] {
+        set class [stacked [dict get $source device] [dict get $source length] $set "copy"]
+        set current [id_at $kit $class $corner [dict get $copy gate] [expr {$vdd - $vgs}] 0.0]
+        lassign [dict get $settings copy_window] least most
+        if {$current >= $least && $current <= $most} {
+            lappend trials [list $current $set]
+        }
+    }
+    set closest {}
+    foreach trial [lsort -real -index 0 $trials] {
+        lassign $trial current set
+        lassign [match $kit $device $length $corner $vgs $node 0.0 [dict create 1 $current] $settings 1 {} \
+            [dict get $settings replica_floor]] - stacks error
+        if {abs($error) <= [dict get $settings replica_tolerance]} {
+            return [list [stacked [dict get $source device] [dict get $source length] $set] $stacks $current]
+        }
+        if {$closest eq "" || abs($error) < abs([lindex $closest 0])} {
+            set closest [list $error $set $stacks $current]
+        }
+    }
+    if {$closest eq ""} {
+        error "no copy of the [dict get $copy line] device carries a current within the copy window"
+    }
+    lassign $closest - set stacks current
+    list [stacked [dict get $source device] [dict get $source length] $set] $stacks $current
 }
 
 # Least drain voltage of a current source at a crossing: its vdsat and the
@@ -512,7 +873,6 @@ proc bias::design_main {kit targets spec classes nodes fixed_fingers} {
     set design [sizer::corner $spec [dict get $targets design_corner]]
     dict set settings design $design
     set margin [dict get $targets saturation_margin]
-    set limit [dict get $settings replica_limit]
     lassign [dict get $settings pmaster] device length fingers feed
     set sizes [dict create \
         reference [dict get $settings reference] \
@@ -524,21 +884,38 @@ proc bias::design_main {kit targets spec classes nodes fixed_fingers} {
 
     # tail diode at the tail's own drain voltage
     set tail [dict replace [dict get $classes tail] vds [dict get $points tail vds] vsb 0.0]
-    dict set sizes branches vtail [size_diode $kit $sizes vtail $tail $design $ngate $vsg $limit]
+    dict set sizes branches vtail [size_diode $kit $sizes vtail $tail $design $ngate $vsg $settings]
     dict lappend sizes order vtail
 
-    # fixed part of the sinks and their reference
+    # The CMFB's follower sinks and pair tails sit on a line of their own,
+    # a diode at the master's density, because their drains follow the
+    # outputs' common mode and would kick the master that feeds every
+    # branch. The CMFB senses with all of them alike, so a kick on their
+    # own line cancels in it.
+    set master [dict get $sizes master]
+    set density [expr {[dict get $sizes reference] / [dict get $master fingers]}]
+    set follower [bias::device [dict get $master device] [dict get $master length] 1 "cmfb sink"]
+    dict set sizes branches bc_sink [size_diode $kit $sizes bc_sink \
+        [dict replace $follower current $density vds $ngate vsb 0.0] $design $ngate $vsg $settings]
+    dict lappend sizes order bc_sink
+
+    # sources and their reference
+    set source [dict replace [dict get $classes source] name source vds [dict get $points source vds]]
+    set sizes [size_pair $kit $sizes {refn vsrc} $source {device pfet_01v8_lvt length 0.5} $settings \
+        [list bias::saturation $kit $source $margin [dict get $points source vds]]]
+
+    # Fixed part of the sinks and their reference. The sinks' replica is
+    # fed by a copy of a source on vsrc rather than by the PMOS master, so
+    # that the fixed sinks follow the sources and the pair over process
+    # and temperature, and the current left to the CMFB's controlled
+    # fingers follows them too, as the CMFB's standing current does.
     set sink [dict get $classes sink]
     set share [expr {double($fixed_fingers) / [dict get $sink fingers]}]
     set fixed [dict replace $sink name sink fingers $fixed_fingers width [expr {$share * [dict get $sink width]}] \
         current [expr {$share * [dict get $sink current]}] vds [dict get $points sink vds]]
-    set sizes [size_pair $kit $sizes {refp vsink} $fixed nfet_01v8_lvt 0.5 "" $settings \
-        [list bias::saturation $kit [dict replace $sink name sink] $margin [dict get $points sink vds]]]
-
-    # sources and their reference
-    set source [dict replace [dict get $classes source] name source vds [dict get $points source vds]]
-    set sizes [size_pair $kit $sizes {refn vsrc} $source pfet_01v8_lvt 0.5 "" $settings \
-        [list bias::saturation $kit $source $margin [dict get $points source vds]]]
+    set copy [dict create line vsrc device [dict get $classes source] gate [dict get $points source vgs]]
+    set sizes [size_pair $kit $sizes {refp vsink} $fixed {device nfet_01v8_lvt length 0.5} $settings \
+        [list bias::saturation $kit [dict replace $sink name sink] $margin [dict get $points sink vds]] $copy]
     return $sizes
 }
 
@@ -550,11 +927,11 @@ proc bias::design_main {kit targets spec classes nodes fixed_fingers} {
 # current near the diode's.
 proc bias::design_boosters {kit targets spec sizes boosters results} {
     set settings [dict get $targets bias]
+    dict set settings node_guard [dict get $settings booster_node_guard]
     set design_name [dict get $targets design_corner]
     set design [sizer::corner $spec $design_name]
     dict set settings design $design
     set margin [dict get $targets saturation_margin]
-    set limit [dict get $settings replica_limit]
     set vdd [dict get $design vdd]
     lassign [masters $kit $sizes $design] ngate vsg
     foreach booster $booster::names prefix {bp bn} {
@@ -564,15 +941,14 @@ proc bias::design_boosters {kit targets spec sizes boosters results} {
         foreach role {tail load} {
             set point [dict get $op points $role]
             set target [dict replace [dict get $sizes_b $role] current [dict get $point current] vds [dict get $point vds] vsb 0.0]
-            dict set sizes branches ${prefix}_$role [size_diode $kit $sizes ${prefix}_$role $target $design $ngate $vsg $limit]
+            dict set sizes branches ${prefix}_$role [size_diode $kit $sizes ${prefix}_$role $target $design $ngate $vsg $settings]
             dict lappend sizes order ${prefix}_$role
         }
-        set cascode [dict get $sizes_b cascode]
-        set density [expr {[dict get $op points cascode current] / [dict get $cascode width]}]
+        set cascode [dict replace [dict get $sizes_b cascode] current [dict get $op points cascode current] \
+            vds [dict get $op points cascode vds] vsb [dict get $op points cascode vsb]]
         set fold [dict replace [dict get $sizes_b fold] name "$booster fold" current [dict get $op points fold current] \
             vds [dict get $op points fold vds]]
-        set sizes [size_pair $kit $sizes [list ${prefix}_cas ${prefix}_fold] $fold [dict get $cascode device] \
-            [dict get $cascode length] $density $settings \
+        set sizes [size_pair $kit $sizes [list ${prefix}_cas ${prefix}_fold] $fold $cascode $settings \
             [list bias::saturation $kit $fold $margin [dict get $op points fold vds]]]
     }
     return $sizes

@@ -404,10 +404,13 @@ proc booster::size {kit targets spec name classes nodes results {factors {}}} {
             dict set sizes nodes [dict create input [dict get $design_main x] folding [dict get $needs folding]]
             set next [needs $kit $targets $name $spec $sizes $mains $results $travel $factors]
 
-            # The folding node only rises on whole fingers, since a rounded
-            # node that the current moves back and forth would not settle
+            # The folding node, the current and Cc only rise on whole
+            # fingers, since rounded widths that the current moves back and
+            # forth would not settle
             if {$stage eq "fingers"} {
-                dict set next folding [expr {max([dict get $next folding], [dict get $needs folding])}]
+                foreach key {folding current side} {
+                    dict set next $key [expr {max([dict get $next $key], [dict get $needs $key])}]
+                }
             }
             set settled [expr {abs([dict get $next current] / $input_current - 1) < 1e-3 \
                 && [dict get $next side] == [dict get $needs side] && [dict get $next folding] == [dict get $needs folding]}]

@@ -36,15 +36,20 @@ proc gmid::device_entry {kit device} {
     dict get $::devices $device
 }
 
-# Refuse a corner, temperature or length that has no table
-proc gmid::check_point {kit device corner temperature length} {
-    set entry [device_entry $kit $device]
+# Refuse a corner or temperature that has no table
+proc gmid::check_conditions {corner temperature} {
     if {$corner ni $::corners} {
         error "unknown corner $corner; the corners are [join $::corners {, }]"
     }
     if {![string is double -strict $temperature] || [lsearch -exact -real $::temperatures $temperature] < 0} {
         error "no table at $temperature C; the temperatures are [join $::temperatures {, }] C"
     }
+}
+
+# Refuse a corner, temperature or length that has no table
+proc gmid::check_point {kit device corner temperature length} {
+    set entry [device_entry $kit $device]
+    check_conditions $corner $temperature
     if {![string is double -strict $length]} {
         error "L '$length' is not a number"
     }
@@ -177,11 +182,11 @@ proc gmid::dc_grid {kit device corner temperature length vsb} {
         $kit $device $corner $temperature $length $vsb
 }
 
-# Load a table of either kind once, checking that its header names the
-# point that was asked for
-proc gmid::load_grid {kind path columns may_be_nan kit device corner temperature length vsb} {
+# Load a table of any kind once, checking that its header names the
+# point that was asked for, with any further header entries in extra
+proc gmid::load_grid {kind path columns may_be_nan kit device corner temperature length vsb {extra {}}} {
     variable cache
-    set key [list $kind $kit $device $corner $temperature $length $vsb]
+    set key [list $kind $kit $device $corner $temperature $length $vsb {*}$extra]
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
     }
@@ -198,7 +203,8 @@ proc gmid::load_grid {kind path columns may_be_nan kit device corner temperature
         }
     }
     lassign [read_table $path $columns $may_be_nan] header rows
-    check_header $path $header [dict create kit $kit device $device corner $corner temp $temperature l $length vsb $vsb]
+    check_header $path $header [dict merge [dict create kit $kit device $device corner $corner temp $temperature \
+        l $length vsb $vsb] $extra]
     set grid [make_grid $path $rows $columns]
     dict set grid width [dict get $header w]
     dict set grid point $key
@@ -408,17 +414,26 @@ proc gmid::solve_vgs {kit device corner temperature length vds vsb by target} {
 # the current rises with the gate voltage over the whole table
 proc gmid::solve_current {kit device corner temperature length vds vsb axis target} {
     set goal [expr {log($target)}]
-    set low 0
-    set high [expr {[llength $axis] - 1}]
-    set low_value [current_log $kit $device $corner $temperature $length [lindex $axis $low] $vds $vsb]
-    set high_value [current_log $kit $device $corner $temperature $length [lindex $axis $high] $vds $vsb]
+    set low_value [current_log $kit $device $corner $temperature $length [lindex $axis 0] $vds $vsb]
+    set high_value [current_log $kit $device $corner $temperature $length [lindex $axis end] $vds $vsb]
     if {$goal < $low_value || $goal > $high_value} {
         error [format "ID/W = %g A/um is outside the table's %.4g to %.4g A/um at VDS = %g V" \
             $target [expr {exp($low_value)}] [expr {exp($high_value)}] $vds]
     }
+    halve $axis $goal $low_value $high_value [list apply {{kit device corner temperature length vds vsb vgs} {
+        current_log $kit $device $corner $temperature $length $vgs $vds $vsb
+    } ::gmid} $kit $device $corner $temperature $length $vds $vsb]
+}
+
+# Gate voltage on a VGS axis at which a rising logarithm of the current,
+# given by a command that takes the gate voltage, reaches goal. The caller
+# has checked that goal lies between the values at the two ends.
+proc gmid::halve {axis goal low_value high_value command} {
+    set low 0
+    set high [expr {[llength $axis] - 1}]
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
-        set value [current_log $kit $device $corner $temperature $length [lindex $axis $middle] $vds $vsb]
+        set value [{*}$command [lindex $axis $middle]]
         if {$value < $goal} {
             set low $middle
             set low_value $value
@@ -625,4 +640,152 @@ proc gmid::avt {kit device} {
         error "mismatch table $path holds [llength $values] sizes, not 2"
     }
     tcl::mathfunc::max {*}$values
+}
+
+# Entry of the stacks swept at one length, refusing a device or length
+# that has none
+proc gmid::stack_entry {device length} {
+    if {![dict exists $::stacks $device]} {
+        error "$device has no stack tables; the devices with stacks are [join [dict keys $::stacks] {, }]"
+    }
+    if {![string is double -strict $length]} {
+        error "L '$length' is not a number"
+    }
+    dict for {swept entry} [dict get $::stacks $device] {
+        if {abs($swept - $length) < 1e-9} {
+            return [list $swept $entry]
+        }
+    }
+    error "$device has no stack tables at L = $length um; its stacks are at L = [join [dict keys [dict get $::stacks $device]] {, }] um"
+}
+
+# Counts of the stacks swept at one length
+proc gmid::stack_counts {device length} {
+    dict get [lindex [stack_entry $device $length] 1] counts
+}
+
+# Refuse a stack that has no table, and give its temperature, length and
+# count as the tables name them
+proc gmid::stack_check {kit device corner temperature length count} {
+    device_entry $kit $device
+    check_conditions $corner $temperature
+    lassign [stack_entry $device $length] length entry
+    set counts [dict get $entry counts]
+    if {$count ni $counts} {
+        error "no stack of $count fingers for $device at L = $length um; the counts are [join $counts {, }]"
+    }
+    set temperature [lindex $::temperatures [lsearch -exact -real $::temperatures $temperature]]
+    list $temperature $length $count
+}
+
+# Body-bias tables of a stack that bracket vsb, and the fraction between
+# them. A length swept at one body bias serves that bias alone.
+proc gmid::stack_bracket {device length vsb} {
+    if {![string is double -strict $vsb]} {
+        error "VSB '$vsb' is not a number"
+    }
+    set biases [dict get [lindex [stack_entry $device $length] 1] body_biases]
+    if {[llength $biases] == 1} {
+        if {abs($vsb - [lindex $biases 0]) > 1e-9} {
+            error "the stack tables of $device at L = $length um hold VSB = [lindex $biases 0] V only, not VSB = $vsb V"
+        }
+        return [list [lindex $biases 0] [lindex $biases 0] 0.0]
+    }
+    lassign [bracket $biases $vsb VSB V] cell fraction
+    list [lindex $biases $cell] [lindex $biases [expr {$cell + 1}]] $fraction
+}
+
+# Grid of one stack table at one swept body bias, kept under the request
+# as it was made, so that a repeated request costs one dictionary lookup
+proc gmid::stack_grid {kit device corner temperature length count bias} {
+    variable cache
+    set request [list stack_request $kit $device $corner $temperature $length $count $bias]
+    if {[dict exists $cache $request]} {
+        return [dict get $cache $request]
+    }
+    lassign [stack_check $kit $device $corner $temperature $length $count] temperature length count
+    set grid [load_grid stack [stack_table_path $device $corner $temperature $length $count $bias] $::stack_columns {} \
+        $kit $device $corner $temperature $length $bias [list stack $count]]
+    dict set cache $request $grid
+    return $grid
+}
+
+# Columns of a stack at one point, interpolated in vgs, vds and vsb
+proc gmid::stack_point {kit device corner temperature length count vgs vds vsb names} {
+    device_entry $kit $device
+    foreach {name value} [list VGS $vgs VDS $vds] {
+        if {![string is double -strict $value]} {
+            error "$name '$value' is not a number"
+        }
+    }
+    lassign [stack_bracket $device $length $vsb] low_bias high_bias vsb_fraction
+    set rows {}
+    foreach bias [list $low_bias $high_bias] {
+        set grid [stack_grid $kit $device $corner $temperature $length $count $bias]
+        lassign [bracket [dict get $grid vgs_axis] $vgs VGS V] vgs_cell vgs_fraction
+        lassign [bracket [dict get $grid vds_axis] $vds VDS V] vds_cell vds_fraction
+        set row [dict create]
+        foreach name $names {
+            dict set row $name [grid_value $grid $name $vgs_cell $vgs_fraction $vds_cell $vds_fraction]
+        }
+        lappend rows $row
+        if {$vsb_fraction == 0.0} {
+            lappend rows $row
+            break
+        }
+    }
+    set point [dict create width [dict get $grid width]]
+    foreach name $names {
+        dict set point $name [blend $name [dict get [lindex $rows 0] $name] [dict get [lindex $rows 1] $name] $vsb_fraction]
+    }
+    return $point
+}
+
+# Logarithm of a stack's drain current in A, from the current column alone
+proc gmid::stack_current_log {kit device corner temperature length count vgs vds {vsb 0}} {
+    expr {log([dict get [stack_point $kit $device $corner $temperature $length $count $vgs $vds $vsb id] id])}
+}
+
+# Gate voltage of a stack at a drain current in A, found by halving as for
+# a single finger
+proc gmid::stack_solve_vgs {kit device corner temperature length count vds current {vsb 0}} {
+    device_entry $kit $device
+    lassign [stack_bracket $device $length $vsb] low_bias
+    set axis [dict get [stack_grid $kit $device $corner $temperature $length $count $low_bias] vgs_axis]
+    if {![string is double -strict $current] || !($current > 0)} {
+        error "ID must be a positive number, not '$current'"
+    }
+    set command [list apply {{kit device corner temperature length count vds vsb vgs} {
+        stack_current_log $kit $device $corner $temperature $length $count $vgs $vds $vsb
+    } ::gmid} $kit $device $corner $temperature $length $count $vds $vsb]
+    set goal [expr {log($current)}]
+    set low_value [{*}$command [lindex $axis 0]]
+    set high_value [{*}$command [lindex $axis end]]
+    if {$goal < $low_value || $goal > $high_value} {
+        error [format "ID = %g A is outside the table's %.4g to %.4g A for %d fingers of %s at VDS = %g V" \
+            $current [expr {exp($low_value)}] [expr {exp($high_value)}] $count $device $vds]
+    }
+    halve $axis $goal $low_value $high_value $command
+}
+
+# Every column of a stack at one point, given vgs or id (A)
+proc gmid::stack_lookup {kit device corner temperature length count vds by value {vsb 0}} {
+    foreach {name number} [list VDS $vds $by $value] {
+        if {![string is double -strict $number]} {
+            error "$name '$number' is not a number"
+        }
+    }
+    switch -- $by {
+        vgs {
+            set vgs $value
+        }
+        id {
+            set vgs [stack_solve_vgs $kit $device $corner $temperature $length $count $vds $value $vsb]
+        }
+        default {
+            error "unknown input $by; give vgs or id"
+        }
+    }
+    set point [stack_point $kit $device $corner $temperature $length $count $vgs $vds $vsb [lrange $::stack_columns 2 end]]
+    dict merge [dict create vgs $vgs vds $vds vsb $vsb] $point
 }

@@ -10,6 +10,7 @@ source [file join $sizer_folder main_ota.tcl]
 source [file join $sizer_folder boosters.tcl]
 source [file join $sizer_folder bias.tcl]
 source [file join $sizer_folder cmfb.tcl]
+source [file join $sizer_folder lines.tcl]
 source [file join $sizer_folder targets.tcl]
 
 namespace eval sizer {
@@ -21,6 +22,7 @@ namespace eval sizer {
         input_noise noise_nv max
         supply_current supply_ma max
     }
+    variable bias_outputs {vtail vsink vsrc refp refn bp_tail bp_fold bp_cas bp_load bn_tail bn_fold bn_cas bn_load bc_sink}
 }
 
 # Corner dict of one locked corner
@@ -169,6 +171,41 @@ proc sizer::check_booster_noise {targets target results} {
     }
 }
 
+# Current that bias_gen draws with its reference against the main
+# amplifier's tail and both PMOS sources, from the sizes as written.
+# Every bias output must have its branch and current there. Returns the
+# bias current, the main current and their ratio, or refuses a ratio
+# above the limit.
+proc sizer::bias_ratio {sizes limit} {
+    variable bias_outputs
+    foreach class {tail source} {
+        if {![dict exists $sizes $class current]} {
+            error "the sizes have no current for the $class"
+        }
+    }
+    set main [expr {[dict get $sizes tail current] + 2 * [dict get $sizes source current]}]
+    if {![dict exists $sizes bias_gen reference] || ![dict exists $sizes bias_gen pmaster current]} {
+        error "the sizes have no bias_gen reference or PMOS master current"
+    }
+    set total [expr {[dict get $sizes bias_gen reference] + [dict get $sizes bias_gen pmaster current]}]
+    foreach name $bias_outputs {
+        if {![dict exists $sizes bias_gen $name current]} {
+            error "the sizes have no bias_gen branch $name with its current"
+        }
+        set current [dict get $sizes bias_gen $name current]
+        if {![string is double -strict $current] || $current <= 0} {
+            error "the bias_gen branch $name has a garbled current '$current'"
+        }
+        set total [expr {$total + $current}]
+    }
+    set ratio [expr {$total / $main}]
+    if {$ratio > $limit} {
+        error [format "bias_gen draws %.1f uA with its reference, %.4f of the main amplifier's %.1f uA in the tail and sources, more than %.2f" \
+            [expr {$total * 1e6}] $ratio [expr {$main * 1e6}] $limit]
+    }
+    list $total $main $ratio
+}
+
 # Figure of every corner
 proc sizer::column {results figure} {
     set values [dict create]
@@ -224,11 +261,12 @@ proc sizer::check_rows {spec results} {
                 [expr {$sense eq "min" ? "at least" : "at most"}] $limit]
         }
     }
+    set margin [dict get $::targets saturation_margin]
     dict for {corner result} $results {
         dict for {name headroom} [dict get $result headroom] {
-            if {$headroom < 0} {
-                error [format "the %s devices leave saturation at %s: VDS is %.0f mV below vdsat" \
-                    $name $corner [expr {-$headroom * 1e3}]]
+            if {$headroom < $margin} {
+                error [format "the %s devices keep %.0f mV past vdsat at %s, less than the %.0f mV margin" \
+                    $name [expr {$headroom * 1e3}] $corner [expr {$margin * 1e3}]]
             }
         }
     }
@@ -372,7 +410,29 @@ proc sizer::run {limits_path {config_path ""}} {
             $fold_at [expr {$fold_spare * 1e3}]]
     }
     set results [predict_boosted $kit $targets $spec $classes $switches $nodes $boosters]
-    set results [with_supply $kit $targets $spec $results $bias $cmfb [dict get $nodes vcm]]
+
+    # CMFB standing current for a common mode at vcm at rest at every
+    # corner, then the common mode at rest and with the step held
+    set needs [dict create]
+    set lines [dict create]
+    dict for {name result} $results {
+        set corner [corner $spec $name]
+        dict set lines $name [standing_lines $kit $bias $corner]
+        dict set needs $name [cmfb::standing_needed $kit $targets $cmfb $corner [dict get $nodes vcm] \
+            [controlled_needed $kit $classes $nodes $cmfb $result $corner] [dict get $result nodes folding]]
+    }
+    set cmfb [cmfb::trim $kit $targets $cmfb $spec $needs $lines]
+    set results [common_mode $kit $targets $spec $results $classes $nodes $cmfb $lines]
+    puts [format "sizer: CMFB standing from copies of the tail (%s) and a source (%s), within %.1f%% of every corner's need" \
+        [bias::class_text [dict get $cmfb standing_tail]] [bias::class_text [dict get $cmfb standing_source]] \
+        [expr {[dict get $cmfb standing_error] * 100}]]
+    set results [with_supply $kit $targets $spec $results $bias $cmfb [dict get $nodes vcm] $lines]
+
+    # bias lines at the settling row's limit after the hold edge, with
+    # bypass capacitors where a line would move the output common mode
+    # by more than the targets allow
+    lassign [bypass_lines $kit $targets $spec $classes $nodes $bias $cmfb $boosters $switches $results] bias results
+    set nodes [dict replace $nodes bias $bias]
 
     # the CMFB stack over the output range that the amplifier has at 1.3 V
     lassign [output_range $spec $results] low high
@@ -390,14 +450,98 @@ proc sizer::run {limits_path {config_path ""}} {
         bias $bias ugf_target $ugf_target noise_target $noise_target
 }
 
+# Source-gate voltages of vtail and vsrc at a corner, on which the CMFB's
+# standing copies sit
+proc sizer::standing_lines {kit bias corner} {
+    set values [dict get [bias::voltages $kit [dict remove $bias bypass] $corner] values]
+    dict create vtail [dict get $values vtail] vsrc [dict get $values vsrc]
+}
+
+# Current that the controlled sink fingers of one side must carry at a
+# corner: what the pair and the branch need of the sinks, less what the
+# fixed fingers on vsink deliver at the folding node
+proc sizer::controlled_needed {kit classes nodes cmfb result corner} {
+    set sink [dict get $classes sink]
+    set share [expr {double([dict get $cmfb fixed]) / [dict get $sink fingers]}]
+    set fixed [dict replace $sink name "fixed sink" fingers [dict get $cmfb fixed] width [expr {$share * [dict get $sink width]}] \
+        vds [dict get $result nodes folding] vsb 0.0]
+    expr {[dict get $result points sink current] - [bias::delivered $kit [dict get $nodes bias] vsink $fixed $corner]}
+}
+
+# Output common mode at every corner, at rest and with the step's
+# differential output held, and the CMFB's transconductance with the step
+# held, which sets how fast the common mode settles there
+proc sizer::common_mode {kit targets spec results classes nodes cmfb lines} {
+    set half [expr {[dict get $targets step] / 2}]
+    set load_cap [dict get $cmfb prediction load_cap]
+    dict for {name result} $results {
+        set corner [corner $spec $name]
+        set needed [controlled_needed $kit $classes $nodes $cmfb $result $corner]
+        set folding [dict get $result nodes folding]
+        set here [dict get $lines $name]
+        lassign [cmfb::balance $kit $targets $cmfb $corner [dict get $nodes vcm] 0.0 $needed $folding $here] rest rest_gm
+        lassign [cmfb::balance $kit $targets $cmfb $corner [dict get $nodes vcm] $half $needed $folding $here] held held_gm
+        dict set results $name [dict merge $result [dict create cm_rest $rest cm_held $held \
+            cm_rest_gm $rest_gm cm_held_gm $held_gm cm_held_tau_ns [expr {$load_cap / $held_gm * 1e9}]]]
+    }
+    return $results
+}
+
+# Residual of every bias line at the settling row's limit after the hold
+# edge at every corner, and its effect on the output common mode. A line
+# whose effect passes the targets' limit at any corner gets a bypass
+# capacitor of unit fingers to its own rail, doubled until it holds, and
+# a line that no bypass up to the targets' largest holds is refused.
+proc sizer::bypass_lines {kit targets spec classes nodes bias cmfb boosters switches results} {
+    set settings [dict get $targets lines]
+    set limit [dict get $settings limit]
+    set time [expr {[spec::limit $spec settling] * 1e-9}]
+    set vcm [dict get $nodes vcm]
+    set devices [dict create vss [lrange [dict get $targets bias master] 0 1] vdd [lrange [dict get $targets bias pmaster] 0 1]]
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set worst [dict create]
+        dict for {name result} $results {
+            set corner [corner $spec $name]
+            set network [lines::network $kit $targets $spec $classes $nodes $bias $cmfb $boosters $result $corner]
+            set moves [lines::moves $kit $targets $switches $corner $result $cmfb $vcm]
+            set residuals [lines::residuals $network $moves $time]
+            dict set results $name lines $residuals
+            dict for {line residual} $residuals {
+                set effect [expr {abs([lindex $residual 1])}]
+                if {![dict exists $worst $line] || $effect > [lindex [dict get $worst $line] 0]} {
+                    dict set worst $line [list $effect $name [dict get $network $line rail]]
+                }
+            }
+        }
+        set grown 0
+        dict for {line entry} $worst {
+            lassign $entry effect name rail
+            if {$effect <= $limit} {
+                continue
+            }
+            set fingers [expr {[dict exists $bias bypass $line] ? 2 * [dict get $bias bypass $line fingers] : [dict get $settings first]}]
+            if {$fingers > [dict get $settings largest]} {
+                error [format "bias line %s moves the output common mode by %.3f mV at %s %.0f ns after the hold edge, more than %.2f mV, with %d bypass fingers" \
+                    $line [expr {$effect * 1e3}] $name [expr {$time * 1e9}] [expr {$limit * 1e3}] [dict get $bias bypass $line fingers]]
+            }
+            dict set bias bypass $line [bias::device {*}[dict get $devices $rail] $fingers "$line bypass"]
+            set grown 1
+        }
+        if {!$grown} {
+            return [list $bias $results]
+        }
+    }
+    error "the bias lines' bypass did not settle in 20 passes"
+}
+
 # Supply current at every corner with the bias and CMFB as drawn: the main
 # branches and boosters as predicted, the bias with its reference, and the
 # CMFB with the outputs at vcm
-proc sizer::with_supply {kit targets spec results bias cmfb vcm} {
+proc sizer::with_supply {kit targets spec results bias cmfb vcm lines} {
     dict for {name result} $results {
         set corner [corner $spec $name]
-        set bias_current [dict get [bias::voltages $kit $bias $corner] total]
-        set cmfb_current [cmfb::supply $kit $targets $cmfb $corner $vcm]
+        set bias_current [dict get [bias::voltages $kit [dict remove $bias bypass] $corner] total]
+        set cmfb_current [cmfb::supply $kit $targets $cmfb $corner $vcm [dict get $lines $name]]
         set supply [expr {[dict get $result main_ma] + [dict get $result booster_ma] + ($bias_current + $cmfb_current) * 1e3}]
         dict set results $name [dict replace $result bias_ma [expr {$bias_current * 1e3}] \
             cmfb_ma [expr {$cmfb_current * 1e3}] supply_ma $supply]
@@ -499,18 +643,22 @@ proc sizer::sizes_text {sizing} {
             load {*}[dict values [dict filter [dict get $cmfb load] key device length fingers]] \
             mirror [dict get $cmfb load device] [dict get $cmfb load length] [dict get $cmfb mirror] \
             diode {*}[dict values [dict filter [dict get $cmfb diode] key device length fingers]] \
-            standing_feed {*}[lrange [dict get $::targets bias master] 0 1] [dict get $cmfb standing_feed] \
-            standing_diode {*}[dict values [dict filter [dict get $cmfb standing_diode] key device length fingers]] \
-            standing [dict get $cmfb standing_diode device] [dict get $cmfb standing_diode length] [dict get $cmfb standing]] {
+            returned {*}[dict values [dict filter [dict get $cmfb returned] key device length fingers]]] {
         lappend lines [format "        %-14s {device %s length %s fingers %d}" $role $device $length $fingers]
     }
+    foreach role {standing_tail standing_source} {
+        lappend lines [format "        %-14s {%s}" $role [bias::class_text [dict get $cmfb $role]]]
+    }
+    lassign [dict get $cmfb degeneration] device length count
+    lappend lines [format "        %-14s {device %s length %s stacks {%d}}" degeneration $device $length $count]
     lappend lines "    \}"
+    set solved [bias::voltages [dict get $::targets kit] $bias [corner $spec [dict get $::targets design_corner]]]
     lappend lines "    bias_gen \{" [format "        %-9s %.4g" reference [dict get $bias reference]]
     foreach name {master pmaster} {
         set device [dict get $bias $name]
         set text "device [dict get $device device] length [dict get $device length] fingers [dict get $device fingers]"
         if {[dict exists $device feed]} {
-            append text " feed [dict get $device feed]"
+            append text [format " feed %d current %.4g" [dict get $device feed] [dict get $solved pmaster_current]]
         }
         lappend lines [format "        %-9s {%s}" $name $text]
     }
@@ -522,13 +670,26 @@ proc sizer::sizes_text {sizing} {
                 append text " $key [dict get $branch $key]"
             }
         }
+        if {[dict exists $branch unit] && [dict get $branch unit] > 1} {
+            append text " unit [dict get $branch unit]"
+        }
+        append text [format " current %.4g" [dict get $solved currents $name]]
+        if {[dict exists $branch copy]} {
+            append text " copy {line [dict get $branch copy line] class {[bias::class_text [dict get $branch copy class]]}}"
+        }
         foreach key {class follower cascode} {
             if {[dict exists $branch $key]} {
-                set device [dict get $branch $key]
-                append text " $key {device [dict get $device device] length [dict get $device length] fingers [dict get $device fingers]}"
+                append text " $key {[bias::class_text [dict get $branch $key]]}"
             }
         }
         lappend lines [format "        %-9s {%s}" $name $text]
+    }
+    if {[dict exists $bias bypass] && [dict size [dict get $bias bypass]] > 0} {
+        set text {}
+        dict for {line class} [dict get $bias bypass] {
+            lappend text "$line {[bias::class_text $class]}"
+        }
+        lappend lines [format "        %-9s {%s}" bypass [join $text]]
     }
     lappend lines "        [format %-9s order] {[dict get $bias order]}" "    \}"
     lappend lines "\}"
@@ -572,6 +733,9 @@ proc sizer::report_text {sizing} {
         input_high "input common mode, highest (V)" {} %.2f
         ncas_gate "NMOS cascode gate (V)" {} %.3f
         pcas_gate "PMOS cascode gate (V)" {} %.3f
+        cm_rest "output common mode at rest (V)" {} %.4f
+        cm_held "output common mode with the step held (V)" {} %.4f
+        cm_held_tau_ns "common-mode time constant with the step held (ns)" {} %.2f
     }
     foreach {figure label row format} $figures {
         set limit ""
@@ -669,7 +833,7 @@ proc sizer::report_text {sizing} {
     # bias and CMFB per corner
     set kit [dict get $::targets kit]
     lappend lines "" "## bias_gen and cmfb" "" \
-        [format "The bias draws %.3f mA with its %.0f uA reference at %s, against %.3f mA in the main branches there. Each replica needs at least one unit finger at the density of the device that it biases, so the bias draws more than the tenth of the main current that it was planned at. The CMFB stack is tightest at %s, %s, with the outputs at %.3f V and %.0f mV to spare." \
+        [format "The bias draws %.3f mA with its %.0f uA reference at %s, against %.3f mA in the main branches there. Each replica carries whole feed fingers and is drawn as plain fingers and stacks of unit fingers in series at the density of the device that it biases. The CMFB stack is tightest at %s, %s, with the outputs at %.3f V and %.0f mV to spare." \
             [dict get $results [dict get $::targets design_corner] bias_ma] [expr {[dict get $bias reference] * 1e6}] \
             [dict get $::targets design_corner] [dict get $results [dict get $::targets design_corner] main_ma] \
             [lindex $cmfb_spot 2] [lindex $cmfb_spot 1] [lindex $cmfb_spot 3] [expr {[lindex $cmfb_spot 0] * 1e3}]] "" \
@@ -728,8 +892,12 @@ proc sizer::corners_text {sizing} {
         foreach key {pair_thermal pair_flicker sink_thermal sink_flicker source_thermal source_flicker booster_p booster_n drive total} {
             lappend formatted noise_$key [format %.5g [dict get $result noise $key]]
         }
+        set residuals {}
+        dict for {line value} [dict get $result lines] {
+            lappend residuals $line [list [format %.5g [lindex $value 0]] [format %.5g [lindex $value 1]]]
+        }
         lappend lines "    $corner \{" "        corner {[dict get $entry process] [dict get $entry temp] [dict get $entry res] [dict get $entry cap]}" \
-            "        main {$formatted}"
+            "        main {$formatted}" "        lines {$residuals}"
         foreach name $booster::names {
             set booster [dict get $result boosters $name]
             set bias {}
@@ -790,6 +958,15 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         exit 1
     }
     set sizes_text [sizer::sizes_text $sizing]
+    if {[catch {
+        lassign [sizer::bias_ratio [apply {{text} {eval $text; set sizes}} $sizes_text] \
+            [dict get $targets bias ratio_limit]] bias_current main_current ratio
+    } message]} {
+        puts stderr "sizer: refused: $message"
+        exit 1
+    }
+    puts [format "sizer: bias_gen draws %.1f uA with its reference, %.3f of the %.1f uA in the tail and sources at %s" \
+        [expr {$bias_current * 1e6}] $ratio [expr {$main_current * 1e6}] [dict get $targets design_corner]]
     set report_text [sizer::report_text $sizing]
     set corners_text [sizer::corners_text $sizing]
     sizer::write_atomic $sizes $sizes_text

@@ -73,6 +73,15 @@ dict set targets wiring_cap 5e-15
 dict set targets gain_margin_db 3.0
 dict set targets booster_bias_margin 1.03
 
+# Bias lines: the most that a line may move the output common mode at
+# the settling row's limit after the hold edge, and the first and largest
+# bypass capacitor, in unit fingers
+dict set targets lines {
+    limit 1e-4
+    first 4
+    largest 64
+}
+
 # Branch current of the cascodes against the current of one input device
 dict set targets branch_ratio 1.0
 
@@ -81,7 +90,7 @@ dict set targets branch_ratio 1.0
 dict set targets classes {
     pair    {device pfet_01v8_lvt length 0.35 gm_id 14}
     tail    {device pfet_01v8_lvt length 1.0  gm_id 9}
-    sink    {device nfet_01v8_lvt length 1.0  gm_id 9}
+    sink    {device nfet_01v8_lvt length 1.0  gm_id 10}
     ncas    {device nfet_01v8_lvt length 0.25 gm_id 17}
     pcas    {device pfet_01v8_lvt length 0.35 gm_id 14}
     source  {device pfet_01v8_lvt length 1.0  gm_id 9}
@@ -100,28 +109,48 @@ dict set targets switch {
 dict set targets start_current 50e-6
 
 # High-swing cascode bias: the master diode that sinks the reference
-# current, the PMOS master with its feed, the most fingers of a replica,
-# and the follower and sink fingers that the reference branches may use
+# current and the PMOS master with its feed; the most feed fingers of a
+# branch and the stack counts a feed finger may be; how close a replica's
+# current must come to its feed's, and a high-swing cascode replica's,
+# which only holds a drain; the least margin of a high-swing replica's
+# outer finger at the design corner; the current window of a copy that
+# feeds the sinks' replica; the follower and extra sink fingers of the
+# reference branches, the least follower current at any crossing as a
+# share of a sink finger's, and the millivolts they must leave on the
+# main and the booster nodes; and the most that the bias may draw against the main
+# amplifier's tail and sources at the design corner
 dict set targets bias {
     reference 10e-6
     master {nfet_01v8_lvt 1.0 8}
-    pmaster {pfet_01v8_lvt 1.0 4 4}
-    replica_limit 6
+    pmaster {pfet_01v8_lvt 1.0 2 1}
+    feed_limit 6
+    feed_units {1}
+    replica_tolerance 0.02
+    holding_tolerance 0.3
+    replica_floor 0.0
+    copy_window {0.6e-6 3e-6}
     follower_fingers {1 2 3 4 6 8 12 16 24 32}
-    sink_fingers {2 3}
-    node_guard 0.005
+    sink_fingers {1 2 3}
+    follower_share 0.5
+    node_guard 0.01
+    booster_node_guard 0.005
+    ratio_limit 0.13
 }
 
 # CMFB: three matched native followers with at least 20 um2 of gate each,
 # their sinks from the bias master, and two native sense pairs on PMOS
-# diode loads. The A load is mirrored into an NMOS diode that drives part
-# of the main sinks' fingers. The common-mode loop crosses over at cm_ugf.
-# The pairs' tails and loads are 24 fingers and cm_ugf is 60 MHz because
-# each output moves 0.2 V in the step: with 4 fingers and 20 MHz the pairs
-# steer fully there, the loop gain falls from about 34 to 5 and the output
-# common mode is still up to 38 mV from its final value 40 ns after the
-# hold edge. 36 fingers leave a pair tail without headroom at fs -40 C, and
-# 100 MHz leaves 37 deg of margin at ff_cold.
+# diode loads. Each pair device stands on half of its tail's fingers, and
+# fingers in series between the two sources, gate on vdd, degenerate the
+# pair so that it senses over the 0.2 V that each output moves in the
+# step. The A load is mirrored into an NMOS diode that drives part of the
+# main sinks' fingers, and copies of the main tail and of a source give
+# the diode its standing current, drawn from whole fingers and a fraction
+# of stacks. The common-mode loop crosses over at cm_ugf.
+# Without the degeneration the pairs steer fully in the step, the loop
+# gain falls about sixfold and the output common mode settles to a level
+# 24 to 44 mV away with a time constant of about 20 ns. 36 tail fingers
+# leave a pair tail without headroom at fs -40 C, and 100 MHz leaves 37 deg
+# of margin at ff_cold.
 dict set targets cmfb {
     follower {nfet_03v3_nvt 0.905 5}
     follower_area 20.0
@@ -131,6 +160,9 @@ dict set targets cmfb {
     pair {nfet_03v3_nvt 0.905 1}
     load {pfet_01v8_lvt 0.35 24}
     tail_sink 24
-    standing_feed 4
+    degeneration {nfet_01v8_lvt 1.0 4}
+    standing_limit 8
+    standing_fractions {{2} {3} {4} {6} {8} {16} {2 4} {2 8} {4 8} {3 6}}
+    balance_reach 0.06
     cm_ugf 60e6
 }

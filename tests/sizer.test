@@ -257,3 +257,212 @@ test cmfb-check-committed {the committed CMFB passes its check with the spot tha
     string equal [cmfb::check [dict get $targets kit] $targets [dict get $sizer_result cmfb] $low $high \
         [dict get $sizer_result nodes vcm]] [dict get $sizer_result cmfb_spot]
 } -result 1
+
+# Bias ratio against its limit, on sizes made up for the purpose: a main
+# current of 371 uA and every branch of bias_gen carrying an equal share
+# of what the ratio leaves after the reference and the PMOS master
+puts "tests: bias ratio"
+proc sizer_ratio_sizes {ratio {drop {}}} {
+    set sizes [dict create tail {current 183e-6} source {current 94e-6}]
+    dict set sizes bias_gen reference 10e-6
+    dict set sizes bias_gen pmaster {device pfet_01v8_lvt length 1.0 fingers 2 feed 1 current 1e-6}
+    set each [expr {($ratio * 371e-6 - 11e-6) / [llength $sizer::bias_outputs]}]
+    foreach name $sizer::bias_outputs {
+        if {$name ne $drop} {
+            dict set sizes bias_gen $name [dict create kind pdiode feed 1 current $each]
+        }
+    }
+    return $sizes
+}
+
+test sizer-bias-ratio-past {a bias of 0.1301 of the main current is refused with its ratio named} -body {
+    catch {sizer::bias_ratio [sizer_ratio_sizes 0.1301] 0.13} message
+    set message
+} -result {bias_gen draws 48.3 uA with its reference, 0.1301 of the main amplifier's 371.0 uA in the tail and sources, more than 0.13}
+
+test sizer-bias-ratio-inside {a bias of 0.1299 of the main current passes} -body {
+    format %.4f [lindex [sizer::bias_ratio [sizer_ratio_sizes 0.1299] 0.13] 2]
+} -result 0.1299
+
+test sizer-bias-branch-missing {sizes without the vsink branch are refused} -body {
+    catch {sizer::bias_ratio [sizer_ratio_sizes 0.1 vsink] 0.13} message
+    set message
+} -result {the sizes have no bias_gen branch vsink with its current}
+
+test sizer-bias-current-garbled {a branch whose current is not a number is refused} -body {
+    set sizes [sizer_ratio_sizes 0.1]
+    dict set sizes bias_gen vtail current 1.3uA
+    catch {sizer::bias_ratio $sizes 0.13} message
+    set message
+} -result {the bias_gen branch vtail has a garbled current '1.3uA'}
+
+test sizer-bias-ratio-committed {the committed bias, summed from its branch currents, is at most 0.13 of the main current} -body {
+    set sizes [apply {{path} {source $path; set sizes}} [file join $root design boost_ota.sizes]]
+    expr {[lindex [sizer::bias_ratio $sizes [dict get $targets bias ratio_limit]] 2] <= 0.13}
+} -result 1
+
+# The line model against closed forms: one line of 1 pF and 10 uS kicked
+# through 10 fF by a 30 mV jump holds 0.3 mV at the edge and
+# 0.3 mV exp(-40 ns / 100 ns) = 0.2011 mV at 40 ns. A second line of
+# 0.5 pF and 20 uS fed through 5 uS by the first then holds
+# -(5 uS x 0.3 mV / 0.5 pF) (exp(-t/100 ns) - exp(-t/25 ns)) / (1/25 ns - 1/100 ns)
+# = -0.03 mV x (0.6703 - 0.2019) / 0.03 = -0.04684 mV at 40 ns.
+puts "tests: bias line model"
+set sizer_network [dict create \
+    first {cap 1e-12 conductance 10e-6 from {} drive 0.0 couplings {{10e-15 kick}} sense 2.0 rail vss} \
+    second {cap 0.5e-12 conductance 20e-6 from first drive 5e-6 couplings {} sense 0.0 rail vss}]
+set sizer_moves {kick {0.03 0.0 1e-9}}
+
+test lines-kick-hand {a kicked line decays to its closed form at 40 ns} -body {
+    set residuals [lines::residuals $sizer_network $sizer_moves 40e-9]
+    list [format %.4f [expr {[lindex [dict get $residuals first] 0] * 1e3}]] \
+        [format %.4f [expr {[lindex [dict get $residuals first] 1] * 1e3}]]
+} -result {0.2011 0.4022}
+
+test lines-feed-hand {a line fed by a kicked line follows its closed form at 40 ns} -body {
+    format %.4f [expr {[lindex [dict get [lines::residuals $sizer_network $sizer_moves 40e-9] second] 0] * 1e3}]
+} -result -0.0468
+
+test lines-move-missing {a coupling to a move that was not given is refused} -body {
+    catch {lines::residuals $sizer_network {} 40e-9} message
+    set message
+} -result {key "kick" not known in dictionary}
+
+# Stand-in procs for one test: each entry names a proc, its arguments
+# and its body, and the kept procs come back however the script ends
+proc sizer_mocked {mocks script} {
+    foreach {name arguments body} $mocks {
+        rename $name ${name}_kept
+        proc $name $arguments $body
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        foreach {name arguments body} $mocks {
+            rename $name {}
+            rename ${name}_kept $name
+        }
+    }
+}
+
+# The bypass loop on a line whose effect at each corner is set here and
+# falls as 1 / (1 + fingers) with its bypass
+proc sizer_bypass {effects} {
+    set ::sizer_effects $effects
+    set results [dict create]
+    foreach name [dict keys $effects] {
+        dict set results $name {}
+    }
+    set spec [dict create rows {settling {max 40}} corners {tt {vdd 1.4} ss_cold {vdd 1.3}}]
+    sizer_mocked {
+        lines::network {kit targets spec classes nodes bias cmfb boosters result corner} {
+            set fingers [expr {[dict exists $bias bypass vtail] ? [dict get $bias bypass vtail fingers] : 0}]
+            dict create vtail [dict create rail vdd corner [dict get $corner name] fingers $fingers]
+        }
+        lines::moves {kit targets switches corner result cmfb vcm} {list}
+        lines::residuals {network moves time} {
+            set line [dict get $network vtail]
+            set effect [expr {[dict get $::sizer_effects [dict get $line corner]] / (1.0 + [dict get $line fingers])}]
+            dict create vtail [list 0.0 $effect]
+        }
+    } {
+        lassign [sizer::bypass_lines sky130 $::targets $spec {} {vcm 0.63} {} {} {} {} $results] bias
+    }
+    if {[dict exists $bias bypass vtail]} {
+        return [dict get $bias bypass vtail fingers]
+    }
+    return 0
+}
+set sizer_line_limit [dict get $targets lines limit]
+
+test lines-limit-past {a line 1% over its limit at one corner is bypassed, in either order} -body {
+    list [sizer_bypass [dict create tt [expr {1.01 * $sizer_line_limit}] ss_cold [expr {0.5 * $sizer_line_limit}]]] \
+        [sizer_bypass [dict create ss_cold [expr {0.5 * $sizer_line_limit}] tt [expr {1.01 * $sizer_line_limit}]]]
+} -result {4 4}
+
+test lines-limit-inside {a line 1% under its limit at every corner is not bypassed, in either order} -body {
+    list [sizer_bypass [dict create tt [expr {0.99 * $sizer_line_limit}] ss_cold [expr {0.5 * $sizer_line_limit}]]] \
+        [sizer_bypass [dict create ss_cold [expr {0.5 * $sizer_line_limit}] tt [expr {0.99 * $sizer_line_limit}]]]
+} -result {0 0}
+
+# With 64 fingers the line at ss_cold holds 200 x 0.1 mV / 65 = 0.308 mV
+test lines-limit-largest {a line that the largest bypass cannot hold is refused at its worst corner, in either order} -body {
+    set effects [dict create tt [expr {100 * $sizer_line_limit}] ss_cold [expr {200 * $sizer_line_limit}]]
+    catch {sizer_bypass $effects} one
+    catch {sizer_bypass [dict create ss_cold [dict get $effects ss_cold] tt [dict get $effects tt]]} two
+    list [string equal $one $two] $one
+} -result {1 {bias line vtail moves the output common mode by 0.308 mV at ss_cold 40 ns after the hold edge, more than 0.10 mV, with 64 bypass fingers}}
+
+# The choice of the CMFB's standing copies, on currents set here: each
+# plain finger of the tail copy gives 1 uA at tt and at ss_cold, each of
+# the source copy 1 uA at tt and 1.5 uA at ss_cold, and the corners need
+# 5.6 and 5.5 uA. Of three fingers at most in each copy, 3 and 2 give
+# 5 and 6 uA, 10.7% and 9.1% off, the least worst error. The best at ss_cold
+# alone (1 and 3, 28.6% off at tt) and at tt alone (3 and 3, 36.4% off at
+# ss_cold) are not it.
+proc sizer_trim {needs} {
+    set targets $::targets
+    dict set targets cmfb standing_fractions {}
+    dict set targets cmfb standing_limit 3
+    set spec [dict create corners {tt {vdd 1.4} ss_cold {vdd 1.3}}]
+    set lines [dict create tt {vtail 0.5 vsrc 0.5} ss_cold {vtail 0.5 vsrc 0.5}]
+    sizer_mocked {
+        bias::id_at {kit class corner vgs vds vsb} {
+            set unit [dict get {tt {tail 1e-6 source 1e-6} ss_cold {tail 1e-6 source 1.5e-6}} \
+                [dict get $corner name] [expr {[dict get $class name] eq "cmfb standing_tail" ? "tail" : "source"}]]
+            expr {[llength [dict get $class stacks]] * $unit}
+        }
+    } {
+        set sizes [cmfb::trim sky130 $targets {} $spec $needs $lines]
+    }
+    list [dict get $sizes standing_tail stacks] [dict get $sizes standing_source stacks] \
+        [format %.4f [dict get $sizes standing_error]]
+}
+
+test cmfb-trim-worst {the standing copies with the least worst error over the corners are chosen, in either order} -body {
+    list [sizer_trim {tt {5.6e-6 0.6} ss_cold {5.5e-6 0.6}}] [sizer_trim {ss_cold {5.5e-6 0.6} tt {5.6e-6 0.6}}]
+} -result {{{1 1 1} {1 1} 0.1071} {{1 1 1} {1 1} 0.1071}}
+
+test cmfb-trim-unknown-corner {a need at a corner that the limits do not hold is refused} -body {
+    catch {sizer_trim {tt {5.6e-6 0.6} ff_warm {5.5e-6 0.6}}} message
+    set message
+} -result {the limits have no corner ff_warm}
+
+# The balance of the CMFB on a controlled current set here, 10 uA at vcm
+# and 100 uA/V about it, so that the reach of 60 mV holds 4 to 16 uA
+proc sizer_balance {needed} {
+    sizer_mocked {
+        cmfb::controlled {kit targets sizes corner outp outn vcm folding lines} {
+            expr {10e-6 + 100e-6 * (($outp + $outn) / 2 - $vcm)}
+        }
+    } {
+        set balance [cmfb::balance sky130 $::targets {} {name tt} 0.63 0.2 $needed 0.3 {}]
+    }
+    lassign $balance common gm
+    list [format %.4f $common] [format %.1f [expr {$gm * 1e6}]]
+}
+
+test cmfb-balance-past {a current 1 mV past either end of the reach is refused} -body {
+    list [catch {sizer_balance 16.1e-6} high] [catch {sizer_balance 3.9e-6} low] $high
+} -result {1 1 {the CMFB cannot give its controlled fingers 16.10 uA within 60 mV of vcm at tt with the outputs 0.400 V apart: it gives 4.00 to 16.00 uA}}
+
+test cmfb-balance-inside {a current 1 mV inside either end of the reach is balanced there} -body {
+    list [sizer_balance 15.9e-6] [sizer_balance 4.1e-6]
+} -result {{0.6890 100.0} {0.5710 100.0}}
+
+test cmfb-balance-garbled {a needed current that is not a number is refused} -body {
+    catch {sizer_balance 5uA} message
+    set message
+} -result {the CMFB's controlled fingers need a current in A above zero at tt, not '5uA'}
+
+test lines-committed-limit {the committed bias keeps every line's effect on the output common mode under its limit at every corner} -body {
+    set over {}
+    dict for {corner result} [dict get $sizer_result results] {
+        dict for {line residual} [dict get $result lines] {
+            if {abs([lindex $residual 1]) > [dict get $targets lines limit]} {
+                lappend over "$line at $corner"
+            }
+        }
+    }
+    set over
+} -result {}

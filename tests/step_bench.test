@@ -10,12 +10,15 @@ file mkdir $step_scratch
 # Transient of a held step: the differential output reaches target with a
 # first-order tail that leaves the band at the given time after the hold
 # edge, and the common mode ends cm_final away from where it is at 40 ns
-proc step_wave {target leave {cm_offset 0.0} {cm_final 0.64}} {
+proc step_wave {target leave {cm_offset 0.0} {cm_final 0.64} {line_kick 0.0}} {
     set edge $::step::hold_edge
     set band [expr {$::step::accuracy * $::step::step}]
     set tau 6e-9
     set initial [expr {$band * exp(($leave) / $tau)}]
     set columns [dict create time {} outp {} outn {} gp {} gn {} hp {} hn {} first {} second {}]
+    foreach line $::step::lines {
+        dict set columns $line {}
+    }
     for {set index 0} {$index <= 2400} {incr index} {
         set time [expr {$index * 5e-11}]
         if {$time < $edge} {
@@ -32,6 +35,13 @@ proc step_wave {target leave {cm_offset 0.0} {cm_final 0.64}} {
         }
         dict lappend columns first 2e-6
         dict lappend columns second 2e-6
+
+        # every bias line at 0.5 V, vtail kicked at the edge with a decay
+        # of 30 ns
+        foreach line $::step::lines {
+            set kick [expr {$line eq "vtail" && $time >= $edge ? $line_kick * exp(-($time - $edge) / 3e-8) : 0.0}]
+            dict lappend columns $line [expr {0.5 + $kick}]
+        }
     }
     return $columns
 }
@@ -103,6 +113,18 @@ test step-worst-static {the larger static error is picked in either order, whate
         [lindex [dict get [step::worst [dict create b $large a $small]] static] 1]
 } -result {b b}
 
+test step-line-residual-measure {a line kicked by 1 mV at the edge and decaying in 30 ns is 1 mV (exp(-40/30) - exp(-100/30)) = 0.228 mV from its final value at 40 ns} -body {
+    set figures [step::direction [step_wave 0.4 20e-9 0.0 0.64 1e-3] [step_ideal 0.4] 1]
+    list [format %.3f [dict get $figures lines vtail]] [format %.3f [dict get $figures lines vsink]]
+} -result {0.228 0.000}
+
+test step-line-residual-worst {the larger line residual is picked in either order} -body {
+    set small [step::direction [step_wave 0.4 20e-9 0.0 0.64 1e-3] [step_ideal 0.4] 1]
+    set large [step::direction [step_wave -0.4 20e-9 0.0 0.64 -2e-3] [step_ideal -0.4] -1]
+    list [lindex [dict get [step::worst [dict create a $small b $large]] line_vtail] 1] \
+        [lindex [dict get [step::worst [dict create b $large a $small]] line_vtail] 1]
+} -result {b b}
+
 test step-ideal-short {an ideal run that holds far less than the step is refused} -body {
     catch {step::direction [step_wave 0.4 20e-9] [step_ideal 0.1] 1} message
     set message
@@ -171,12 +193,27 @@ write_file $step_netlist [join [lmap step_cell {bias_gen cmfb input_pair booster
 set step_header [file join $step_scratch header.spice]
 write_file $step_header [join [list [operating::models $step_library tt typical typical] ".temp 27" ".param vdd=1.4"] \n]
 
+set step_tt [step::measure $root $step_netlist $step_header $step_scratch]
+
 test step-static-loop {the static error at tt agrees with 1 / (beta A) of the loop bench within 50%} -body {
-    set results [step::measure $root $step_netlist $step_header $step_scratch]
+    set results $step_tt
     set loop [loop::measure $root $step_netlist $step_header $step_scratch]
     set hand [expr {100.0 / ([dict get $loop beta] * 10 ** ([dict get $loop dc_gain_db] / 20.0))}]
     set measured [dict get $results rise static]
     puts [format "tests: static error %.4f%% rising and %.4f%% falling, 1 / (beta A) %.4f%%" \
         $measured [dict get $results fall static] $hand]
     expr {abs($measured / $hand - 1) < 0.5}
+} -result 1
+
+# The sizer's residual of vtail, the line that the hold edge kicks most
+# directly, against the bench at tt, within a factor of 2 either way
+test step-line-residual-sizer {vtail's residual 40 ns after the hold edge at tt is within a factor of 2 of the sizer's} -body {
+    lassign [step::predictions [file join $root build sizing corners.tcl] tt] prediction note
+    if {$note ne ""} {
+        error $note
+    }
+    set predicted [expr {abs([lindex [dict get $prediction lines vtail] 0]) * 1e3}]
+    set measured [expr {max(abs([dict get $step_tt rise lines vtail]), abs([dict get $step_tt fall lines vtail]))}]
+    puts [format "tests: vtail %.5f mV from its final value at 40 ns, the sizer %.5f mV" $measured $predicted]
+    expr {$measured < 2 * $predicted && $predicted < 2 * $measured}
 } -result 1

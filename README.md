@@ -40,8 +40,8 @@ The steps can also be run one at a time.
 | `make tables` | gm/ID, noise and mismatch tables of every device in `build/tables/sky130/` |
 | `make size` | `design/boost_ota.sizes`, `build/sizing/report.md` and `build/sizing/corners.tcl`, written by `sizer/size.tcl` |
 | `make booster` | each booster alone on its cascodes at tt and at its tightest corner, against the sizer (`benches/booster.tcl`) |
-| `make op` | VDS - Vdsat of every device of the block and the supply current at every locked corner (`benches/op.tcl`) |
-| `make startup` | a supply ramp at ss_cold and ff_cold against the DC solution (`benches/startup.tcl`) |
+| `make op` | VDS - Vdsat of every device of the block against the 50 mV saturation margin, the supply current and the current of bias_gen against the main current, at every locked corner and at fs_cold (`benches/op.tcl`) |
+| `make startup` | a supply ramp at every locked corner and at fs_cold, two runs at once, with the start-up time of every bias voltage and the end values against the DC solution (`benches/startup.tcl`) |
 | `make plots` | gm/ID, gain and fT plots of every device in `build/plots/` |
 | `make unit` | the tcltest suite, which ends with the line `N passed, N failed` |
 | `make signoff` | `signoff run signoff/boost_ota.toml` on what was built |
@@ -78,7 +78,7 @@ Three planted faults in `tests/faults/` prove that the check sees what extractio
 
 ## Device tables
 
-The sizer reads every device from gm/ID tables, which ngspice sweeps from the SKY130 models at the device's finger width. `make tables` runs one ngspice job for each device and corner, as many at once as there are cores, and writes gzipped tables to `build/tables/sky130/DEVICE/CORNER/`. A corner folder holds one DC table for every temperature, length and body bias (`dc_t27_l0.350_vsb0.0.txt.gz`) and one noise table at 1 MHz for every temperature, length and the body biases of the noise column below (`noise_t27_l0.350_vsb0.0.txt.gz`). A mismatch run of 100 samples at the shortest and longest table length writes A_VT of each device to `build/tables/sky130/DEVICE/avt.txt`. On the development machine the whole set took 291 s with two jobs at once (`make tables JOBS=2`) and takes 418 MB. Make runs it again when `characterise/` or `design/devices.tcl` changes.
+The sizer reads every device from gm/ID tables, which ngspice sweeps from the SKY130 models at the device's finger width. `make tables` runs one ngspice job for each device and corner, and one for the stacks of each device and corner, as many at once as there are cores, and writes gzipped tables to `build/tables/sky130/DEVICE/CORNER/`. A corner folder holds one DC table for every temperature, length and body bias (`dc_t27_l0.350_vsb0.0.txt.gz`) and one noise table at 1 MHz for every temperature, length and the body biases of the noise column below (`noise_t27_l0.350_vsb0.0.txt.gz`). A mismatch run of 100 samples at the shortest and longest table length writes A_VT of each device to `build/tables/sky130/DEVICE/avt.txt`. On the development machine the whole set took 291 s with two jobs at once (`make tables JOBS=2`) and takes 418 MB. Make runs it again when `characterise/` or `design/devices.tcl` changes.
 
 | Device | Finger width | Table lengths | VSB of the DC tables | VSB of the noise tables |
 |---|---|---|---|---|
@@ -87,6 +87,16 @@ The sizer reads every device from gm/ID tables, which ngspice sweeps from the SK
 | nfet_03v3_nvt | 5 um | 0.5, 0.7, 0.8, 0.905 um | 0, 0.2, 0.4, 0.7, 0.9, 1.1 V | 0, 0.4, 1.1 V |
 
 Every device is swept at the corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, with VGS from 0 V (-0.5 V for nfet_03v3_nvt) to 1.5 V in 10 mV steps and VDS from 10 mV to 0.4 V in 10 mV steps and on to 1.5 V in 50 mV steps. The noise tables step VGS by 0.1 V and hold VDS of 0.01, 0.05, 0.1, 0.2, 0.3, 0.5, 0.9 and 1.5 V. Voltages are magnitudes, so a p-channel device is described with positive values. The pfet tables go out to 1.2 V of body bias because the input pair's well is tied to vdd, and the native tables to 1.1 V because a CMFB follower on the highest output has its source about that far above vss. The models of nfet_03v3_nvt end just below L = 0.908 um, so its longest length on the 5 nm grid is 0.905 um.
+
+The bias replicas are stacks of unit fingers in series, with their gates joined and the body of every finger on the stack's bottom source. The lower fingers of a stack sit a few mV apart, below the first VDS point of the tables, so each stack is swept as a device of its own. It is drawn with the unit width, length and diffusion of the tables, swept on the same grid at VSB = 0 only, and written to `build/tables/sky130/DEVICE/stacks/CORNER/` (`stack_t27_l1.000_k8.txt.gz`). The stack jobs alone took 203 s with two at once and take 80 MB.
+
+| Device | Finger length | Fingers in series |
+|---|---|---|
+| nfet_01v8_lvt | 1.0 um | 2, 3, 4, 6, 8, 12, 16 |
+| nfet_01v8_lvt | 0.5 um | 2, 3, 4, 6, 8 |
+| pfet_01v8_lvt | 1.0 um | 2, 3, 4, 6, 8, 12, 16 |
+
+A stack is read at its outer terminals, with VGS from the gate and VDS from the top drain to the bottom source. Its current, gm and gds are those of the whole stack, cgg is summed over every finger, and cgd and cdd are those of the top finger. No single finger's operating point holds the stack's gm and gds, so they are the slopes of the swept current, taken in its logarithm along VGS. vdsat is the stack's VDS at which the top finger reaches its own vdsat, which makes VDS - vdsat the top finger's margin.
 
 The lookup interpolates between grid points and between body biases, in the logarithm for the current and the conductances, but not between lengths or temperatures. Noise is read at the point's own current density from the noise tables, as thermal noise over gm + gmb + gds and flicker noise over gm ID, and scaled by the point's own values. The lookup refuses a point outside the tables with a message rather than extrapolate, and it refuses the thermal noise of nfet_03v3_nvt in the parts of the triode region where the model gives NaN.
 
@@ -131,6 +141,14 @@ Capacitances and noise densities are per micron of width, and the capacitances i
 | 2 | the command is malformed, and the usage is printed |
 
 From Tcl, `source sizer/gmid.tcl` and call `gmid::lookup sky130 DEVICE CORNER TEMP L VDS VSB BY VALUE`, where BY is vgs, gm_id or id_w. It returns the same quantities as a dict, in SI units, and raises an error where the command would exit with 1.
+
+With `stack=K` the command reads the stack of K fingers instead. You then give `vds=` and exactly one of `vgs=` (V) and `id=` (the stack's drain current in A), and `vsb=` can only be 0. It prints the stack's current, gm, gds, gain, capacitances and vdsat and the unit finger width.
+
+```
+$ tclsh sizer/lookup.tcl nfet_01v8_lvt tt 27 1.0 stack=8 vds=0.6 id=1e-6
+```
+
+From Tcl, `gmid::stack_lookup sky130 DEVICE CORNER TEMP L K VDS BY VALUE`, where BY is vgs or id, returns vgs, vds, id, gm, gds, cgg, cgd, cdd, vdsat and width. `gmid::stack_current_log` gives the logarithm of the current alone, `gmid::stack_solve_vgs` the gate voltage at a current, and `gmid::stack_counts DEVICE L` the counts swept at a length. Each takes an optional VSB last and refuses any value but 0.
 
 ### Plots
 
@@ -290,22 +308,53 @@ The bench `cmloop` (`tclsh benches/cmloop.tcl`) opens the three common-mode loop
 
 ## Operating points and start-up
 
-`make op` solves the same hold-phase deck at every locked corner and prints VDS - Vdsat of every device, one line for each group of identical devices on the same nets. It fails when a device that the sizer places in saturation is not. Diodes, which the sizer reads at VDS = VGS, and the cascode replicas of the high-swing bias branches, which the sizer solves in whatever region they fall, are printed with a note and not judged. It also prints the supply current beside the sizer's prediction, and the output common mode.
+`make op` solves the same hold-phase deck at every locked corner of `signoff/boost_ota.limits.toml` and at fs_cold of `signoff/boost_ota.toml`, and prints VDS - Vdsat of every device, one line for each group of identical devices on the same nets. It fails when a device that the sizer places in saturation keeps less than the sizer's `saturation_margin` (50 mV, read from `sizer/targets.tcl`) at any corner, and it names the corner, the device and its VDS - Vdsat. It also prints the supply current beside the sizer's prediction, and the output common mode.
 
-| Corner | Least VDS - Vdsat (mV) | Device | Supply (mA) | Predicted (mA) | Output common mode (V) |
-|---|---|---|---|---|---|
-| tt | 66.6 | controlled sink | 0.978 | 0.977 | 0.645 |
-| ss_cold | 64.7 | controlled sink | 0.826 | 0.827 | 0.656 |
-| ss_hot | 57.3 | controlled sink | 0.939 | 0.939 | 0.651 |
-| ff_hot | 61.5 | controlled sink | 1.039 | 1.039 | 0.638 |
-| ff_cold | 76.2 | fixed sink | 1.018 | 1.017 | 0.642 |
-| sf_cold | 62.8 | controlled sink | 0.830 | 0.831 | 0.651 |
-| fs_hot | 55.9 | bn_fold replica in bias_gen | 1.113 | 1.114 | 0.629 |
+The devices below are printed with a note and not judged, because the sizer does not place them in saturation. Each is found by its instance name and nets together with its entry in the sizes file, so a main device with a similar name is still judged.
+
+| Note | Devices |
+|---|---|
+| diode | every device with its drain on its gate, which the sizer reads at VDS = VGS, the outer finger of a stacked diode included |
+| high-swing cascode | the cascode replica of a high-swing bias branch, which the sizer solves in whatever region it falls |
+| stack inner finger | fingers S1, S2 and so on of stack j of a stacked class (`X<TAG><j>_S<i>`), whose drain is the node `<tag><j>_<i-1>` of the finger above. The outer finger S0 is judged. |
+| bypass capacitor | `XCAP<LINE><i>` in bias_gen, for a line that the sizes list under `bypass`, with its gate on the line and its drain, source and body on the line's rail |
+
+The bench also measures the current of bias_gen. Its own copy of the cells puts a 0 V source between vdd and the vdd port of bias_gen, and the 10 uA reference that the bench sinks at ibias is added to the current of that source. The main current is the drain current of the tail and of both PMOS sources in the operating point. Each corner prints both currents and their ratio, which is reported and not judged. A run that prints no bias current, or a garbled one, stops the bench with exit status 2.
+
+| Corner | Least VDS - Vdsat (mV) | Device | Supply (mA) | Predicted (mA) | Output common mode (V) | Bias (uA) | Main (uA) | Ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | 66.6 | controlled sink | 0.978 | 0.977 | 0.645 | 206.5 | 370.7 | 0.557 |
+| ss_cold | 64.7 | controlled sink | 0.826 | 0.827 | 0.656 | 179.8 | 317.9 | 0.566 |
+| ss_hot | 57.3 | controlled sink | 0.939 | 0.939 | 0.651 | 199.4 | 358.0 | 0.557 |
+| ff_hot | 61.5 | controlled sink | 1.039 | 1.039 | 0.638 | 214.8 | 387.5 | 0.554 |
+| ff_cold | 76.2 | fixed sink | 1.018 | 1.017 | 0.642 | 214.2 | 384.7 | 0.557 |
+| sf_cold | 62.8 | controlled sink | 0.830 | 0.831 | 0.651 | 179.8 | 314.4 | 0.572 |
+| fs_hot | 55.9 | bn_fold replica in bias_gen | 1.113 | 1.114 | 0.629 | 227.9 | 411.6 | 0.554 |
+| fs_cold | 60.4 | PMOS source | 0.924 | 0.924 | 0.653 | 197.5 | 356.9 | 0.553 |
+
+The figures are from `make -o size -o netlist op` on the committed sizes and netlists, whose bias_gen has plain replicas and no bypass capacitors, and every device placed in saturation keeps the margin. Under `taskset -c 6,7` the stage took 46 s on two cores.
 
 The supply here is all that the bench draws from vdd, the 10 uA reference included, as the sizer counts it. With both outputs at rest, their common mode sits from 11 mV below to 16 mV above vcm (0.640 V) over the corners, against the 10 mV of the CMFB error row, which is measured over the differential output range and stays pending until the CMFB bench is built.
 
-`make startup` ramps vdd from 0 in 1 us, with the reference applied throughout, at ss_cold (1.3 V) and ff_cold (1.5 V), and fails unless 27 nodes (the outputs and inputs, the folding, cascode and booster nodes and every bias output) end within 1% of the DC solution at 8 us. Both corners pass (`make startup`).
+`make startup` ramps vdd from 0 in 1 us, with the reference applied throughout, at every locked corner of `signoff/boost_ota.limits.toml` and at fs_cold of `signoff/boost_ota.toml`. The same deck is first solved at DC with vdd at full supply, and that solution is the final value of every node. The corners run two at a time, each in its own folder under `build/startup/` with one ngspice thread, and the results are printed in the order of the corners.
+
+Every bias voltage is timed from the end of the ramp to the last time that it comes within 1% of its final value. The bias voltages are every output of bias_gen, vcmfb, the master gate ibias and the PMOS master's gate (`xdut.xbias.pgate`), and the bench finds them in the netlist. A bias voltage fails when it settles more than 5 us after the ramp or is outside its band at the end of the 8 us run. It also fails when its final value or its whole waveform stays under 1 mV, because a bias that rests without current would otherwise pass at 0 V. The bench also fails unless 27 nodes (the outputs and inputs, the folding, cascode and booster nodes and every bias output) end within 1% of the DC solution at 8 us. A run that ngspice cannot finish, or one that prints or writes no value, stops the bench with exit status 2.
+
+The bench ends with the slowest bias voltage of each corner, ranked by the time from the start of the ramp, so that nodes already settled when the ramp ends are still told apart. On the committed design every corner passes, and every bias voltage is within 1% of its final value before the ramp ends, so every time after the ramp is 0 (`make startup`).
+
+| Corner | Slowest bias voltage | After the ramp (us) | From the start of the ramp (us) | Final value (V) |
+|---|---|---|---|---|
+| tt | bn_cas | 0 | 0.996 | 0.792 |
+| ss_cold | bn_cas | 0 | 0.998 | 0.505 |
+| ss_hot | bn_cas | 0 | 0.996 | 0.684 |
+| ff_hot | bn_cas | 0 | 0.995 | 0.864 |
+| ff_cold | bn_cas | 0 | 0.995 | 0.888 |
+| sf_cold | bn_cas | 0 | 0.998 | 0.459 |
+| fs_hot | bn_cas | 0 | 0.994 | 1.096 |
+| fs_cold | bn_cas | 0 | 0.996 | 0.744 |
+
+The stage took 84 s on two cores of an otherwise idle machine (`make startup` under `taskset -c 4,5`).
 
 ## Tests
 
-The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux, `tests/loop_bench.test` checks the crossing search in both sweep directions, the phase margin either side of 55 deg and the reading of the AC results, and compares the loop bench at tt with the servo run and beta with the capacitances of the operating point, `tests/step_bench.test` checks the settling measure on synthetic steps that leave the band 1 ns either side of 40 ns, settle 0.5 mV off the ideal value or keep their common mode 0.9 and 1.1 mV away, picks the slower of unequal steps in either order, and compares the static error at tt with 1/(beta A) of the loop bench, `tests/cmloop_bench.test` checks margins of 44 and 46 deg, the worst loop in either order and the opening of the loops in the netlist, `tests/noise_bench.test` checks the reading of the raw spectra, the grouping by class and the noise gain, and compares the pair's thermal part at tt with 4kT gamma / gm and the noise gain with 1/beta, and `tests/sizer_bench.test` checks the sizer bench's worst-class pick, its limit, its class finding and its reading of ngspice, and compares the NMOS cascodes' gm, gds and vdsat from the bench with the tables at the same operating point. `tests/sizer.test` also checks the CMFB's sink floor 10 mV either side of 0.15 V. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
+The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux, `tests/loop_bench.test` checks the crossing search in both sweep directions, the phase margin either side of 55 deg and the reading of the AC results, and compares the loop bench at tt with the servo run and beta with the capacitances of the operating point, `tests/step_bench.test` checks the settling measure on synthetic steps that leave the band 1 ns either side of 40 ns, settle 0.5 mV off the ideal value or keep their common mode 0.9 and 1.1 mV away, picks the slower of unequal steps in either order, and compares the static error at tt with 1/(beta A) of the loop bench, `tests/cmloop_bench.test` checks margins of 44 and 46 deg, the worst loop in either order and the opening of the loops in the netlist, `tests/noise_bench.test` checks the reading of the raw spectra, the grouping by class and the noise gain, and compares the pair's thermal part at tt with 4kT gamma / gm and the noise gain with 1/beta, and `tests/sizer_bench.test` checks the sizer bench's worst-class pick, its limit, its class finding and its reading of ngspice, and compares the NMOS cascodes' gm, gds and vdsat from the bench with the tables at the same operating point. `tests/startup_bench.test` times synthetic waveforms, written to `build/tests/startup/`, that come within 1% of their final value 4.95 and 5.05 us after the ramp, leave the band and come back 5.44 us after it, end outside it, never leave 0 V or end at 0 V, and it picks the slowest of unequal nodes in either order, refuses a missing, garbled or backward waveform file and one that lacks a bias voltage, checks the end values 0.9% and 1.1% from DC, finds the bias voltages in the netlist and runs two small decks at once. `tests/op_bench.test` checks the op bench's margin 1 mV either side of 50 mV, its least pick in either order, its refusal of a missing or garbled bias current and its notes on a hand-typed bias_gen with stacked replicas and bypass capacitors, which `netlist/make.tcl` must type alike, against judged devices of similar names, and it compares the bias ratio at tt with a hand sum of the bias currents in the sizes file. `tests/sizer.test` also checks the CMFB's sink floor 10 mV either side of 0.15 V. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
