@@ -32,27 +32,39 @@ layout:
 	for cell in $(LAYOUTS); do [ -s build/gds/$$cell.gds ] || { echo "layout: build/gds/$$cell.gds is missing"; exit 1; }; done; \
 	echo "stage layout: $${SECONDS} s"
 
+SIZING := build/sizing/corners.tcl
+SIZER_SOURCES := $(wildcard sizer/*.tcl) signoff/boost_ota.limits.toml signoff/boost_ota.toml design/devices.tcl
+NETLIST_STAMP := build/netlist.stamp
+
 # Size the amplifier from the limits and the tables
 size: tables
 	@SECONDS=0; tclsh sizer/size.tcl && echo "stage size: $${SECONDS} s"
 
+# The sizing that the benches read, made again only when the sizer, the
+# limits or the tables changed
+$(SIZING): $(SIZER_SOURCES) $(TABLE_STAMPS)
+	@SECONDS=0; tclsh sizer/size.tcl && echo "stage size: $${SECONDS} s"
+
 # Type the schematic netlists
 netlist:
-	@SECONDS=0; tclsh netlist/make.tcl && echo "stage netlist: $${SECONDS} s"
+	@SECONDS=0; tclsh netlist/make.tcl && mkdir -p build && touch $(NETLIST_STAMP) && echo "stage netlist: $${SECONDS} s"
+
+$(NETLIST_STAMP): design/boost_ota.sizes netlist/make.tcl design/devices.tcl
+	@SECONDS=0; tclsh netlist/make.tcl && mkdir -p build && touch $@ && echo "stage netlist: $${SECONDS} s"
 
 # Each booster alone on its cascodes, at tt and at its tightest window,
 # against the sizer's gain and w_aux
-booster: size netlist
+booster: $(SIZING) $(NETLIST_STAMP)
 	@SECONDS=0; tclsh benches/booster.tcl && echo "stage booster: $${SECONDS} s"
 
 # VDS - Vdsat of every device of the block at every locked corner, and the
 # supply current against the sizer's
-op: size netlist
+op: $(SIZING) $(NETLIST_STAMP)
 	@SECONDS=0; tclsh benches/op.tcl && echo "stage op: $${SECONDS} s"
 
 # Supply ramp at every corner, two runs at once, against the DC solution
 # and timed for every bias voltage
-startup: size netlist
+startup: $(SIZING) $(NETLIST_STAMP)
 	@SECONDS=0; tclsh benches/startup.tcl && echo "stage startup: $${SECONDS} s"
 
 # Guard rings and dummies of the built pair, and the tap pieces

@@ -15,6 +15,15 @@ namespace eval op {
     variable sense vbias_supply
     variable sensed_net bias_vdd
     variable bench [file join [file dirname [file normalize [info script]]] sizer.spice]
+
+    # Main device groups as model, drain nets and gate nets
+    variable groups {
+        tail       {pfet_01v8_lvt tail vtail}
+        pair       {pfet_01v8_lvt {xp xn} {inp inn}}
+        source     {pfet_01v8_lvt {zp zn} vsrc}
+        fixed      {nfet_01v8_lvt {xp xn} vsink}
+        controlled {nfet_01v8_lvt {xp xn} vcmfb}
+    }
 }
 
 # Every MOS device of the block, nets from the top, and the combined
@@ -167,6 +176,12 @@ proc op::stacked {sizes} {
         if {[dict exists $sizes {*}$key stacks]} {
             dict set found $stem [dict get $sizes {*}$key stacks]
         }
+    }
+
+    # the PMOS master's feed, whose fingers are stacks of unit master
+    # fingers where the sizes give a unit
+    if {[dict exists $sizes bias_gen pmaster unit] && [dict get $sizes bias_gen pmaster unit] > 1} {
+        dict set found xdut.xbias.xpf [lrepeat [dict get $sizes bias_gen pmaster feed] [dict get $sizes bias_gen pmaster unit]]
     }
     return $found
 }
@@ -330,9 +345,82 @@ proc op::main_current {devices values} {
     list [dict get $sums tail] [expr {[dict get $sums zp] + [dict get $sums zn]}]
 }
 
+# Currents of the main device groups in A: the tail, and each side's
+# pair, source, sinks on vsink and sinks on vcmfb, as group -> drain net
+# -> current. A stacked device counts by its outer finger, which alone has
+# its drain on the group's drain net.
+proc op::groups {devices values} {
+    variable groups
+    set currents [dict create]
+    dict for {group rule} $groups {
+        lassign $rule model drains gates
+        foreach drain $drains {
+            dict set currents $group $drain 0.0
+        }
+        set found 0
+        foreach device $devices {
+            if {[dict get $device model] eq $model && [dict get $device drain] in $drains && [dict get $device gate] in $gates} {
+                set drain [dict get $device drain]
+                dict set currents $group $drain [expr {[dict get $currents $group $drain] + abs([dict get $values [dict get $device path] id])}]
+                incr found
+            }
+        }
+        if {$found == 0} {
+            error "the block has no device of the main group $group"
+        }
+    }
+    return $currents
+}
+
+# Copy of the network's cells line that holds both outputs at vcm through
+# 0 V sources, whose currents are the output nodes' imbalances
+proc op::held {path} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "* both outputs held at vcm\nVholdp outp vcm 0\nVholdn outn vcm 0"
+    close $channel
+    return $path
+}
+
+# Imbalance at each output node that a held run printed, in A, as
+# {outp outn}: the current that leaves the node into its holding source,
+# positive where the sources give more than the sinks take
+proc op::imbalance {output} {
+    set values {}
+    foreach side {p n} {
+        if {![regexp -line -nocase "^i\\(vhold$side\\)\\s*=\\s*(\\S+)\\s*\$" $output -> value]
+                || ![string is double -strict $value]} {
+            error "the held run printed no current of vhold$side"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# Output nodes whose imbalance is past the sizer's bound, as {node value}
+proc op::unbalanced {values bound} {
+    if {![string is double -strict $bound] || $bound <= 0} {
+        error "the imbalance bound '$bound' is not a current above zero"
+    }
+    if {[llength $values] != 2} {
+        error "an imbalance needs both output nodes, not '$values'"
+    }
+    set over {}
+    foreach node {outp outn} value $values {
+        if {![string is double -strict $value]} {
+            error "the imbalance at $node is '$value', not a current"
+        }
+        if {abs($value) > $bound} {
+            lappend over [list $node $value]
+        }
+    }
+    return $over
+}
+
 # Solve one corner and read it back: the headroom groups, the supply,
-# the output common mode, and the bias and main currents
-proc op::corner {library sizes devices sensed entry folder} {
+# the output common mode, the bias and main currents, and the imbalance
+# of each output node from a second run with both outputs held at vcm
+proc op::corner {library sizes devices sensed held entry folder} {
     dict with entry {}
     set header [join [list [operating::models $library $process $res $cap] ".temp $temp" ".param vdd=$vdd"] \n]
     set extra [concat [operating::print_lines $devices] \
@@ -344,8 +432,15 @@ proc op::corner {library sizes devices sensed entry folder} {
     set bias [expr {[bias_supply $output] + [dict get $sizes bias_gen reference]}]
     lassign [main_current $devices $values] tail sources
     set main [expr {$tail + $sources}]
+    set deck [operating::deck $op::bench $header \
+        [operating::deck_parameters $sizes] [list $sensed $operating::network $held] \
+        [concat [operating::print_lines $devices] {"print i(vholdp)" "print i(vholdn)"}]]
+    set held_output [operating::run [file join $folder held] $deck]
+    set imbalance [imbalance $held_output]
     dict create list [headroom $sizes $devices $values] supply [supply $output] common [output_cm $output] \
-        bias $bias tail $tail sources $sources main $main ratio [expr {$bias / $main}]
+        bias $bias tail $tail sources $sources main $main ratio [expr {$bias / $main}] \
+        groups [groups $devices $values] imbalance $imbalance \
+        held_groups [groups $devices [operating::parse $held_output $devices]]
 }
 
 # Sizer's supply prediction at every corner
@@ -368,6 +463,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         set predicted [op::predictions $root]
         lassign [op::devices $root] devices combined
         set sensed [op::sensed $combined [file join $root build op sensed.spice]]
+        set held [op::held [file join $root build op held.spice]]
     } message]} {
         puts stderr "op: $message"
         exit 2
@@ -378,7 +474,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set summary {}
     dict for {corner entry} [dict get $spec corners] {
         if {[catch {
-            set result [op::corner $library $sizes $devices $sensed $entry [file join $root build op $corner]]
+            set result [op::corner $library $sizes $devices $sensed $held $entry [file join $root build op $corner]]
             set least [op::least [dict get $result list]]
         } message]} {
             puts stderr "op: $corner: $message"
@@ -402,6 +498,40 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         puts [format "op: %s: bias_gen draws %.2f uA with the %.0f uA reference, the tail %.2f uA and both sources %.2f uA, ratio %.4f" \
             $corner [expr {[dict get $result bias] * 1e6}] [expr {[dict get $sizes bias_gen reference] * 1e6}] \
             [expr {[dict get $result tail] * 1e6}] [expr {[dict get $result sources] * 1e6}] [dict get $result ratio]]
+        if {[catch {
+            set main [dict get $predicted $corner main]
+            foreach key {tail_current pair_current source_current sink_current imbalance imbalance_bound} {
+                if {![dict exists $main $key] || ![string is double -strict [dict get $main $key]]} {
+                    error "the sizer's corner predictions give no $key at $corner"
+                }
+            }
+        } message]} {
+            puts stderr "op: $message"
+            exit 2
+        }
+        set groups [dict get $result groups]
+        set sides {}
+        foreach {group nets key} {pair {xn xp} pair_current source {zp zn} source_current sink {xp xn} sink_current} {
+            set simulated [lmap net $nets {
+                expr {$group eq "sink" ? [dict get $groups fixed $net] + [dict get $groups controlled $net] : [dict get $groups $group $net]}
+            }]
+            lappend sides [format "%s %.2f and %.2f (%.2f)" $group {*}[lmap value $simulated {expr {$value * 1e6}}] \
+                [expr {[dict get $main $key] * 1e6}]]
+        }
+        puts [format "op: %s: main currents in uA against the sizer's: tail %.2f (%.2f), %s; controlled sinks %.2f and %.2f" \
+            $corner [expr {[dict get $groups tail tail] * 1e6}] [expr {[dict get $main tail_current] * 1e6}] [join $sides ", "] \
+            [expr {[dict get $groups controlled xp] * 1e6}] [expr {[dict get $groups controlled xn] * 1e6}]]
+        lassign [dict get $result imbalance] outp outn
+        puts [format "op: %s: output nodes held at vcm out of balance by %+.2f uA (outp) and %+.2f uA (outn), the sizer %+.2f uA, bound %.2f uA" \
+            $corner [expr {$outp * 1e6}] [expr {$outn * 1e6}] [expr {[dict get $main imbalance] * 1e6}] \
+            [expr {[dict get $main imbalance_bound] * 1e6}]]
+        foreach over [op::unbalanced [dict get $result imbalance] [dict get $main imbalance_bound]] {
+            lassign $over node value
+            puts [format "op: FAIL %s: %s is %.2f uA out of balance, the %s high, past the sizer's %.2f uA bound" \
+                $corner $node [expr {abs($value) * 1e6}] [expr {$value > 0 ? "sources" : "sinks"}] \
+                [expr {[dict get $main imbalance_bound] * 1e6}]]
+            set failed 1
+        }
         set expected [expr {[dict exists $predicted $corner main supply_ma] ? [dict get $predicted $corner main supply_ma] : "none"}]
         lappend summary [list $corner {*}$least [dict get $result supply] $expected [dict get $result common] \
             [dict get $result bias] [dict get $result main] [dict get $result ratio]]

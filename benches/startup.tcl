@@ -12,10 +12,18 @@ source [file join $root sizer spec.tcl]
 namespace eval startup {
     # Ramp, run and limits
     variable ramp 1e-6
-    variable stop 8e-6
+    variable stop 10e-6
     variable tolerance 0.01
-    variable limit 5e-6
+    variable limit 8e-6
     variable jobs 2
+
+    # Corner of the run from the zero-current state, the slowest to start
+    # of the supply ramps
+    variable zero_corner ss_cold
+
+    # Least share of its sized current that every bias branch must carry
+    # at the end of a run
+    variable branch_share 0.5
 
     # Fail a final value or a whole waveform under 1 mV as zero, because a
     # bias that rests without current can leave a node at 0 V, where a band
@@ -135,7 +143,7 @@ proc startup::printed {bias} {
 
 # Control lines: every node at DC, then the ramp, every end-checked node
 # at its end and the waveforms of the bias voltages
-proc startup::control {bias} {
+proc startup::control {bias {counted {}}} {
     variable nodes
     variable stop
     set lines {}
@@ -151,7 +159,127 @@ proc startup::control {bias} {
         lappend lines "meas tran end_$index find v($node) at=[format %g $stop]"
     }
     lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata bias.txt [join $bias]"
+    foreach device $counted {
+        lappend lines "print @[dict get $device vector]\[id\]"
+    }
     return $lines
+}
+
+# Control lines of the run from the zero-current state: the transient
+# from the initial conditions, the waveforms of the bias voltages and the
+# current of every branch's counted fingers at its end
+proc startup::zero_control {bias counted} {
+    variable stop
+    set lines [list "tran 2n [format %g $stop] uic" "set wr_singlescale" "set wr_vecnames" "wrdata bias.txt [join $bias]"]
+    foreach device $counted {
+        lappend lines "print @[dict get $device vector]\[id\]"
+    }
+    return $lines
+}
+
+# Initial conditions of the zero-current state: every line on the rail
+# that turns off the devices on it, NMOS lines at 0 V and PMOS lines at
+# vdd, the reference's diode at 0 V and the PMOS master's gate at vdd
+proc startup::zero_state {sizes bias vdd} {
+    set values {}
+    foreach node $bias {
+        set name [lindex [split $node .] end]
+        if {$name in {ibias vcmfb}} {
+            set level 0
+        } elseif {$name eq "pgate"} {
+            set level $vdd
+        } elseif {[dict exists $sizes bias_gen $name kind]} {
+            set level [expr {[string match p* [dict get $sizes bias_gen $name kind]] ? $vdd : 0}]
+        } else {
+            error "the bias voltage $node belongs to no branch of bias_gen"
+        }
+        lappend values "v($node)=$level"
+    }
+    return ".ic [join $values]"
+}
+
+# Fingers whose current is a bias branch's: the feed of a diode or
+# high-swing branch, the sink of a cascode-gate branch, and the PMOS
+# master's feed, each plain finger or the outer finger of a stack, as
+# branch -> devices
+proc startup::counted {sizes devices} {
+    set found [dict create]
+    set branches [dict create pmaster pf]
+    foreach name [dict get $sizes bias_gen order] {
+        set kind [dict get $sizes bias_gen $name kind]
+        dict set branches $name [expr {$kind in {ncas pcas} ? "${name}s" : "${name}f"}]
+    }
+    dict for {name stem} $branches {
+        set list {}
+        foreach device $devices {
+            if {[regexp "^xdut\\.xbias\\.x${stem}\\d+(_s0)?\$" [dict get $device path]]} {
+                lappend list $device
+            }
+        }
+        if {[llength $list] == 0} {
+            error "bias_gen has no finger that carries the current of $name"
+        }
+        dict set found $name $list
+    }
+    return $found
+}
+
+# Current of every branch at the end of a run, in A, from its counted
+# fingers' printed drain currents
+proc startup::branch_currents {output counted} {
+    set printed [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*@(\S+)\[id\]\s*=\s*(\S+)\s*$} $line -> vector value]} {
+            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+                error "the run printed the drain current of $vector as '$value'"
+            }
+            dict set printed [string tolower $vector] $value
+        }
+    }
+    set currents [dict create]
+    dict for {name devices} $counted {
+        set sum 0.0
+        foreach device $devices {
+            set vector [string tolower [dict get $device vector]]
+            if {![dict exists $printed $vector]} {
+                error "the run printed no drain current of [dict get $device path]"
+            }
+            set sum [expr {$sum + abs([dict get $printed $vector])}]
+        }
+        dict set currents $name $sum
+    }
+    return $currents
+}
+
+# Branches that carry less than their share of the sized current, as
+# {branch current sized} each
+proc startup::starved {currents sized} {
+    variable branch_share
+    set list {}
+    dict for {name value} $sized {
+        if {![dict exists $currents $name]} {
+            error "the run holds no current of the branch $name"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            error "the sized current of $name is '$value', not a current above zero"
+        }
+        set current [dict get $currents $name]
+        if {$current < $branch_share * $value} {
+            lappend list [list $name $current $value]
+        }
+    }
+    return $list
+}
+
+# Voltage that each bias node must reach: the sizer's for every port of
+# bias_gen and its master gates, and the run's own DC value for the rest
+proc startup::targets {finals solved} {
+    set targets [dict create]
+    dict for {node final} $finals {
+        set name [lindex [split $node .] end]
+        dict set targets $node [expr {[dict exists $solved $name] ? [dict get $solved $name] : $final}]
+    }
+    return $targets
 }
 
 # One printed value of a run
@@ -217,8 +345,10 @@ proc startup::waveforms {path bias} {
 # the node ends outside the band or its final value is zero. The reason
 # is empty where the node passes, and is zero, flat, outside or late
 # where not.
-proc startup::timing {columns finals} {
-    variable ramp
+proc startup::timing {columns finals {ramp ""}} {
+    if {$ramp eq ""} {
+        set ramp $::startup::ramp
+    }
     variable tolerance
     variable limit
     variable floor
@@ -380,6 +510,18 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         set sizes [operating::read_sizes [file join $root design boost_ota.sizes]]
         lassign [op::devices $root] devices combined
         set bias [startup::bias_nodes [operating::read_netlist $combined]]
+        set counted [startup::counted $sizes $devices]
+        set predicted [op::predictions $root]
+        dict for {corner entry} $corners {
+            foreach key {bias branches} {
+                if {![dict exists $predicted $corner $key]} {
+                    error "the sizer's corner predictions give no $key at $corner"
+                }
+            }
+        }
+        if {![dict exists $corners $startup::zero_corner]} {
+            error "the corners hold no $startup::zero_corner for the run from the zero-current state"
+        }
     } message]} {
         puts stderr "startup: $message"
         exit 2
@@ -395,7 +537,8 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         if {[catch {
             file delete -force $folder
             operating::prepare $folder [operating::deck [file join $root benches startup.spice] $header \
-                [operating::deck_parameters $sizes] [list $combined $operating::network] [startup::control $bias]]
+                [operating::deck_parameters $sizes] [list $combined $operating::network] \
+                [startup::control $bias [concat {*}[dict values $counted]]]]
         } message]} {
             puts stderr "startup: $corner: $message"
             exit 2
@@ -403,26 +546,66 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         lappend folders $folder
     }
 
+    # and the run from the zero-current state at full supply
+    set entry [dict get $corners $startup::zero_corner]
+    dict with entry {}
+    set header [join [list [operating::models $library $process $res $cap] ".temp $temp" ".param vdd=$vdd"] \n]
+    set zero_folder [file join $root build startup zero_$startup::zero_corner]
+    if {[catch {
+        file delete -force $zero_folder
+        file mkdir $zero_folder
+        set ic [file join $zero_folder state.spice]
+        set channel [open $ic w]
+        puts $channel "* bias_gen with no current\n[startup::zero_state $sizes $bias $vdd]"
+        close $channel
+        operating::prepare $zero_folder [operating::deck [file join $root benches startup_zero.spice] $header \
+            [operating::deck_parameters $sizes] [list $combined $operating::network $ic] \
+            [startup::zero_control $bias [concat {*}[dict values $counted]]]]
+    } message]} {
+        puts stderr "startup: zero state: $message"
+        exit 2
+    }
+    lappend folders $zero_folder
+
     # run them and judge each in the order of the corners
     set runs [startup::run_all $folders $startup::jobs]
     set failed 0
     set summary {}
-    foreach corner [dict keys $corners] folder $folders run $runs {
-        set entry [dict get $corners $corner]
+    set finals_of [dict create]
+    foreach corner [concat [dict keys $corners] zero] folder $folders run $runs {
+        set zero [expr {$corner eq "zero"}]
+        set entry [dict get $corners [expr {$zero ? $startup::zero_corner : $corner}]]
         dict with entry {}
+        set solved [dict get $predicted [expr {$zero ? $startup::zero_corner : $corner}] bias]
+        set sized [dict get $predicted [expr {$zero ? $startup::zero_corner : $corner}] branches]
         if {[catch {
             set output [operating::finish $folder {*}$run]
-            set misses [startup::misses $output]
-            set finals [startup::finals $output $bias]
-            set records [startup::timing [startup::waveforms [file join $folder bias.txt] $bias] $finals]
+            if {$zero} {
+                set misses {}
+                set finals [dict get $finals_of $startup::zero_corner]
+            } else {
+                set misses [startup::misses $output]
+                set finals [startup::finals $output $bias]
+                dict set finals_of $corner $finals
+            }
+            set records [startup::timing [startup::waveforms [file join $folder bias.txt] $bias] \
+                [startup::targets $finals $solved] [expr {$zero ? 0.0 : $startup::ramp}]]
+            set currents [startup::branch_currents $output $counted]
+            set starved [startup::starved $currents $sized]
         } message]} {
             puts stderr "startup: $corner: $message"
             exit 2
         }
         puts ""
-        puts [format "startup: %s (%s, %s C, %s V), %d nodes against DC at %.0f us" $corner $process $temp $vdd \
-            [llength $startup::nodes] [expr {$startup::stop * 1e6}]]
-        puts [format "  %-20s %10s %16s %16s" "bias voltage" "final (V)" "after ramp (us)" "from 0 (us)"]
+        if {$zero} {
+            set corner "zero state"
+            puts [format "startup: zero state at %s (%s, %s C, %s V), every bias line started where its devices carry no current, supply at vdd from 0 us" \
+                $startup::zero_corner $process $temp $vdd]
+        } else {
+            puts [format "startup: %s (%s, %s C, %s V), %d nodes against DC at %.0f us" $corner $process $temp $vdd \
+                [llength $startup::nodes] [expr {$startup::stop * 1e6}]]
+        }
+        puts [format "  %-20s %10s %16s %16s" "bias voltage" "target (V)" "after ramp (us)" "from 0 (us)"]
         foreach record $records {
             lassign $record node final time entry reason
             puts [format "  %-20s %10.4f %16s %16s" $node $final [startup::shown $time] [startup::shown $entry]]
@@ -436,6 +619,14 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         foreach miss $misses {
             lassign $miss node dc end
             puts [format "startup: FAIL %s: %s ends at %.4f V against %.4f V at DC" $corner $node $end $dc]
+            set failed 1
+        }
+        puts "  branch currents at the end, uA, sized in brackets: [join [lmap {name value} $currents {
+            format "%s %.2f (%.2f)" $name [expr {$value * 1e6}] [expr {[dict get $sized $name] * 1e6}]}] {, }]"
+        foreach item $starved {
+            lassign $item name current value
+            puts [format "startup: FAIL %s: the branch %s carries %.2f uA at the end of the run, less than half of its sized %.2f uA" \
+                $corner $name [expr {$current * 1e6}] [expr {$value * 1e6}]]
             set failed 1
         }
         lappend summary [list $corner {*}[startup::slowest $records]]

@@ -1,7 +1,100 @@
 boost_ota on the schematic
 ==========================
 
-``boost_ota`` is measured in the hold phase of the flip-around S/H that it drives. The network is ``benches/hold_network.spice``: Cs = 0.5 pF per side from the sizes file, Cp so that beta is 0.5 with the pair's gate and the open reset gates at tt, 1 pF on each output, and the sized transmission gates held on between each output and its Cs. vcm is the sizer's 0.640 V and the 10 uA reference comes from an ideal source outside the block. Every figure on this page comes from ``signoff run signoff/boost_ota.toml`` on the schematic of the design in ``design/boost_ota.sizes``, with the predictions of ``make size`` on the same sizes, unless a section names another run.
+``boost_ota`` is measured in the hold phase of the flip-around S/H that it drives. The network is ``benches/hold_network.spice``: Cs = 0.5 pF per side from the sizes file, Cp so that beta is 0.5 with the pair's gate and the open reset gates at tt, 1 pF on each output, and the sized transmission gates held on between each output and its Cs. vcm is the sizer's 0.640 V and the 10 uA reference comes from an ideal source outside the block. The first section gives the figures of the design in ``design/boost_ota.sizes``. Every figure in the sections after it comes from ``signoff run signoff/boost_ota.toml`` on the schematic of the design of commit 853e0af, which commit 4681604 kept, with the predictions of ``make size`` on the same sizes, unless a section names another run. That design had plain bias replicas drawing 0.557 of the main current at tt, and vcm at 0.640 V.
+
+The design with the stacked bias
+--------------------------------
+
+The design in ``design/boost_ota.sizes`` has every bias replica drawn as stacks of unit fingers, read from the stack tables, and the PMOS master fed by four stacks of four fingers. Its vcm is 0.630 V. The figures below are from ``signoff run signoff/boost_ota.toml`` on its schematic (SIGNOFF OPEN, every binding row met on the schematic), run on four cores of the development machine while ``make op`` and ``make startup`` ran beside it.
+
+.. list-table:: Figures of the stacked-bias design on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - f_u (MHz)
+     - Phase margin (deg)
+     - Settling (ns)
+     - Noise (nV/rtHz)
+     - Supply (mA)
+     - Common-mode loop margin (deg)
+     - Common mode at 40 ns (mV)
+   * - tt
+     - 84.55
+     - 113.04
+     - 86.646
+     - 23.31
+     - 10.5804
+     - 0.83238
+     - 66.786
+     - 0.045
+   * - ss_cold
+     - 85.602
+     - 151.14
+     - 71.307
+     - 20.02
+     - 8.9427
+     - 0.70131
+     - 69.789
+     - 0.086
+   * - ss_hot
+     - 81.407
+     - 98.582
+     - 85.656
+     - 28.87
+     - 12.3908
+     - 0.79681
+     - 74.113
+     - 0.369
+   * - ff_hot
+     - 78.127
+     - 95.312
+     - 86.575
+     - 27.21
+     - 12.6056
+     - 0.89959
+     - 76.023
+     - 0.536
+   * - ff_cold
+     - 87.019
+     - 145.8
+     - 87.186
+     - 18.68
+     - 8.2483
+     - 0.87937
+     - 58.734
+     - 0.069
+   * - sf_cold
+     - 86.013
+     - 138.23
+     - 83.956
+     - 17.88
+     - 8.9771
+     - 0.7089
+     - 70.589
+     - 0.076
+   * - fs_hot
+     - 80.695
+     - 97.398
+     - 86.63
+     - 25.35
+     - 12.303
+     - 0.97265
+     - 67.909
+     - 0.043
+   * - fs_cold
+     - 82.839
+     - 122.85
+     - 85.884
+     - 22.72
+     - 8.7638
+     - 0.78408
+     - 66.241
+     - 0.082
+
+The common mode at 40 ns is the rising step's, as the step bench prints it; at ss_cold it is 0.086 mV against 0.94 mV in the design of commit 853e0af. sizer_gm is 0.87% and sizer_gds 2.17% at tt. At tt the block draws 0.832 mA in the loop bench, whose supply leaves out the 10 uA reference, and the figure of merit f_u C_L / P is 113.04 MHz x 1 pF / (0.832 mA x 1.4 V) = 97.0 MHz pF/mW, against 81.6 in the design of commit 853e0af. The sizer splits the supply at tt, the reference included, into 0.367 mA for the tail and sources, 0.272 mA for the boosters, 0.161 mA for the CMFB and 0.042 mA for the bias (``make size``), 0.842 mA in all, which ``make op`` measures as 0.842 mA; ``make op`` measures the bias at 42.0 uA and the tail and sources at 366.9 uA. In the design of commit 853e0af, ``make op`` measured 0.978 mA in all, 206.5 uA for the bias and 370.7 uA for the tail and sources, which leaves 0.401 mA to the boosters and the CMFB together; the split between those two was not recorded then.
+
 
 Loop bench
 ----------

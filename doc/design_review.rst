@@ -256,7 +256,7 @@ The plan fixes neither the bias nor the CMFB circuit. The circuits chosen, descr
      - bias_gen draws 180 uA with the reference, 0.62 of the main branches, against about a tenth in the requirements.
      - medium
      - Scale the replicas down, or record the deviation.
-     - Recorded in the README and the sizing report. Each replica is at least one unit finger at its device's density. The supply stays at 0.87 mA at the worst locked corner against 1.5 mA.
+     - Partly fixed. The replicas are stacks read from their own tables, and bias_gen draws 0.114 of the main current at tt (42.0 of 367.3 uA in ``make size``; 0.1075 to 0.1188 over the locked corners in ``make op``). The sizer refuses a sizing above 0.13. Each branch's height is not yet chosen from its spread over the corners (S1 of the stacked-bias review), and bias_gen has 443 fingers against the 295 of commit 4681604, so ``plan:bias:tenth`` stays.
    * - R7
      - The proposal gave the mirror 19 fingers, the netlist 11.
      - low
@@ -284,6 +284,86 @@ The plan fixes neither the bias nor the CMFB circuit. The circuits chosen, descr
      - The headroom check uses the followers' real shift from the tables.
 
 The review did not run the S/H step, swing or offset benches, the common mode during the sampling phase or the step, mismatch away from tt, the passive corners, extraction or layout.
+
+Review of the layout, bias and extraction plan
+----------------------------------------------
+
+Once the whole schematic met every binding row (commit 853e0af), the plan gained a layout section, a bias at a tenth of the main current and a CI budget with RC extraction. One reviewer read the requirements, the plan, the sizes and the netlists, worked the cases by hand and simulated nothing, and the plan was changed for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The benches find their device classes by exact net names and stop on an empty class. With RC extraction every terminal of the extracted input_pair sits on a piece such as dp__label3xt27, so the step, noise and sizer benches stop with no device in the class pair.
+     - high
+     - The class finder folds every NET__k onto NET and reads signoff's flat names, and the nets that a bench probes are labelled in the top cell.
+     - Not built yet. It comes with the first extracted block after the pair (``boost_ota:spec:*`` rows' extracted items, ``plan:layout:boost_ota``).
+   * - L2
+     - A replica stacked k high lies outside the single-finger tables: its lower fingers hold a few millivolts, and a stack of k carries a different fraction of one finger for each device kind. Stacked 5 high without the sizer, the bias voltages moved by up to 40 mV at tt and 92 mV at fs_hot (bp_cas).
+     - high
+     - Each stacked form is swept as a table of its own, as drawn, and read at its outer finger's VDS and VSB.
+     - Built. ``characterise/stacks.tcl`` sweeps the counts in ``design/devices.tcl`` (``make tables``), the sizer reads every stacked replica from them, and ``tests/stacks.test`` compares one stack of each kind with a direct ngspice operating point within 2% in current.
+   * - L3
+     - A bias at a tenth of the current was expected to slow the bias lines into the settling window: the hold edge kicks vtail through 4 to 18 fF, and at 2 uA it would settle in about 30 ns.
+     - high, not borne out
+     - The sizer predicts each line's residual at 40 ns and holds it under 0.1 mV, with a MOS bypass capacitor to the line's own rail where needed.
+     - Measured. On a copy of commit 4681604 stacked 5 high every line but bp_cas moved less than 0.5 mV after the hold edge and ten bypass fingers changed nothing. The step bench prints every line's distance from its final value 40 ns after the hold edge beside the sizer's residual (``signoff run`` on the committed design: at most 0.189 mV on bc_sink at sf_cold, 0.022 mV on vtail at fs_hot, and under 0.01 mV on every other line at every corner). ``step-line-residual-sizer`` is a listed miss: the sizer's line model reads about 2.5 times high.
+   * - L4
+     - The 2-core run of commit 853e0af already took 179 s for the sizer and 343 s for the suite, and the plan adds a Cc table, three faults that re-run the block, 40 mismatch samples and RC extraction.
+     - high
+     - The budget is re-cut from the measured times, the Cc table runs by make target with a short form in CI, and each bench's time on an extracted netlist is measured on 2 cores from the first extracted booster on.
+     - Partly built. ``.ci/run`` prints every stage's time. The extracted pair made the step deck 1.56 to 1.67 times slower with RC, and the benches' time on an extracted block is not measured yet (``plan:layout:booster_p``, ``plan:layout:booster_n``).
+   * - L5
+     - Sixteen pfet followers have their bodies on refn and twenty-four on bn_cas's node. A ring of vdd taps ties those wells to vdd, so LVS of bias_gen finds the bulks on the wrong net.
+     - medium
+     - ``guard_segment`` takes its tap's net as a parameter, and each source-tied group gets its own n-well and ring.
+     - Not built yet (``plan:layout:bias_gen``, and the leaf cells of ``plan:cell:mirror_unit``).
+
+Review of the stacked-bias change
+---------------------------------
+
+After a copy of the design with stacked bias replicas missed settling at 6 of 8 corners (L2, L3), the bias plan was changed to stacks read from their own tables and split into two repairs. One reviewer read the requirements, the changed plan and the two repairs, worked the cases by hand and simulated nothing, and the plan was changed for each finding. The names S1 to S5 below are this review's; the second review's cases of the same names are in their own section above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A count scales a branch by one factor at every corner, so it can centre a stack's spread over the corners but never remove it. Counts trimmed at ss_cold left the PMOS diode and follower lines 17 to 67 mV off at tt and fs_hot.
+     - high
+     - The sizer works out each branch's spread over the locked corners for each candidate height and takes the tallest height whose spread fits the bound, making up the rest of the cut with fewer copies.
+     - Not built yet; it is the next repair's (``plan:bias:tenth``). The sizer prints each line's current set against the sizing at every corner and its spread (``make size``: from 12.6% on bn_fold to 39.2% on bn_load of the committed design, most of it a drift that every branch fed through the same master shares), and the spread is not yet used to choose a height.
+   * - S2
+     - Each output node takes the source's, the tail's and the sink's errors together, so branches each within a per-branch bound add up to two or three times the error of one.
+     - high
+     - The sizer bounds the signed imbalance at each output node at every locked corner, and the operating-point bench prints each main device group's current against the sizing and the node imbalance, and fails past the same bound.
+     - Built. ``sizer::check_imbalance`` refuses a sizing past its bound (``sizer-imbalance-*``), ``make op`` holds both outputs at vcm and fails past it (``op-imbalance-*``), and ``op-imbalance-kcl`` checks the held run's current against the sum of the source, pair and sink currents at tt. On the committed design the largest imbalance is 9.15 uA at fs_cold in ``make op`` against a bound of 11.14 uA, and the sizer's is within 1.5 uA of the run at every corner.
+   * - S3
+     - m= on the bias stacks would join the inner nodes of every copy, which drawn stacks keep apart, so LVS of bias_gen would fail, and sign-off's extracted netlist has every finger as its own device anyway.
+     - high
+     - The netlist is written as drawn, with repeated instances, and the sizer prints bias_gen's finger count as drawn.
+     - Built. ``netlist/make.tcl`` writes each stack finger by finger (``op-note-typed``), and the sizer prints the count (443 fingers on the committed design, in ``make size``). The next repair's bound of 295 fingers is not met yet.
+   * - S4
+     - Stack tables at every height over the whole grid would cost about seven times the single-finger sweeps, against a stage budget of 6 minutes on 2 cores.
+     - high
+     - Only the heights that the targets list are swept, and only where a replica is read.
+     - Built. The stack sweeps run along VDS = VGS for a diode and at the feed's own VDS (``characterise/stacks.tcl``). The table stage took 197 s with six jobs on the development machine (``make tables JOBS=6``); its time on 2 cores is in the CI log.
+   * - S5
+     - A start-up bench that times each bias voltage against the same deck's operating point passes a bias that rests at zero current, because that operating point is zero too.
+     - medium
+     - The targets are the voltages that the sizer solved, each bias branch's current must reach at least half its sized value, and one case starts from the zero-current state at full supply.
+     - Built. ``make startup`` times each voltage against the sizer's, checks every branch's current at the end of the run, and runs from the zero-current state at ss_cold (``startup-*`` in ``tests/startup_bench.test``). On the committed design every run passes, the slowest line settles 0.50 us after the ramp (bc_sink, ss_cold), the zero-state run starts in 2.31 us, and every branch ends within 0.01 uA of its sized current.
 
 Random fault draws
 ------------------

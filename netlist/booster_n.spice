@@ -14,20 +14,17 @@ XT8 tail vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 p
 XT9 tail vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XT10 tail vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XT11 tail vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XT12 tail vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * inputs and the reference of the common-mode loop
 XIP0 yp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XIP1 yp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XIP2 yp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XIP3 yp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XIP4 yp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XIP5 yp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XIN0 yn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XIN1 yn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XIN2 yn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XIN3 yn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XIN4 yn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XIN5 yn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XR0 vdd ref tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XR1 vdd ref tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XR2 vdd ref tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
@@ -38,8 +35,6 @@ XR6 vdd ref tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=
 XR7 vdd ref tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XR8 vdd ref tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XR9 vdd ref tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XR10 vdd ref tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XR11 vdd ref tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * folds
 XFP0 yp vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XFP1 yp vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
@@ -67,8 +62,6 @@ XFP22 yp vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 p
 XFP23 yp vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XFP24 yp vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XFP25 yp vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XFP26 yp vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XFP27 yp vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XFN0 yn vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XFN1 yn vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XFN2 yn vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
@@ -95,8 +88,6 @@ XFN22 yn vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 p
 XFN23 yn vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XFN24 yn vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XFN25 yn vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XFN26 yn vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XFN27 yn vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 * cascodes
 XCP0 outp vcas yp vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XCP1 outp vcas yp vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58

@@ -45,9 +45,6 @@ XT39 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 
 XT40 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XT41 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XT42 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT43 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT44 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XT45 tail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 ad=1.45 as=1.45 pd=5.58 ps=5.58
 * inputs and the reference of the common-mode loop
 XIP0 yp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIP1 yp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
@@ -56,7 +53,6 @@ XIP3 yp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd
 XIP4 yp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIP5 yp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIP6 yp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XIP7 yp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIN0 yn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIN1 yn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIN2 yn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
@@ -64,7 +60,6 @@ XIN3 yn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd
 XIN4 yn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIN5 yn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XIN6 yn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XIN7 yn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XR0 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XR1 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XR2 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
@@ -79,8 +74,6 @@ XR10 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 p
 XR11 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XR12 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XR13 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XR14 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XR15 vss ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=5.58 ps=5.58
 * folds
 XFP0 yp vfold vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XFP1 yp vfold vss vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=4.58 ps=4.58

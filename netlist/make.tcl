@@ -206,7 +206,7 @@ proc bias_netlist {sizes path} {
     set lines [list "* bias_gen" $header ".subckt bias_gen [join $ports]" "* masters"]
     lappend lines {*}[fingers M $master ibias ibias vss vss]
     lappend lines {*}[fingers PM $pmaster pgate pgate vdd vdd]
-    lappend lines {*}[fingers PF [dict replace $nfeed fingers [dict get $pmaster feed]] pgate ibias vss vss]
+    lappend lines {*}[fingers PF [feed_entry $master $pmaster [dict get $pmaster feed]] pgate ibias vss vss]
     foreach name [dict get $bias order] {
         device_entry $sizes $path bias_gen $name class
         set branch [dict get $bias $name]

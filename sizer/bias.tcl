@@ -166,7 +166,6 @@ proc bias::feed {kit class corner gate vds} {
 }
 
 # Feed devices: NMOS mirrors of the master, which sink current, and PMOS
-# mirrors of the PMOS master, which source it
 # mirrors of the PMOS master, which source it. A feed of unit k is made
 # of stacks of k master fingers, which carry about a kth of a finger.
 proc bias::nfeed {sizes fingers {name "n feed"} {unit 1}} {
@@ -184,6 +183,12 @@ proc bias::pfeed {sizes fingers {name "p feed"} {unit 1}} {
     device [dict get $master device] [dict get $master length] $fingers $name
 }
 
+# Stack count of each finger of the PMOS master's feed, 1 where the sizes
+# give none
+proc bias::master_unit {sizes} {
+    expr {[dict exists $sizes pmaster unit] ? [dict get $sizes pmaster unit] : 1}
+}
+
 # Master gate voltages: the diode that sinks the reference current, and the
 # PMOS master fed from it, as VGS and VSG
 proc bias::masters {kit sizes corner} {
@@ -191,7 +196,7 @@ proc bias::masters {kit sizes corner} {
     set master [dict replace [dict get $sizes master] name master]
     set ngate [dict get [diode $kit $master $corner [dict get $sizes reference]] vgs]
     set pmaster [dict replace [dict get $sizes pmaster] name pmaster]
-    set pfeed [nfeed $sizes [dict get $sizes pmaster feed] "pmaster feed"]
+    set pfeed [nfeed $sizes [dict get $sizes pmaster feed] "pmaster feed" [master_unit $sizes]]
     set vsg 0.5
     for {set pass 0} {$pass < 30} {incr pass} {
         set current [feed $kit $pfeed $corner $ngate [expr {$vdd - $vsg}]]
@@ -873,11 +878,11 @@ proc bias::design_main {kit targets spec classes nodes fixed_fingers} {
     set design [sizer::corner $spec [dict get $targets design_corner]]
     dict set settings design $design
     set margin [dict get $targets saturation_margin]
-    lassign [dict get $settings pmaster] device length fingers feed
+    lassign [dict get $settings pmaster] device length fingers feed unit
     set sizes [dict create \
         reference [dict get $settings reference] \
         master [device {*}[dict get $settings master]] \
-        pmaster [dict replace [device $device $length $fingers] feed $feed] \
+        pmaster [dict replace [device $device $length $fingers] feed $feed unit $unit] \
         branches [dict create] order {}]
     lassign [masters $kit $sizes $design] ngate vsg
     set points [ota::operating_points $kit $targets $classes $design $nodes]

@@ -7,10 +7,10 @@ namespace eval cmfb {
 # Master gate voltage of the bias at a corner, from the bias targets alone
 proc cmfb::master_gate {kit targets corner} {
     set settings [dict get $targets bias]
-    lassign [dict get $settings pmaster] device length fingers feed
+    lassign [dict get $settings pmaster] device length fingers feed unit
     set sizes [dict create reference [dict get $settings reference] \
         master [bias::device {*}[dict get $settings master]] \
-        pmaster [dict replace [bias::device $device $length $fingers] feed $feed]]
+        pmaster [dict replace [bias::device $device $length $fingers] feed $feed unit $unit]]
     lindex [bias::masters $kit $sizes $corner] 0
 }
 

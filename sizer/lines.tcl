@@ -75,7 +75,7 @@ proc lines::network {kit targets spec classes nodes bias cmfb boosters result co
     dict set network ibias [dict create cap $cgg conductance [expr {$gm + $gds}] from {} drive 0.0 couplings {} sense 0.0 rail vss]
     set pmaster [dict replace [dict get $bias pmaster] name pmaster]
     lassign [loading $kit $pmaster $corner $vsg $vsg 0.0] cgg - gm gds
-    set feed [bias::nfeed $bias [dict get $bias pmaster feed] "pmaster feed"]
+    set feed [bias::nfeed $bias [dict get $bias pmaster feed] "pmaster feed" [bias::master_unit $bias]]
     lassign [loading $kit $feed $corner $ngate [expr {$vdd - $vsg}] 0.0] feed_cap - feed_gm
     dict set network pgate [dict create cap $cgg conductance [expr {$gm + $gds}] from ibias drive $feed_gm couplings {} sense 0.0 rail vdd]
     dict set network ibias cap [expr {[dict get $network ibias cap] + $feed_cap}]

@@ -423,6 +423,10 @@ proc sizer::run {limits_path {config_path ""}} {
     }
     set cmfb [cmfb::trim $kit $targets $cmfb $spec $needs $lines]
     set results [common_mode $kit $targets $spec $results $classes $nodes $cmfb $lines]
+    set results [imbalances $kit $targets $spec $results $classes $nodes $cmfb $lines]
+    puts [format "sizer: output nodes out of balance by %s; each bound is the common mode's allowed start times the CMFB's transconductance with the step held" \
+        [join [lmap {name result} $results {format "%+.2f uA (bound %.2f, start %.1f mV) at %s" [expr {[dict get $result imbalance] * 1e6}] \
+            [expr {[dict get $result imbalance_bound] * 1e6}] [expr {[dict get $result start_limit] * 1e3}] $name}] ", "]]
     puts [format "sizer: CMFB standing from copies of the tail (%s) and a source (%s), within %.1f%% of every corner's need" \
         [bias::class_text [dict get $cmfb standing_tail]] [bias::class_text [dict get $cmfb standing_source]] \
         [expr {[dict get $cmfb standing_error] * 100}]]
@@ -440,6 +444,15 @@ proc sizer::run {limits_path {config_path ""}} {
     puts [format "sizer: CMFB stack from %.3f to %.3f V tightest at %s, %s, outputs at %.3f V, %.0f mV to spare" \
         $low $high [lindex $cmfb_spot 2] [lindex $cmfb_spot 1] [lindex $cmfb_spot 3] [expr {[lindex $cmfb_spot 0] * 1e3}]]
 
+    set branches [branch_table $kit $spec $classes $nodes $cmfb $boosters $results]
+    dict for {line row} $branches {
+        if {[dict exists $row spread]} {
+            puts [format "sizer: %s sets %.3f to %.3f of its %s's sized current over the corners, spread %.1f%%" \
+                $line [dict get $row least] [dict get $row most] [dict get $row biases] [expr {[dict get $row spread] * 100}]]
+        }
+    }
+
+    check_imbalance $results
     check_boosters $targets $boosters $results
     check_booster_noise $targets $noise_target $results
     check_rows $spec $results
@@ -447,7 +460,111 @@ proc sizer::run {limits_path {config_path ""}} {
     check_slew $targets $results
     dict create spec $spec budget $budget classes $classes switches $switches nodes $nodes results $results \
         boosters $boosters levels $levels cmfb $cmfb cmfb_spot $cmfb_spot output_range [list $low $high] \
-        bias $bias ugf_target $ugf_target noise_target $noise_target
+        bias $bias ugf_target $ugf_target noise_target $noise_target branches $branches
+}
+
+# Most that the output common mode may start from its final value at the
+# hold edge and still fall into the step bench's band by the settling
+# row's limit with the time constant tau, no more than the CMFB's balance
+# reach, less the share that the targets keep
+proc sizer::start_limit {targets spec tau} {
+    set settings [dict get $targets imbalance]
+    if {![string is double -strict $tau] || $tau <= 0} {
+        error "the common mode's time constant '$tau' is not a time above zero"
+    }
+    set time [expr {[spec::limit $spec settling] * 1e-9}]
+    set reach [dict get $targets cmfb balance_reach]
+    expr {[dict get $settings share] * min($reach, [dict get $settings band] * exp($time / $tau))}
+}
+
+# Signed current left over at each output node with both outputs at vcm:
+# what a source gives less what its sink takes beyond the pair's half of
+# the tail, each from the bias voltage that sets it, the sink's controlled
+# fingers at the CMFB's gate there. Positive where the sources give more.
+# Its bound at a corner is the start limit times the CMFB's held
+# transconductance.
+proc sizer::imbalances {kit targets spec results classes nodes cmfb lines} {
+    set vcm [dict get $nodes vcm]
+    dict for {name result} $results {
+        set corner [corner $spec $name]
+        set limit [start_limit $targets $spec [expr {[dict get $result cm_held_tau_ns] * 1e-9}]]
+        dict set results $name start_limit $limit
+        set needed [controlled_needed $kit $classes $nodes $cmfb $result $corner]
+        set given [cmfb::controlled $kit $targets $cmfb $corner $vcm $vcm $vcm \
+            [dict get $result nodes folding] [dict get $lines $name]]
+        dict set results $name imbalance [expr {$needed - $given}]
+        dict set results $name imbalance_bound [expr {$limit * [dict get $result cm_held_gm]}]
+    }
+    return $results
+}
+
+# Refuse an output-node imbalance past its bound at any corner
+proc sizer::check_imbalance {results} {
+    dict for {name result} $results {
+        foreach key {imbalance imbalance_bound} {
+            if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
+                error "the sizing has no output-node $key at $name"
+            }
+        }
+        set value [dict get $result imbalance]
+        set bound [dict get $result imbalance_bound]
+        if {abs($value) > $bound} {
+            error [format "the output nodes are %.2f uA out of balance at %s, the %s high, more than the %.2f uA bound" \
+                [expr {abs($value) * 1e6}] $name [expr {$value > 0 ? "sources" : "sinks"}] [expr {$bound * 1e6}]]
+        }
+    }
+}
+
+# Every bias line at every corner: its voltage from vss and, for a line
+# that biases a current source, the current that it sets there against
+# that source's current in the sizing. A line's spread is the range of
+# that ratio over the corners.
+proc sizer::branch_table {kit spec classes nodes cmfb boosters results} {
+    variable bias_outputs
+    set bias [dict get $nodes bias]
+    set sink [dict get $classes sink]
+    set share [expr {double([dict get $cmfb fixed]) / [dict get $sink fingers]}]
+    set table [dict create]
+    dict for {name result} $results {
+        set corner [corner $spec $name]
+        set real [dict get [bias::voltages $kit [dict remove $bias bypass] $corner] real]
+        set points [dict get $result points]
+        set fixed [dict replace $sink name "fixed sink" fingers [dict get $cmfb fixed] \
+            width [expr {$share * [dict get $sink width]}] vds [dict get $result nodes folding] vsb 0.0]
+        set sets [dict create \
+            vtail [list tail [dict get $points tail current] [dict get $classes tail current]] \
+            vsrc [list source [dict get $points source current] [dict get $classes source current]] \
+            vsink [list "fixed sink" [bias::delivered $kit $bias vsink $fixed $corner] [expr {$share * [dict get $sink current]}]]]
+        foreach booster $booster::names {
+            foreach role {tail fold load} {
+                dict set sets [bias_prefix $booster]_$role [list "$booster $role" \
+                    [dict get $result boosters $booster points $role current] [dict get $boosters $booster $role current]]
+            }
+        }
+        foreach line $bias_outputs {
+            if {![dict exists $real $line]} {
+                error "the bias has no line $line at $name"
+            }
+            dict set table $line voltages $name [dict get $real $line]
+            if {[dict exists $sets $line]} {
+                lassign [dict get $sets $line] biases given sized
+                dict set table $line biases $biases
+                dict set table $line currents $name [list $given $sized]
+            }
+        }
+    }
+    dict for {line row} $table {
+        if {![dict exists $row currents]} {
+            continue
+        }
+        set ratios [lmap {name pair} [dict get $row currents] {expr {[lindex $pair 0] / [lindex $pair 1]}}]
+        set least [tcl::mathfunc::min {*}$ratios]
+        set most [tcl::mathfunc::max {*}$ratios]
+        dict set table $line least $least
+        dict set table $line most $most
+        dict set table $line spread [expr {$most - $least}]
+    }
+    return $table
 }
 
 # Source-gate voltages of vtail and vsrc at a corner, on which the CMFB's
@@ -658,7 +775,7 @@ proc sizer::sizes_text {sizing} {
         set device [dict get $bias $name]
         set text "device [dict get $device device] length [dict get $device length] fingers [dict get $device fingers]"
         if {[dict exists $device feed]} {
-            append text [format " feed %d current %.4g" [dict get $device feed] [dict get $solved pmaster_current]]
+            append text [format " feed %d unit %d current %.4g" [dict get $device feed] [bias::master_unit $bias] [dict get $solved pmaster_current]]
         }
         lappend lines [format "        %-9s {%s}" $name $text]
     }
@@ -864,6 +981,25 @@ proc sizer::report_text {sizing} {
         }
         lappend lines "| $name branch current (uA) | [join $cells { | }] |"
     }
+
+    # current that each line sets against the sizing, and the imbalance
+    lappend lines "" "Each line that biases a current source sets it at every corner against its current in the sizing. The imbalance is the current left at each output node with both outputs at vcm, positive where the sources give more than the sinks take." "" \
+        "| Current set, over the sizing's | [join $corners { | }] | spread |" \
+        "|---|[string repeat ---| [expr {[llength $corners] + 1}]]"
+    dict for {line row} $branches {
+        if {![dict exists $row currents]} {
+            continue
+        }
+        set cells [lmap corner $corners {
+            lassign [dict get $row currents $corner] given sized
+            format %.3f [expr {$given / $sized}]
+        }]
+        lappend lines [format "| %s on the %s | %s | %.1f%% |" $line [dict get $row biases] [join $cells { | }] [expr {[dict get $row spread] * 100}]]
+    }
+    foreach key {imbalance imbalance_bound} label {"output-node imbalance (uA)" "its bound (uA)"} {
+        set cells [lmap corner $corners {format %+.2f [expr {[dict get $results $corner $key] * 1e6}]}]
+        lappend lines "| $label | [join $cells { | }] | |"
+    }
     return "[join $lines \n]\n"
 }
 
@@ -892,12 +1028,32 @@ proc sizer::corners_text {sizing} {
         foreach key {pair_thermal pair_flicker sink_thermal sink_flicker source_thermal source_flicker booster_p booster_n drive total} {
             lappend formatted noise_$key [format %.5g [dict get $result noise $key]]
         }
+        foreach key {imbalance imbalance_bound} {
+            lappend formatted $key [format %.5g [dict get $result $key]]
+        }
+        foreach class {tail source sink pair} {
+            lappend formatted ${class}_current [format %.5g [dict get $points $class current]]
+        }
         set residuals {}
         dict for {line value} [dict get $result lines] {
             lappend residuals $line [list [format %.5g [lindex $value 0]] [format %.5g [lindex $value 1]]]
         }
         lappend lines "    $corner \{" "        corner {[dict get $entry process] [dict get $entry temp] [dict get $entry res] [dict get $entry cap]}" \
             "        main {$formatted}" "        lines {$residuals}"
+
+        # bias_gen's ports and master gates as solved, and its branch currents
+        set solved [bias::voltages [dict get $::targets kit] [dict remove [dict get $nodes bias] bypass] $entry]
+        set real [dict get $solved real]
+        set ports [list ibias [format %.5f [dict get $real ibias]] pgate [format %.5f [dict get $real pmaster]]]
+        foreach line $::sizer::bias_outputs {
+            set key [expr {$line in {refp refn} ? "${line}_node" : $line}]
+            lappend ports $line [format %.5f [dict get $real $key]]
+        }
+        set currents [list pmaster [format %.5g [dict get $solved pmaster_current]]]
+        dict for {name current} [dict get $solved currents] {
+            lappend currents $name [format %.5g $current]
+        }
+        lappend lines "        bias {$ports}" "        branches {$currents}"
         foreach name $booster::names {
             set booster [dict get $result boosters $name]
             set bias {}
@@ -934,6 +1090,27 @@ proc sizer::write_atomic {path text} {
     file rename -force $temporary $path
 }
 
+# Fingers of bias_gen as drawn: the sizes typed by the netlist writer into
+# a folder of their own, and its device lines counted
+proc sizer::drawn_fingers {root sizes_text folder} {
+    file mkdir $folder
+    set path [file join $folder boost_ota.sizes]
+    write_atomic $path $sizes_text
+    exec tclsh [file join $root netlist make.tcl] -sizes $path -out $folder
+    set channel [open [file join $folder bias_gen.spice]]
+    set count 0
+    foreach line [split [read $channel] \n] {
+        if {[string match -nocase {x*} $line]} {
+            incr count
+        }
+    }
+    close $channel
+    if {$count == 0} {
+        error "the netlist writer drew bias_gen without a device"
+    }
+    return $count
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set root [file dirname $sizer_folder]
     set limits [file join $root signoff boost_ota.limits.toml]
@@ -967,6 +1144,11 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     }
     puts [format "sizer: bias_gen draws %.1f uA with its reference, %.3f of the %.1f uA in the tail and sources at %s" \
         [expr {$bias_current * 1e6}] $ratio [expr {$main_current * 1e6}] [dict get $targets design_corner]]
+    if {[catch {sizer::drawn_fingers $root $sizes_text [file join [file dirname $report] drawn]} fingers]} {
+        puts stderr "sizer: refused: $fingers"
+        exit 1
+    }
+    puts "sizer: bias_gen has $fingers fingers as netlist/make.tcl draws it"
     set report_text [sizer::report_text $sizing]
     set corners_text [sizer::corners_text $sizing]
     sizer::write_atomic $sizes $sizes_text

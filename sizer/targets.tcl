@@ -82,6 +82,23 @@ dict set targets lines {
     largest 64
 }
 
+# Output-node imbalance. The output common mode starts from its value at
+# rest and reaches its value with the step held with the CMFB's time
+# constant there. The step bench wants it within band of its final value
+# at the settling row's limit, so it may start band e^(limit / tau) away:
+# in commit 4681604, whose CMFB settled with about 12 ns, 1 mV e^(40/12),
+# about 28 mV, where 24 mV at ss_cold was measured to end 0.94 mV off at
+# 40 ns. The sizer takes each corner's own predicted time constant, and no
+# more than the reach within which it solves the CMFB's balance, because
+# past it the CMFB's sense pairs leave the range that the solve models.
+# Half of that start is kept for what the imbalance does not cause, and
+# the imbalance over the CMFB's transconductance with the step held is
+# taken as the whole of its start.
+dict set targets imbalance {
+    band 1e-3
+    share 0.5
+}
+
 # Branch current of the cascodes against the current of one input device
 dict set targets branch_ratio 1.0
 
@@ -109,7 +126,11 @@ dict set targets switch {
 dict set targets start_current 50e-6
 
 # High-swing cascode bias: the master diode that sinks the reference
-# current and the PMOS master with its feed; the most feed fingers of a
+# current, and the PMOS master with its feed fingers and the stack count of
+# each (a stack of 4 master fingers moves its current about a third as
+# much with its drain voltage as one finger does, and that drain follows
+# vdd, so every NMOS branch fed through the PMOS master drifts less
+# against the PMOS branches over the corners); the most feed fingers of a
 # branch and the stack counts a feed finger may be; how close a replica's
 # current must come to its feed's, and a high-swing cascode replica's,
 # which only holds a drain; the least margin of a high-swing replica's
@@ -122,7 +143,7 @@ dict set targets start_current 50e-6
 dict set targets bias {
     reference 10e-6
     master {nfet_01v8_lvt 1.0 8}
-    pmaster {pfet_01v8_lvt 1.0 2 1}
+    pmaster {pfet_01v8_lvt 1.0 2 4 4}
     feed_limit 6
     feed_units {1}
     replica_tolerance 0.02

@@ -50,6 +50,22 @@ test op-margin-missing {a targets file without the margin, or none, is refused} 
 # Least headroom in both orders
 puts "tests: operating point least headroom"
 
+test op-imbalance-past {an output node 1% past the bound fails, sources high on one and sinks high on the other} -body {
+    list [op::unbalanced {2.02e-6 0.1e-6} 2e-6] [op::unbalanced {0.1e-6 -2.02e-6} 2e-6]
+} -result {{{outp 2.02e-6}} {{outn -2.02e-6}}}
+
+test op-imbalance-inside {both nodes 1% inside the bound pass, either sign} -body {
+    list [op::unbalanced {1.98e-6 -1.98e-6} 2e-6] [op::unbalanced {-1.98e-6 1.98e-6} 2e-6]
+} -result {{} {}}
+
+test op-imbalance-garbled {a garbled bound, a missing node and a garbled value are refused} -body {
+    list [catch {op::unbalanced {1e-6 1e-6} none}] [catch {op::unbalanced {1e-6} 2e-6}] [catch {op::unbalanced {1e-6 x} 2e-6}]
+} -result {1 1 1}
+
+test op-imbalance-read {the held run's currents are read per node, and a run without one is refused} -body {
+    list [op::imbalance "i(vholdp) = 1.5e-06\ni(vholdn) = -2.0e-07"] [catch {op::imbalance "i(vholdp) = 1.5e-06"} message] $message
+} -result {{1.5e-06 -2.0e-07} 1 {the held run printed no current of vholdn}}
+
 test op-least-order {the least of unequal margins is picked in either order, noted groups left out} -body {
     set op_list [list [op_group xdut.xsp0 0.060] [op_group xdut.xkp0 0.055] [op_group xdut.xcmfb.xla0 0.010 diode]]
     list [op::least $op_list] [op::least [lreverse $op_list]]
@@ -139,6 +155,12 @@ test op-note-stack {the inner fingers of a stack are noted, and the outer finger
     list [op_note xdut.xbias.xvtaild1_s1] [op_note xdut.xbias.xvtaild1_s3] [op_note xdut.xbias.xvsinkr0_s2] \
         [op_note xdut.xbias.xvsinkr0_s0]
 } -result {{stack inner finger} {stack inner finger} {stack inner finger} {high-swing replica stack}}
+
+test op-stacked-pmaster-feed {the PMOS master's feed is a stack of its unit, and plain without one} -body {
+    set op_unit [dict create bias_gen [dict create pmaster {device pfet_01v8_lvt length 1.0 fingers 2 feed 2 unit 3 current 1e-6}]]
+    set op_plain [dict create bias_gen [dict create pmaster {device pfet_01v8_lvt length 1.0 fingers 2 feed 2 current 1e-6}]]
+    list [dict get [op::stacked $op_unit] xdut.xbias.xpf] [dict exists [op::stacked $op_plain] xdut.xbias.xpf]
+} -result {{3 3} 0}
 
 test op-note-degeneration {the CMFB's degeneration fingers are noted, and a device like them off vdd is judged} -body {
     list [op_note xdut.xcmfb.xg10_s0] [op_note xdut.xcmfb.xg20_s3] \
@@ -296,7 +318,8 @@ if {[catch {
     lassign [op::devices $root "" [file join $op_scratch design cells.spice]] op_design_devices op_design_cells
     set op_design_sensed [op::sensed $op_design_cells [file join $op_scratch design sensed.spice]]
     set op_corner [dict get [spec::read [file join $root signoff boost_ota.limits.toml]] corners tt]
-    set op_run [op::corner $library $op_design $op_design_devices $op_design_sensed $op_corner [file join $op_scratch tt]]
+    set op_held [op::held [file join $op_scratch design held.spice]]
+    set op_run [op::corner $library $op_design $op_design_devices $op_design_sensed $op_held $op_corner [file join $op_scratch tt]]
 } message]} {
     puts "tests: the tt run of the bench failed: $message"
 }
@@ -315,3 +338,19 @@ test op-run-tt {the tt run judges its devices and reads every figure} -body {
     list [string match xdut.* [lindex $op_least 1]] [expr {[dict get $op_run bias] > 0}] \
         [expr {[dict get $op_run main] > 0}] [expr {[dict get $op_run supply] > 0}]
 } -result {1 1 1 1}
+
+# The held run's imbalance at tt against Kirchhoff's current law on the
+# same run's main groups: what leaves each output node into its holding
+# source is the source's current and the pair's, less both sinks'
+test op-imbalance-kcl {each output node's imbalance at tt equals source plus pair less the sinks, within 5 nA or 5%} -body {
+    set op_groups [dict get $op_run held_groups]
+    set op_checks {}
+    foreach op_node {outp outn} op_drain {xp xn} op_source {zp zn} op_value [dict get $op_run imbalance] {
+        set op_sum [expr {[dict get $op_groups source $op_source] + [dict get $op_groups pair $op_drain] \
+            - [dict get $op_groups fixed $op_drain] - [dict get $op_groups controlled $op_drain]}]
+        puts [format "tests: %s held at vcm at tt, %+.4f uA from its source, %+.4f uA by the groups' currents" \
+            $op_node [expr {$op_value * 1e6}] [expr {$op_sum * 1e6}]]
+        lappend op_checks [expr {abs($op_value - $op_sum) <= max(5e-9, 0.05 * abs($op_sum))}]
+    }
+    return $op_checks
+} -result {1 1}

@@ -301,6 +301,59 @@ test sizer-bias-ratio-committed {the committed bias, summed from its branch curr
     expr {[lindex [sizer::bias_ratio $sizes [dict get $targets bias ratio_limit]] 2] <= 0.13}
 } -result 1
 
+# Output-node imbalance at two corners against a bound of 2 uA: value_a
+# at tt and value_b at ss_cold
+proc sizer_imbalance_results {value_a value_b} {
+    dict create tt [dict create imbalance $value_a imbalance_bound 2e-6] \
+        ss_cold [dict create imbalance $value_b imbalance_bound 2e-6]
+}
+
+test sizer-imbalance-sources-past {sources 1% past the bound at one corner are refused, in either order} -body {
+    set messages {}
+    foreach pair {{2.02e-6 0.5e-6} {0.5e-6 2.02e-6}} {
+        catch {sizer::check_imbalance [sizer_imbalance_results {*}$pair]} message
+        lappend messages $message
+    }
+    set messages
+} -result {{the output nodes are 2.02 uA out of balance at tt, the sources high, more than the 2.00 uA bound} {the output nodes are 2.02 uA out of balance at ss_cold, the sources high, more than the 2.00 uA bound}}
+
+test sizer-imbalance-sinks-past {sinks 1% past the bound are refused as the sinks high} -body {
+    catch {sizer::check_imbalance [sizer_imbalance_results -2.02e-6 0.0]} message
+    set message
+} -result {the output nodes are 2.02 uA out of balance at tt, the sinks high, more than the 2.00 uA bound}
+
+test sizer-imbalance-inside {1% inside the bound either way passes} -body {
+    list [catch {sizer::check_imbalance [sizer_imbalance_results 1.98e-6 -1.98e-6]}] \
+        [catch {sizer::check_imbalance [sizer_imbalance_results -1.98e-6 1.98e-6]}]
+} -result {0 0}
+
+test sizer-imbalance-missing {a corner without its imbalance is refused} -body {
+    catch {sizer::check_imbalance [dict create tt [dict create imbalance_bound 2e-6]]} message
+    set message
+} -result {the sizing has no output-node imbalance at tt}
+
+test sizer-imbalance-garbled {a garbled bound is refused} -body {
+    catch {sizer::check_imbalance [dict create tt [dict create imbalance 1e-6 imbalance_bound 2uA]]} message
+    set message
+} -result {the sizing has no output-node imbalance_bound at tt}
+
+test sizer-start-limit-hand {the start limit is half of 1 mV e^(40 ns / 12 ns) at the locked settling row with a 12 ns time constant} -body {
+    set spec [spec::read [file join $root signoff boost_ota.limits.toml]]
+    format %.2f [expr {[sizer::start_limit $targets $spec 12e-9] * 1e3}]
+} -result 14.02
+
+test sizer-start-limit-reach {a short time constant is held to half of the CMFB's balance reach, and a long one is not} -body {
+    set spec [spec::read [file join $root signoff boost_ota.limits.toml]]
+    set reach [dict get $targets cmfb balance_reach]
+    list [expr {abs([sizer::start_limit $targets $spec 4e-9] - 0.5 * $reach) < 1e-12}] \
+        [expr {[sizer::start_limit $targets $spec 20e-9] < 0.5 * $reach}]
+} -result {1 1}
+
+test sizer-start-limit-garbled {a time constant of zero or a word is refused} -body {
+    set spec [spec::read [file join $root signoff boost_ota.limits.toml]]
+    list [catch {sizer::start_limit $targets $spec 0}] [catch {sizer::start_limit $targets $spec fast}]
+} -result {1 1}
+
 # The line model against closed forms: one line of 1 pF and 10 uS kicked
 # through 10 fF by a 30 mV jump holds 0.3 mV at the edge and
 # 0.3 mV exp(-40 ns / 100 ns) = 0.2011 mV at 40 ns. A second line of

@@ -14,9 +14,9 @@ proc startup_write {name text} {
     return $path
 }
 
-# Sample times of a run, every 10 ns to 8 us
+# Sample times of a run, every 10 ns to 10 us
 proc startup_times {} {
-    lmap index [lsearch -all [lrepeat 801 x] x] {expr {$index * 1e-8}}
+    lmap index [lsearch -all [lrepeat 1001 x] x] {expr {$index * 1e-8}}
 }
 
 # Waveform that rises from 0 V towards final on a 0.5 us time constant
@@ -56,62 +56,134 @@ proc startup_judge {name final values} {
     list [startup::shown $time] [startup::shown $entry] $reason
 }
 
-puts "tests: startup bench timing against the 5 us limit"
+puts "tests: startup bench timing against the 8 us limit"
 
-test startup-settle-before {a node that comes into its band 4.95 us after the ramp passes} -body {
-    startup_judge before 0.6 [startup_wave 0.6 4.95e-6]
-} -result {4.950 5.950 {}}
+test startup-settle-before {a node that comes into its band 7.95 us after the ramp passes} -body {
+    startup_judge before 0.6 [startup_wave 0.6 7.95e-6]
+} -result {7.950 8.950 {}}
 
-test startup-settle-after {a node that comes into its band 5.05 us after the ramp fails as late} -body {
-    startup_judge after 0.6 [startup_wave 0.6 5.05e-6]
-} -result {5.050 6.050 late}
+test startup-settle-after {a node that comes into its band 8.05 us after the ramp fails as late} -body {
+    startup_judge after 0.6 [startup_wave 0.6 8.05e-6]
+} -result {8.050 9.050 late}
 
 test startup-settle-ramp {a node already in its band at the end of the ramp has no time after it} -body {
-    startup_judge ramp 0.6 [startup_polyline {{0 0} {9e-7 0.6} {8e-6 0.6}}]
+    startup_judge ramp 0.6 [startup_polyline {{0 0} {9e-7 0.6} {10e-6 0.6}}]
 } -result {0.000 0.891 {}}
 
-test startup-reenter {a node that leaves its band and comes back 5.44 us after the ramp fails at that time} -body {
-    startup_judge reenter 0.6 [startup_polyline {{0 0} {1e-6 0.3} {2e-6 0.6} {3e-6 0.6} {3.5e-6 0.65} {6e-6 0.65} {6.5e-6 0.6} {8e-6 0.6}}]
-} -result {5.440 6.440 late}
+test startup-reenter {a node that leaves its band and comes back 8.44 us after the ramp fails at that time} -body {
+    startup_judge reenter 0.6 [startup_polyline {{0 0} {1e-6 0.3} {2e-6 0.6} {3e-6 0.6} {3.5e-6 0.65} {9e-6 0.65} {9.5e-6 0.6} {10e-6 0.6}}]
+} -result {8.440 9.440 late}
 
 test startup-outside {a node outside its band at the end of the run has no time and fails} -body {
-    startup_judge outside 0.6 [startup_polyline {{0 0} {2e-6 0.6} {7e-6 0.6} {8e-6 0.61}}]
+    startup_judge outside 0.6 [startup_polyline {{0 0} {2e-6 0.6} {9e-6 0.6} {10e-6 0.61}}]
 } -result {never never outside}
 
 test startup-flat {a node that never leaves 0 V fails} -body {
-    startup_judge flat 0.6 [lrepeat 801 0.0]
+    startup_judge flat 0.6 [lrepeat 1001 0.0]
 } -result {never never flat}
 
 test startup-zero-final {a node whose final value is 0 V fails, although its waveform matches it} -body {
-    startup_judge zero 0.0 [lrepeat 801 0.0]
+    startup_judge zero 0.0 [lrepeat 1001 0.0]
 } -result {never never zero}
 
 test startup-zero-small {a final value of 0.5 mV counts as zero} -body {
-    startup_judge small 0.0005 [lrepeat 801 0.0005]
+    startup_judge small 0.0005 [lrepeat 1001 0.0005]
 } -result {never never zero}
 
 test startup-failure-late {a late node's failure line names the corner, the node, its time and its final value} -body {
-    startup::failure ss_cold {xdut.vsink 0.6 5.05e-6 6.05e-6 late}
-} -result "startup: FAIL ss_cold: xdut.vsink comes within 1% of its final 0.6000 V only 5.050 us after the ramp, later than 5 us"
+    startup::failure ss_cold {xdut.vsink 0.6 8.05e-6 9.05e-6 late}
+} -result "startup: FAIL ss_cold: xdut.vsink comes within 1% of its final 0.6000 V only 8.050 us after the ramp, later than 8 us"
 
 test startup-failure-outside {a node outside its band at the end says so with its final value} -body {
     startup::failure fs_cold {xdut.refp 0.2 {} {} outside}
-} -result "startup: FAIL fs_cold: xdut.refp is not within 1% of its final 0.2000 V at the end of the run, 7 us after the ramp"
+} -result "startup: FAIL fs_cold: xdut.refp is not within 1% of its final 0.2000 V at the end of the run, 9 us after the ramp"
 
 test startup-failure-unknown {a reason that the bench does not know is refused} -body {
     catch {startup::failure tt {xdut.refp 0.2 {} {} odd}} message
     set message
 } -result "no failure is known as 'odd'"
 
-test startup-run-length {the run goes on long enough after the 5 us limit to see a node settle at it} -body {
+test startup-run-length {the run goes on long enough after the 8 us limit to see a node settle at it} -body {
     expr {$::startup::stop - $::startup::ramp - $::startup::limit >= 1e-6}
 } -result 1
 
-test startup-run-short {waveforms that end before 5 us after the ramp are refused} -body {
-    set path [startup_file short_run [dict create time {0 1e-6 5.5e-6} xdut.vsink {0 0.6 0.6}]]
+test startup-run-short {waveforms that end before 8 us after the ramp are refused} -body {
+    set path [startup_file short_run [dict create time {0 1e-6 8.5e-6} xdut.vsink {0 0.6 0.6}]]
     catch {startup::timing [startup::waveforms $path xdut.vsink] [dict create xdut.vsink 0.6]} message
     set message
-} -result "the waveforms end at 5.5 us, which is not past 5 us after the end of the ramp"
+} -result "the waveforms end at 8.5 us, which is not past 8 us after the end of the ramp"
+
+test startup-settles-at-zero {a node that starts, then settles at 0 V against the sizer's 0.6 V, fails as outside} -body {
+    startup_judge fallen 0.6 [startup_polyline {{0 0} {2e-6 0.6} {4e-6 0.6} {5e-6 0.0} {10e-6 0.0}}]
+} -result {never never outside}
+
+test startup-zero-run-before {from the zero state, with no ramp, a node in its band at 7.95 us passes} -body {
+    set values [lmap time [startup_times] {expr {max(0.0, 0.6 - 0.006 * exp(-($time - 7.95e-6) / 5e-7))}}]
+    set path [startup_file zero_before [dict create time [startup_times] xdut.vsink $values]]
+    set record [lindex [startup::timing [startup::waveforms $path xdut.vsink] [dict create xdut.vsink 0.6] 0.0] 0]
+    list [startup::shown [lindex $record 2]] [lindex $record 4]
+} -result {7.950 {}}
+
+test startup-zero-run-after {from the zero state a node in its band only at 8.05 us fails as late} -body {
+    set values [lmap time [startup_times] {expr {max(0.0, 0.6 - 0.006 * exp(-($time - 8.05e-6) / 5e-7))}}]
+    set path [startup_file zero_after [dict create time [startup_times] xdut.vsink $values]]
+    set record [lindex [startup::timing [startup::waveforms $path xdut.vsink] [dict create xdut.vsink 0.6] 0.0] 0]
+    list [startup::shown [lindex $record 2]] [lindex $record 4]
+} -result {8.050 late}
+
+puts "tests: startup bench targets, branch currents and the zero state"
+
+test startup-targets-sizer {a bias_gen port takes the sizer's voltage, a node the sizer does not give its own DC} -body {
+    startup::targets {xdut.vtail 0.70 xdut.vcmfb 0.72 xdut.xbias.pgate 0.84} {vtail 0.69 pgate 0.85}
+} -result {xdut.vtail 0.69 xdut.vcmfb 0.72 xdut.xbias.pgate 0.85}
+
+test startup-starved-below {a branch at 49% of its sized current fails and one at 51% passes} -body {
+    startup::starved {vtail 0.49e-6 vsink 0.51e-6} {vtail 1e-6 vsink 1e-6}
+} -result {{vtail 0.49e-6 1e-6}}
+
+test startup-starved-order {starved branches are found whatever the order of the sizes} -body {
+    list [lmap item [startup::starved {a 0.2e-6 b 2e-6} {b 1e-6 a 1e-6}] {lindex $item 0}] \
+        [lmap item [startup::starved {a 2e-6 b 0.2e-6} {a 1e-6 b 1e-6}] {lindex $item 0}]
+} -result {a b}
+
+test startup-starved-missing {a sized branch that the run holds no current of is refused} -body {
+    catch {startup::starved {vtail 1e-6} {vtail 1e-6 vsrc 1e-6}} message
+    set message
+} -result "the run holds no current of the branch vsrc"
+
+test startup-starved-garbled {a sized current that is not a number is refused} -body {
+    catch {startup::starved {vtail 1e-6} {vtail one}} message
+    set message
+} -result "the sized current of vtail is 'one', not a current above zero"
+
+test startup-branch-currents {drain currents of a branch's counted fingers are summed as magnitudes} -body {
+    set counted [dict create vtail [list {path xdut.xbias.xvtailf0 vector m.xdut.xbias.xvtailf0.msky130_fd_pr__nfet_01v8_lvt} \
+        {path xdut.xbias.xvtailf1 vector m.xdut.xbias.xvtailf1.msky130_fd_pr__nfet_01v8_lvt}]]
+    set output "@m.xdut.xbias.xvtailf0.msky130_fd_pr__nfet_01v8_lvt\[id\] = 1.0e-06\n@m.xdut.xbias.xvtailf1.msky130_fd_pr__nfet_01v8_lvt\[id\] = -0.5e-06"
+    format %.3g [dict get [startup::branch_currents $output $counted] vtail]
+} -result 1.5e-06
+
+test startup-branch-currents-missing {a counted finger that the run printed no current of is refused} -body {
+    set counted [dict create vtail [list {path xdut.xbias.xvtailf0 vector m.xdut.xbias.xvtailf0.msky130_fd_pr__nfet_01v8_lvt}]]
+    catch {startup::branch_currents "nothing" $counted} message
+    set message
+} -result "the run printed no drain current of xdut.xbias.xvtailf0"
+
+test startup-branch-currents-garbled {a drain current that ngspice printed as a word is refused} -body {
+    set counted [dict create vtail [list {path xdut.xbias.xvtailf0 vector m.xdut.xbias.xvtailf0.msky130_fd_pr__nfet_01v8_lvt}]]
+    catch {startup::branch_currents "@m.xdut.xbias.xvtailf0.msky130_fd_pr__nfet_01v8_lvt\[id\] = nan" $counted} message
+    set message
+} -result "the run printed the drain current of m.xdut.xbias.xvtailf0.msky130_fd_pr__nfet_01v8_lvt as 'nan'"
+
+test startup-zero-state {NMOS lines start at 0 V, PMOS lines and the PMOS master's gate at vdd} -body {
+    set sizes {bias_gen {vtail {kind pdiode} vsink {kind nhs} refn {kind pcas}}}
+    startup::zero_state $sizes {xdut.vtail xdut.vsink xdut.refn xdut.vcmfb ibias xdut.xbias.pgate} 1.3
+} -result ".ic v(xdut.vtail)=1.3 v(xdut.vsink)=0 v(xdut.refn)=1.3 v(xdut.vcmfb)=0 v(ibias)=0 v(xdut.xbias.pgate)=1.3"
+
+test startup-zero-state-unknown {a bias node of no branch is refused} -body {
+    catch {startup::zero_state {bias_gen {}} {xdut.odd} 1.3} message
+    set message
+} -result "the bias voltage xdut.odd belongs to no branch of bias_gen"
 
 puts "tests: startup bench slowest node"
 
@@ -269,6 +341,17 @@ test startup-bias-no-instance {a block that places no bias_gen is refused} -body
 test startup-bias-netlist {the committed netlist gives the bias voltages of the block} -body {
     startup::bias_nodes [operating::read_netlist [lindex [op::devices $root] 1]]
 } -result {xdut.vtail xdut.vsink xdut.vsrc xdut.refp xdut.refn xdut.bp_tail xdut.bp_fold xdut.bp_cas xdut.bp_load xdut.bn_tail xdut.bn_fold xdut.bn_cas xdut.bn_load xdut.bc_sink xdut.vcmfb ibias xdut.xbias.pgate}
+
+test startup-counted-same {the counted branches are exactly bias_gen's branches and its PMOS master} -body {
+    set sizes [operating::read_sizes [file join $root design boost_ota.sizes]]
+    set counted [startup::counted $sizes [lindex [op::devices $root] 0]]
+    expr {[lsort [dict keys $counted]] eq [lsort [concat pmaster [dict get $sizes bias_gen order]]]}
+} -result 1
+
+test startup-counted-missing {a branch without a feed finger is refused} -body {
+    catch {startup::counted {bias_gen {order vtail vtail {kind pdiode}}} {{path xdut.xbias.xpf0}}} message
+    set message
+} -result "bias_gen has no finger that carries the current of vtail"
 
 puts "tests: startup bench runs two at a time"
 

@@ -40,8 +40,8 @@ The steps can also be run one at a time.
 | `make tables` | gm/ID, noise and mismatch tables of every device in `build/tables/sky130/` |
 | `make size` | `design/boost_ota.sizes`, `build/sizing/report.md` and `build/sizing/corners.tcl`, written by `sizer/size.tcl` |
 | `make booster` | each booster alone on its cascodes at tt and at its tightest corner, against the sizer (`benches/booster.tcl`) |
-| `make op` | VDS - Vdsat of every device of the block against the 50 mV saturation margin, the supply current and the current of bias_gen against the main current, at every locked corner and at fs_cold (`benches/op.tcl`) |
-| `make startup` | a supply ramp at every locked corner and at fs_cold, two runs at once, with the start-up time of every bias voltage and the end values against the DC solution (`benches/startup.tcl`) |
+| `make op` | VDS - Vdsat of every device of the block against the 50 mV saturation margin, the supply current, the current of bias_gen against the main current, each main device group's current against the sizing, and each output node's current imbalance against the sizer's bound, at every locked corner and at fs_cold (`benches/op.tcl`) |
+| `make startup` | a supply ramp at every locked corner and at fs_cold, and one run from the zero-current state, two runs at once, with the start-up time of every bias voltage against the sizer's voltage, every bias branch's current against its sized current, and the end values against the DC solution (`benches/startup.tcl`) |
 | `make plots` | gm/ID, gain and fT plots of every device in `build/plots/` |
 | `make unit` | the tcltest suite, which ends with the line `N passed, N failed` |
 | `make signoff` | `signoff run signoff/boost_ota.toml` on what was built |
@@ -173,9 +173,11 @@ The plots need gnuplot with the pngcairo or png terminal. `sizer/plots.tcl` stop
 3. The main amplifier's widths follow from the gm/ID targets at the design corner (tt). The pair current is then scaled until the slowest corner meets the f_u target and the noisiest meets the noise target less the boosters' share (20% of its power), because the boosters are sized later. The noise counts the pair, sinks and sources, and each booster's input noise driving the conductance and capacitance of the nodes that it holds. Every device is read at its own VDS and VSB, the folding and cascode source nodes are placed so that the sinks and sources stay saturated at every corner, and vcm is put at the middle of the narrowest output range. Cp is chosen so that beta is 0.5 with the pair's gate and the open reset switch. Every width is rounded up to whole unit fingers (an even count for the pair).
 4. The CMFB is checked over the output range and sized, and the bias is designed for the main amplifier, as described under Bias and CMFB below. From here on, the bias sets the nodes and currents of every corner.
 5. The boosters are sized on the main amplifier's predictions, as described under Boosters below, and the booster part of the bias is designed for them.
-6. The figures are predicted again at every corner with both boosters and the bias in place, and the CMFB stack is checked again over the output range that the amplifier then has. A binding row that misses at any corner, a gain less than 3 dB over its row, a device that leaves saturation, a booster outside its window or its loop margin, or slewing and booster recovery longer than the 5 ns allowance stops the sizer with a message that names the row or booster, the corner and the figure, and no file is written.
+6. The figures are predicted again at every corner with both boosters and the bias in place, and the CMFB stack is checked again over the output range that the amplifier then has. A binding row that misses at any corner, a gain less than 3 dB over its row, a device that leaves saturation, a booster outside its window or its loop margin, slewing and booster recovery longer than the 5 ns allowance, an output node out of balance past its bound, or a bias that draws more than 0.13 of the tail and sources at tt stops the sizer with a message that names the row or booster, the corner and the figure, and no file is written.
 
-`design/boost_ota.sizes` holds the sizes, currents, node voltages and predicted gm and gds of every device class and booster, the switches, Cs, Cp and vcm, and the devices of the CMFB and bias_gen. It is committed, and CI fails when `make size` writes it differently. `build/sizing/report.md` lists the predicted figures at every corner beside their limits, with a table for each booster, and `build/sizing/corners.tcl` holds the biases and predictions of every corner for the booster bench. The effective load of equation 12 includes the cascodes' drains and the hold switch. The DC gain uses each booster's own gain at each corner. The phase margin is read where the loop gain crosses unity, with the boosted output impedance at that frequency (the booster doublet), the folding-node pole and the switch pole. The supply current adds the bias with its reference and the CMFB with the outputs at vcm, each solved at the corner. In the run behind the committed sizes (`make size`, 194 s of CPU), the worst corners predict 78.1 dB of gain (ff_hot), f_u of 96.3 MHz (ss_hot), 67.8 deg of phase margin (ss_cold), 28.2 ns of settling (ss_hot), 11.9 nV/rtHz at 1 MHz (ss_hot) and 1.066 mA from vdd (fs_hot).
+The imbalance at an output node is the current left there with both outputs at vcm: what the PMOS source gives less what the sink takes beyond the pair's share, each from the bias voltage that sets it and the controlled sinks at the CMFB's gate there. Its bound at a corner is the common mode's allowed start at the hold edge times the CMFB's transconductance with the step held. The start may be 1 mV e^(40 ns / tau) with tau the corner's predicted common-mode time constant, no more than the 60 mV within which the sizer solves the CMFB's balance, and half of it is kept for what the imbalance does not cause (`sizer/targets.tcl` gives the reason, with the 24 mV start at ss_cold of commit 4681604 that ended 0.94 mV off at 40 ns with a time constant of about 12 ns). Every predicted time constant of the committed design is 3.8 to 7.9 ns, so every bound is 30 mV times that transconductance.
+
+`design/boost_ota.sizes` holds the sizes, currents, node voltages and predicted gm and gds of every device class and booster, the switches, Cs, Cp and vcm, and the devices of the CMFB and bias_gen. It is committed, and CI fails when `make size` writes it differently. `build/sizing/report.md` lists the predicted figures at every corner beside their limits, with a table for each booster, and `build/sizing/corners.tcl` holds the biases and predictions of every corner for the booster bench. The effective load of equation 12 includes the cascodes' drains and the hold switch. The DC gain uses each booster's own gain at each corner. The phase margin is read where the loop gain crosses unity, with the boosted output impedance at that frequency (the booster doublet), the folding-node pole and the switch pole. The supply current adds the bias with its reference and the CMFB with the outputs at vcm, each solved at the corner. In the run behind the committed sizes (`make size`, 258 s), the worst corners predict 79.7 dB of gain (ff_hot), f_u of 96.1 MHz (ss_hot), 68.8 deg of phase margin (ss_cold), 27.8 ns of settling (ss_hot), 12.79 nV/rtHz at 1 MHz (ff_hot) and 0.968 mA from vdd (fs_hot).
 
 ## Boosters
 
@@ -201,7 +203,7 @@ bias_gen makes the references and biases. The sizer sizes each booster in these 
 
 Because no loop gain acts on the ratio of the booster's currents, the input nodes sit at `ref` only as well as the bias sets those currents. The report gives the input-node shift for 1% more fold, tail and load current at every corner, about 1.2 to 2.1 mV per 1% of fold current. The sizer reads the currents that the bias delivers at each corner, moves the booster's input nodes to where those currents balance, and predicts the main amplifier with its nodes moved as far.
 
-The committed sizing gives booster_p 18.84 uA in each input device and a 7.5 um square Cc (117.0 fF at tt), and booster_n 32.83 uA and a 15.0 um square Cc (459.0 fF). Over the corners the boosters predict 37.8 to 44.0 dB (booster_p) and 37.2 to 43.2 dB (booster_n), w_aux at 3.40 to 4.65 and 1.93 to 2.60 times beta w_u, 7.9 to 9.1 and 9.3 to 14.3 times below the upper edge, local loop crossovers at 2.57 and 1.43 times beta w_u at the least, and 69.6 and 72.4 deg of local loop margin at the least (`make size`).
+The committed sizing gives booster_p 24.93 uA in each input device at the design corner and a 7.5 um square Cc (117.0 fF at tt), and booster_n 34.41 uA and a 15.0 um square Cc (459.0 fF). Over the corners the boosters predict 38.3 to 43.6 dB (booster_p) and 37.9 to 44.2 dB (booster_n), w_aux at 3.58 to 5.47 and 1.98 to 2.68 times beta w_u, 6.17 to 7.64 and 9.06 to 13.16 times below the upper edge, local loop crossovers at 2.71 and 1.46 times beta w_u at the least, and 68.3 and 70.6 deg of local loop margin at the least (`make size`).
 
 ### Booster bench
 
@@ -211,18 +213,18 @@ Each corner runs twice. On the gate voltages that bias_gen gives, the run fails 
 
 | Booster | Corner | DC gain | Predicted | w_aux (MHz) | Predicted | Loop crossover (MHz) | Predicted | Loop margin (deg) | Input common mode, design currents (mV) | Input common mode on the bias (mV) | Predicted |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| booster_p | tt | 125.8 | 125.7 | 233.8 | 233.2 | 183.7 | 174.7 | 72.1 | 0.02 | 2.00 | 2.08 |
-| booster_p | ss_cold | 110.3 | 110.7 | 216.3 | 221.5 | 172.7 | 167.3 | 71.7 | -0.04 | 2.54 | 2.87 |
-| booster_n | tt | 116.1 | 115.6 | 123.1 | 126.8 | 95.2 | 93.8 | 74.0 | -0.07 | 0.90 | 1.02 |
-| booster_n | ss_cold | 139.7 | 142.1 | 119.8 | 126.0 | 90.3 | 92.8 | 75.0 | 0.04 | 14.82 | 15.50 |
+| booster_p | tt | 130.8 | 131.1 | 263.7 | 264.7 | 207.7 | 196.7 | 69.7 | -0.03 | 2.64 | 2.66 |
+| booster_p | ss_cold | 94.3 | 100.3 | 241.6 | 247.4 | 195.3 | 186.9 | 70.7 | -0.06 | 13.20 | 13.85 |
+| booster_n | tt | 128.1 | 127.4 | 129.3 | 133.9 | 100.5 | 99.1 | 72.8 | -0.03 | 0.96 | 1.07 |
+| booster_n | ss_cold | 157.5 | 160.3 | 129.2 | 137.0 | 97.8 | 100.7 | 73.4 | -0.01 | 17.20 | 17.95 |
 
-The sizer's figures include 5 fF of wiring on each booster node, which the schematic bench does not have, so its predicted crossovers read a few percent low. Over all eight corners the sizer puts the input nodes up to 5.1 mV (booster_p, fs_cold) and 15.5 mV (booster_n, ss_cold) from their references, where the bias's current ratios differ most from the design.
+The sizer's figures include 5 fF of wiring on each booster node, which the schematic bench does not have, so its predicted crossovers read a few percent low. Over all eight corners the sizer puts the input nodes up to 16.6 mV (booster_p, fs_cold) and 17.95 mV (booster_n, ss_cold) from their references, where the bias's current ratios differ most from the design. The stacked replicas of the bias move these shifts about three times further than the plain replicas of commit 4681604 did, and the bench's 1 mV on the bias is then about 5% of the shift: with the PMOS master fed by a single finger booster_n missed it at ss_cold (24.44 mV predicted, 23.43 mV run, 1.00 mV apart as printed, in the CI run of commit 8c06fc9), and with the feed drawn as stacks of four fingers it keeps 0.25 mV.
 
-The figures above are from `make booster` on the committed sizes. The bench's main devices come from `netlist/main_devices.spice`, which `netlist/make.tcl` types from the sizes file as one cell for each class.
+The figures above are from `make booster` on the committed sizes (`tclsh benches/booster.tcl`, 4 s). The bench's main devices come from `netlist/main_devices.spice`, which `netlist/make.tcl` types from the sizes file as one cell for each class.
 
 ## Bias and CMFB
 
-`bias_gen` makes every bias of the block from the 10 uA reference that is sunk at the `ibias` pin. An NMOS master diode (8 fingers, L = 1 um) takes the reference, and a PMOS master diode is fed from it. Every branch is fed by a mirror of one master, an NMOS mirror for a branch of PMOS devices and a PMOS mirror for a branch of NMOS devices, so the bias has no self-biased loop and needs no start-up path.
+`bias_gen` makes every bias of the block from the 10 uA reference that is sunk at the `ibias` pin. An NMOS master diode (8 fingers, L = 1 um) takes the reference, and a PMOS master diode (2 fingers) is fed from it by four stacks of four master fingers. A single feed finger's drain follows vdd, and its current then moved by 16% over the locked corners against 6.5% for the stacks, which every NMOS branch fed through the PMOS master carried against the PMOS branches. Every branch is fed by a mirror of one master, an NMOS mirror for a branch of PMOS devices and a PMOS mirror for a branch of NMOS devices, so the bias has no self-biased loop and needs no start-up path.
 
 | Output | Kind | Sets |
 |---|---|---|
@@ -231,7 +233,7 @@ The figures above are from `make booster` on the committed sizes. The bench's ma
 | refn, vsrc | the same on the PMOS sources | booster_n's reference (vdd minus the drop) and the source gates |
 | bp_cas, bp_fold, bn_cas, bn_fold | the same on each booster's folds | each booster's cascode and fold gates |
 
-A cascode-gate branch has a follower whose gate is on the current source's gate, so its source sits one follower VGS from the rail. The follower's size is chosen so that this node keeps the current source's vdsat and 50 mV at every process and temperature, which makes the node track vdsat. A diode-connected cascode replica on that node gives the cascode gate. The high-swing branch is a replica of the current source held at that node by a cascode replica on that gate, and its gate is the bias of the current source. For the main sinks and sources the node is itself the booster's reference. Each replica is at least one unit finger at the density of the device that it biases, so the bias draws 0.206 mA with its reference at tt, 0.56 times the 0.371 mA of the main branches, not the tenth that the plan names (`make size`). The report `build/sizing/report.md` lists every bias voltage and branch current at every corner.
+A cascode-gate branch has a follower whose gate is on the current source's gate, so its source sits one follower VGS from the rail. The follower's size is chosen so that this node keeps the current source's vdsat and 50 mV at every process and temperature, which makes the node track vdsat. A diode-connected cascode replica on that node gives the cascode gate. The high-swing branch is a replica of the current source held at that node by a cascode replica on that gate, and its gate is the bias of the current source. For the main sinks and sources the node is itself the booster's reference. Each replica is drawn as plain fingers and stacks of unit fingers in series (L = 1 um for the diodes and high-swing replicas), read from the stack tables of `characterise/stacks.tcl`, and matched to whole feed fingers at the density of the device that it biases at the design corner. The bias draws 42.0 uA with its reference at tt, 0.114 of the 367.3 uA in the tail and both sources, and the sizer refuses a sizing above 0.13 (`make size`). bias_gen has 443 fingers as `netlist/make.tcl` draws it, against 295 in commit 4681604. The report `build/sizing/report.md` lists every bias voltage and branch current at every corner, the current that each line sets in its device against the sizing, and the imbalance at each output node.
 
 The CMFB senses `outp`, `outn` and `vcm` with three matched nfet_03v3_nvt followers (5 fingers of 5 um, L = 0.905 um, 22.6 um2 of gate each), whose sinks are mirrors of the bias master. Two native pairs compare each output's follower with vcm's follower on PMOS diode loads A and B. An NMOS diode at the sinks' density drives four of the nine sink fingers on each side (`vcmfb`). It carries a standing current from the bias master, plus the current of A mirrored in and less the current of B mirrored and returned by an NMOS mirror. The pairs' tails and loads are 24 fingers, so that the pairs leave weak inversion far enough to sense the common mode while each output carries 0.2 V of the step, and the loads still keep the pairs' headroom where the natives shift least. Because A and B are mirrored alike and the standing current sets the balance, the mirror gain sets only the loop gain. The sizer predicts the common-mode loop near 76.8 MHz at tt, and the cmloop bench finds 43.3 MHz (`doc/boost_ota.rst`).
 
@@ -308,53 +310,58 @@ The bench `cmloop` (`tclsh benches/cmloop.tcl`) opens the three common-mode loop
 
 ## Operating points and start-up
 
-`make op` solves the same hold-phase deck at every locked corner of `signoff/boost_ota.limits.toml` and at fs_cold of `signoff/boost_ota.toml`, and prints VDS - Vdsat of every device, one line for each group of identical devices on the same nets. It fails when a device that the sizer places in saturation keeps less than the sizer's `saturation_margin` (50 mV, read from `sizer/targets.tcl`) at any corner, and it names the corner, the device and its VDS - Vdsat. It also prints the supply current beside the sizer's prediction, and the output common mode.
+`make op` solves the same hold-phase deck at every locked corner of `signoff/boost_ota.limits.toml` and at fs_cold of `signoff/boost_ota.toml`, and prints VDS - Vdsat of every device, one line for each group of identical devices on the same nets. It fails when a device that the sizer places in saturation keeps less than the sizer's `saturation_margin` (50 mV, read from `sizer/targets.tcl`) at any corner, and it names the corner, the device and its VDS - Vdsat. It also prints the supply current beside the sizer's prediction, and the output common mode. Like `make booster` and `make startup`, it re-runs the sizer only when the sizer, the limits or the tables changed, and the netlist writer only when the sizes changed.
 
-The devices below are printed with a note and not judged, because the sizer does not place them in saturation. Each is found by its instance name and nets together with its entry in the sizes file, so a main device with a similar name is still judged.
+The devices below are printed with a note and not judged, because the sizer does not place them in saturation. Each is found by its instance name and nets together with its entry in the sizes file, so a main device with a similar name is still judged. A stack is judged by its outer finger, whose drain is the stack's drain.
 
 | Note | Devices |
 |---|---|
 | diode | every device with its drain on its gate, which the sizer reads at VDS = VGS, the outer finger of a stacked diode included |
 | high-swing cascode | the cascode replica of a high-swing bias branch, which the sizer solves in whatever region it falls |
-| stack inner finger | fingers S1, S2 and so on of stack j of a stacked class (`X<TAG><j>_S<i>`), whose drain is the node `<tag><j>_<i-1>` of the finger above. The outer finger S0 is judged. |
+| high-swing replica stack | the outer finger of a stacked high-swing replica, which the sizer reads from its own table at the node |
+| stack inner finger | fingers S1, S2 and so on of stack j of a stacked class (`X<TAG><j>_S<i>`), the PMOS master's feed included, whose drain is the node `<tag><j>_<i-1>` of the finger above. The outer finger S0 is judged. |
+| degeneration, in triode | the CMFB's fingers in series between a sense pair's sources, gate on vdd |
 | bypass capacitor | `XCAP<LINE><i>` in bias_gen, for a line that the sizes list under `bypass`, with its gate on the line and its drain, source and body on the line's rail |
 
-The bench also measures the current of bias_gen. Its own copy of the cells puts a 0 V source between vdd and the vdd port of bias_gen, and the 10 uA reference that the bench sinks at ibias is added to the current of that source. The main current is the drain current of the tail and of both PMOS sources in the operating point. Each corner prints both currents and their ratio, which is reported and not judged. A run that prints no bias current, or a garbled one, stops the bench with exit status 2.
+The bench also measures the current of bias_gen. Its own copy of the cells puts a 0 V source between vdd and the vdd port of bias_gen, and the 10 uA reference that the bench sinks at ibias is added to the current of that source. The main current is the drain current of the tail and of both PMOS sources in the operating point. Each corner prints both currents and their ratio, which is reported here and gated by the sizer at the design corner. A run that prints no bias current, or a garbled one, stops the bench with exit status 2.
 
-| Corner | Least VDS - Vdsat (mV) | Device | Supply (mA) | Predicted (mA) | Output common mode (V) | Bias (uA) | Main (uA) | Ratio |
-|---|---|---|---|---|---|---|---|---|
-| tt | 66.6 | controlled sink | 0.978 | 0.977 | 0.645 | 206.5 | 370.7 | 0.557 |
-| ss_cold | 64.7 | controlled sink | 0.826 | 0.827 | 0.656 | 179.8 | 317.9 | 0.566 |
-| ss_hot | 57.3 | controlled sink | 0.939 | 0.939 | 0.651 | 199.4 | 358.0 | 0.557 |
-| ff_hot | 61.5 | controlled sink | 1.039 | 1.039 | 0.638 | 214.8 | 387.5 | 0.554 |
-| ff_cold | 76.2 | fixed sink | 1.018 | 1.017 | 0.642 | 214.2 | 384.7 | 0.557 |
-| sf_cold | 62.8 | controlled sink | 0.830 | 0.831 | 0.651 | 179.8 | 314.4 | 0.572 |
-| fs_hot | 55.9 | bn_fold replica in bias_gen | 1.113 | 1.114 | 0.629 | 227.9 | 411.6 | 0.554 |
-| fs_cold | 60.4 | PMOS source | 0.924 | 0.924 | 0.653 | 197.5 | 356.9 | 0.553 |
+Each corner then prints the current of every main device group (the tail, each side's pair, source and sinks, and the CMFB's controlled sinks) beside the sizer's, and runs the deck a second time with both outputs held at vcm by 0 V sources. The current into each source is that output node's imbalance: what the PMOS source gives less what the sink takes beyond the pair's share, positive where the sources give more. The bench fails when either node is out of balance by more than the sizer's bound at that corner, and stops with exit status 2 when the sizer's corner file lacks an imbalance or a bound. `op-imbalance-kcl` in `tests/op_bench.test` checks at tt that each held source's current equals the source, pair and sink currents of the same run by Kirchhoff's current law.
 
-The figures are from `make -o size -o netlist op` on the committed sizes and netlists, whose bias_gen has plain replicas and no bypass capacitors, and every device placed in saturation keeps the margin. Under `taskset -c 6,7` the stage took 46 s on two cores.
+| Corner | Least VDS - Vdsat (mV) | Device | Supply (mA) | Predicted (mA) | Output common mode (V) | Bias (uA) | Main (uA) | Ratio | Imbalance (uA) | Sizer's (uA) | Bound (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 71.5 | booster_p fold | 0.842 | 0.842 | 0.631 | 42.01 | 366.9 | 0.1145 | +0.42 | +0.69 | 10.71 |
+| ss_cold | 63.2 | booster_p fold | 0.711 | 0.724 | 0.644 | 38.68 | 328.2 | 0.1178 | +5.44 | +5.56 | 8.99 |
+| ss_hot | 57.4 | fixed sink | 0.807 | 0.809 | 0.621 | 41.84 | 352.2 | 0.1188 | -2.59 | -2.74 | 6.89 |
+| ff_hot | 54.1 | fixed sink | 0.910 | 0.903 | 0.612 | 43.76 | 378.1 | 0.1158 | -5.32 | -4.70 | 7.30 |
+| ff_cold | 77.1 | booster_p fold | 0.889 | 0.885 | 0.640 | 42.07 | 391.5 | 0.1075 | +7.29 | +7.79 | 14.59 |
+| sf_cold | 62.1 | booster_p fold | 0.719 | 0.732 | 0.638 | 38.77 | 326.8 | 0.1186 | +3.16 | +3.34 | 8.62 |
+| fs_hot | 57.5 | controlled sink | 0.983 | 0.968 | 0.612 | 44.90 | 398.0 | 0.1128 | -8.03 | -6.56 | 11.31 |
+| fs_cold | 65.4 | PMOS source | 0.794 | 0.799 | 0.648 | 40.64 | 360.0 | 0.1129 | +9.15 | +9.13 | 11.14 |
 
-The supply here is all that the bench draws from vdd, the 10 uA reference included, as the sizer counts it. With both outputs at rest, their common mode sits from 11 mV below to 16 mV above vcm (0.640 V) over the corners, against the 10 mV of the CMFB error row, which is measured over the differential output range and stays pending until the CMFB bench is built.
+The figures are from `tclsh benches/op.tcl` on the committed sizes and netlists, and every device placed in saturation keeps the margin. Both outputs of a corner are out of balance alike, because the circuit is symmetric. The sizer's imbalance is within 1.5 uA of the run at every corner, closest at the cold corners, and the largest, 9.15 uA at fs_cold, is 82% of its bound.
 
-`make startup` ramps vdd from 0 in 1 us, with the reference applied throughout, at every locked corner of `signoff/boost_ota.limits.toml` and at fs_cold of `signoff/boost_ota.toml`. The same deck is first solved at DC with vdd at full supply, and that solution is the final value of every node. The corners run two at a time, each in its own folder under `build/startup/` with one ngspice thread, and the results are printed in the order of the corners.
+The supply here is all that the bench draws from vdd, the 10 uA reference included, as the sizer counts it. With both outputs at rest their common mode sits from 18 mV below to 18 mV above vcm (0.630 V) over the corners, against the 10 mV of the CMFB error row, which is measured over the differential output range and stays pending until the CMFB bench is built.
 
-Every bias voltage is timed from the end of the ramp to the last time that it comes within 1% of its final value. The bias voltages are every output of bias_gen, vcmfb, the master gate ibias and the PMOS master's gate (`xdut.xbias.pgate`), and the bench finds them in the netlist. A bias voltage fails when it settles more than 5 us after the ramp or is outside its band at the end of the 8 us run. It also fails when its final value or its whole waveform stays under 1 mV, because a bias that rests without current would otherwise pass at 0 V. The bench also fails unless 27 nodes (the outputs and inputs, the folding, cascode and booster nodes and every bias output) end within 1% of the DC solution at 8 us. A run that ngspice cannot finish, or one that prints or writes no value, stops the bench with exit status 2.
+`make startup` ramps vdd from 0 in 1 us, with the reference applied throughout, at every locked corner of `signoff/boost_ota.limits.toml` and at fs_cold of `signoff/boost_ota.toml`, for 10 us. The same deck is first solved at DC with vdd at full supply, and that solution is the final value of every node that the sizer does not solve. One more run starts at ss_cold, the slowest corner to start, from the zero-current state at full supply: every NMOS bias line and the master's gate at 0 V and every PMOS line and the PMOS master's gate at vdd, by an .ic line and uic (`benches/startup_zero.spice`). The runs go two at a time, each in its own folder under `build/startup/` with one ngspice thread, and the results are printed in the order of the corners.
 
-The bench ends with the slowest bias voltage of each corner, ranked by the time from the start of the ramp, so that nodes already settled when the ramp ends are still told apart. On the committed design every corner passes, and every bias voltage is within 1% of its final value before the ramp ends, so every time after the ramp is 0 (`make startup`).
+Every bias voltage is timed from the end of the ramp (from 0 in the zero-state run) to the last time that it comes within 1% of its target. The bias voltages are every output of bias_gen, vcmfb, the master gate ibias and the PMOS master's gate (`xdut.xbias.pgate`), and the bench finds them in the netlist. Their targets are the voltages that the sizer solved at that corner, because a bias that rests at zero current would settle at once on its own operating point; vcmfb, which the sizer does not solve, is held to the deck's DC value. A bias voltage fails when it settles more than 8 us after the ramp or is outside its band at the end of the run. It also fails when its target or its whole waveform stays under 1 mV. At the end of each run every bias branch must carry at least half of its sized current, read from the fingers that carry it (the feed of a diode or high-swing branch, the sink of a cascode-gate branch, the PMOS master's feed, each the outer finger of a stack). The bench also fails unless 27 nodes (the outputs and inputs, the folding, cascode and booster nodes and every bias output) end within 1% of the DC solution at 10 us. A run that ngspice cannot finish, or one that prints or writes no value, stops the bench with exit status 2.
 
-| Corner | Slowest bias voltage | After the ramp (us) | From the start of the ramp (us) | Final value (V) |
+The bench ends with the slowest bias voltage of each run, ranked by the time from the start of the ramp, so that nodes already settled when the ramp ends are still told apart. On the committed design every run passes, and every branch ends within 0.01 uA of its sized current (`tclsh benches/startup.tcl`).
+
+| Run | Slowest bias voltage | After the ramp (us) | From the start (us) | Target (V) |
 |---|---|---|---|---|
-| tt | bn_cas | 0 | 0.996 | 0.792 |
-| ss_cold | bn_cas | 0 | 0.998 | 0.505 |
-| ss_hot | bn_cas | 0 | 0.996 | 0.684 |
-| ff_hot | bn_cas | 0 | 0.995 | 0.864 |
-| ff_cold | bn_cas | 0 | 0.995 | 0.888 |
-| sf_cold | bn_cas | 0 | 0.998 | 0.459 |
-| fs_hot | bn_cas | 0 | 0.994 | 1.096 |
-| fs_cold | bn_cas | 0 | 0.996 | 0.744 |
+| tt | refp | 0.280 | 1.280 | 0.2326 |
+| ss_cold | bc_sink | 0.501 | 1.501 | 0.5477 |
+| ss_hot | bc_sink | 0.344 | 1.344 | 0.4693 |
+| ff_hot | refp | 0.191 | 1.191 | 0.2611 |
+| ff_cold | refp | 0.233 | 1.233 | 0.2044 |
+| sf_cold | bc_sink | 0.480 | 1.480 | 0.4949 |
+| fs_hot | refp | 0.191 | 1.191 | 0.2700 |
+| fs_cold | bc_sink | 0.317 | 1.317 | 0.5597 |
+| zero state, ss_cold | refp | 2.314 | 2.314 | 0.1932 |
 
-The stage took 84 s on two cores of an otherwise idle machine (`make startup` under `taskset -c 4,5`).
+The stage prints its time as `stage startup` in the CI log, on two cores.
 
 ## Tests
 
-The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux, `tests/loop_bench.test` checks the crossing search in both sweep directions, the phase margin either side of 55 deg and the reading of the AC results, and compares the loop bench at tt with the servo run and beta with the capacitances of the operating point, `tests/step_bench.test` checks the settling measure on synthetic steps that leave the band 1 ns either side of 40 ns, settle 0.5 mV off the ideal value or keep their common mode 0.9 and 1.1 mV away, picks the slower of unequal steps in either order, and compares the static error at tt with 1/(beta A) of the loop bench, `tests/cmloop_bench.test` checks margins of 44 and 46 deg, the worst loop in either order and the opening of the loops in the netlist, `tests/noise_bench.test` checks the reading of the raw spectra, the grouping by class and the noise gain, and compares the pair's thermal part at tt with 4kT gamma / gm and the noise gain with 1/beta, and `tests/sizer_bench.test` checks the sizer bench's worst-class pick, its limit, its class finding and its reading of ngspice, and compares the NMOS cascodes' gm, gds and vdsat from the bench with the tables at the same operating point. `tests/startup_bench.test` times synthetic waveforms, written to `build/tests/startup/`, that come within 1% of their final value 4.95 and 5.05 us after the ramp, leave the band and come back 5.44 us after it, end outside it, never leave 0 V or end at 0 V, and it picks the slowest of unequal nodes in either order, refuses a missing, garbled or backward waveform file and one that lacks a bias voltage, checks the end values 0.9% and 1.1% from DC, finds the bias voltages in the netlist and runs two small decks at once. `tests/op_bench.test` checks the op bench's margin 1 mV either side of 50 mV, its least pick in either order, its refusal of a missing or garbled bias current and its notes on a hand-typed bias_gen with stacked replicas and bypass capacitors, which `netlist/make.tcl` must type alike, against judged devices of similar names, and it compares the bias ratio at tt with a hand sum of the bias currents in the sizes file. `tests/sizer.test` also checks the CMFB's sink floor 10 mV either side of 0.15 V. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
+The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux, `tests/loop_bench.test` checks the crossing search in both sweep directions, the phase margin either side of 55 deg and the reading of the AC results, and compares the loop bench at tt with the servo run and beta with the capacitances of the operating point, `tests/step_bench.test` checks the settling measure on synthetic steps that leave the band 1 ns either side of 40 ns, settle 0.5 mV off the ideal value or keep their common mode 0.9 and 1.1 mV away, picks the slower of unequal steps in either order, and compares the static error at tt with 1/(beta A) of the loop bench, `tests/cmloop_bench.test` checks margins of 44 and 46 deg, the worst loop in either order and the opening of the loops in the netlist, `tests/noise_bench.test` checks the reading of the raw spectra, the grouping by class and the noise gain, and compares the pair's thermal part at tt with 4kT gamma / gm and the noise gain with 1/beta, and `tests/sizer_bench.test` checks the sizer bench's worst-class pick, its limit, its class finding and its reading of ngspice, and compares the NMOS cascodes' gm, gds and vdsat from the bench with the tables at the same operating point. `tests/startup_bench.test` times synthetic waveforms, written to `build/tests/startup/`, that come within 1% of their target 7.95 and 8.05 us after the ramp (and after 0 us from the zero-current state), leave the band and come back 8.44 us after it, end outside it, never leave 0 V, end at 0 V or settle at 0 V against a sizer's target of 0.6 V, checks branch currents at 49% and 51% of their sized value in either order, a branch missing or garbled, the sum of a branch's counted fingers and the zero-current initial conditions, and it picks the slowest of unequal nodes in either order, refuses a missing, garbled or backward waveform file and one that lacks a bias voltage, checks the end values 0.9% and 1.1% from DC, finds the bias voltages in the netlist and runs two small decks at once. `tests/op_bench.test` checks the op bench's margin 1 mV either side of 50 mV, an output-node imbalance 1% either side of its bound with the sources high at one node and the sinks high at the other, a garbled bound or imbalance, the PMOS master's stacked feed, its least pick in either order, its refusal of a missing or garbled bias current and its notes on a hand-typed bias_gen with stacked replicas and bypass capacitors, which `netlist/make.tcl` must type alike, against judged devices of similar names, and it compares the bias ratio at tt with a hand sum of the bias currents in the sizes file and each held output's current at tt with the sum of the source, pair and sink currents of the same run. `tests/sizer.test` also checks the CMFB's sink floor 10 mV either side of 0.15 V, the output-node imbalance 1% either side of its bound with the sources or the sinks high at either of two corners, a missing or garbled imbalance, and the common mode's start limit against 1 mV e^(40/12) / 2 = 14.02 mV by hand, held to half the CMFB's balance reach at a short time constant. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
