@@ -16,13 +16,14 @@ namespace eval op {
     variable sensed_net bias_vdd
     variable bench [file join [file dirname [file normalize [info script]]] sizer.spice]
 
-    # Main device groups as model, drain nets and gate nets
+    # Main device groups as a class of operating::classes and, where
+    # narrower, the gate nets that pick the group out of it
     variable groups {
-        tail       {pfet_01v8_lvt tail vtail}
-        pair       {pfet_01v8_lvt {xp xn} {inp inn}}
-        source     {pfet_01v8_lvt {zp zn} vsrc}
-        fixed      {nfet_01v8_lvt {xp xn} vsink}
-        controlled {nfet_01v8_lvt {xp xn} vcmfb}
+        tail       {tail}
+        pair       {pair}
+        source     {source}
+        fixed      {sink vsink}
+        controlled {sink vcmfb}
     }
 }
 
@@ -320,54 +321,50 @@ proc op::bias_supply {output} {
     return $value
 }
 
-# Drain currents of the main tail and of both PMOS sources, in A, as
-# {tail sources}. A stacked device counts once, by its outer finger,
-# which alone has its drain on the class's drain net.
-proc op::main_current {devices values} {
-    set sums [dict create tail 0.0 zp 0.0 zn 0.0]
-    set counts [dict create tail 0 zp 0 zn 0]
-    foreach class {tail source} {
-        set rule [dict get $operating::classes $class]
+# Drain currents of one main group, in A, as drain net -> current: the
+# devices of a class of operating::classes, narrowed to some of its gates
+# where gates are given. A stacked device counts once, by its outer
+# finger, which alone has its drain on the class's drain net. Every drain
+# net must hold a device of the group.
+proc op::drain_currents {devices values group class {gates {}}} {
+    set rule [dict get $operating::classes $class]
+    if {$gates eq ""} {
+        set gates [dict get $rule gate]
+    }
+    set sums [dict create]
+    foreach drain [dict get $rule drain] {
+        dict set sums $drain 0.0
+        set count 0
         foreach device $devices {
-            if {[dict get $device model] eq [dict get $rule model] && [dict get $device drain] in [dict get $rule drain]
-                    && [dict get $device gate] in [dict get $rule gate]} {
-                set drain [dict get $device drain]
+            if {[dict get $device model] eq [dict get $rule model] && [dict get $device drain] eq $drain
+                    && [dict get $device gate] in $gates} {
                 dict set sums $drain [expr {[dict get $sums $drain] + abs([dict get $values [dict get $device path] id])}]
-                dict incr counts $drain
+                incr count
             }
         }
-    }
-    dict for {drain count} $counts {
         if {$count == 0} {
-            error "the block has no main [expr {$drain eq "tail" ? "tail" : "source"}] with its drain on $drain"
+            error "the block has no main $group with its drain on $drain"
         }
     }
-    list [dict get $sums tail] [expr {[dict get $sums zp] + [dict get $sums zn]}]
+    return $sums
+}
+
+# Drain currents of the main tail and of both PMOS sources, in A, as
+# {tail sources}
+proc op::main_current {devices values} {
+    set tail [drain_currents $devices $values tail tail]
+    set sources [drain_currents $devices $values source source]
+    list [dict get $tail tail] [expr {[dict get $sources zp] + [dict get $sources zn]}]
 }
 
 # Currents of the main device groups in A: the tail, and each side's
 # pair, source, sinks on vsink and sinks on vcmfb, as group -> drain net
-# -> current. A stacked device counts by its outer finger, which alone has
-# its drain on the group's drain net.
+# -> current
 proc op::groups {devices values} {
     variable groups
     set currents [dict create]
     dict for {group rule} $groups {
-        lassign $rule model drains gates
-        foreach drain $drains {
-            dict set currents $group $drain 0.0
-        }
-        set found 0
-        foreach device $devices {
-            if {[dict get $device model] eq $model && [dict get $device drain] in $drains && [dict get $device gate] in $gates} {
-                set drain [dict get $device drain]
-                dict set currents $group $drain [expr {[dict get $currents $group $drain] + abs([dict get $values [dict get $device path] id])}]
-                incr found
-            }
-        }
-        if {$found == 0} {
-            error "the block has no device of the main group $group"
-        }
+        dict set currents $group [drain_currents $devices $values $group {*}$rule]
     }
     return $currents
 }

@@ -19,6 +19,16 @@ set noise_columns {vgs vds id gm gds gmb thermal flicker}
 # reaches its own vdsat.
 set stack_columns {vgs vds id gm gds cgg cgd cdd vdsat}
 
+# Refuse a device or corner that the tables do not sweep
+proc check_device_corner {device corner} {
+    if {![dict exists $::devices $device]} {
+        error "unknown device $device; the devices are [join [dict keys $::devices] {, }]"
+    }
+    if {$corner ni $::corners} {
+        error "unknown corner $corner; the corners are [join $::corners {, }]"
+    }
+}
+
 # Where the tables of one device and corner live
 proc table_folder {device corner} {
     file join $::table_root $::kit $device $corner

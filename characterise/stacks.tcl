@@ -254,12 +254,7 @@ proc stack_table {folder device corner temperature index length count vsb} {
 # One device and corner: the deck of every stack, then its tables
 proc characterise_stacks {device corner} {
     global devices temperatures root
-    if {![dict exists $devices $device]} {
-        error "unknown device $device; the devices are [join [dict keys $devices] {, }]"
-    }
-    if {$corner ni $::corners} {
-        error "unknown corner $corner; the corners are [join $::corners {, }]"
-    }
+    check_device_corner $device $corner
     stack_list $device
     set folder [file join $root build tables run stacks_${device}_$corner]
     set target [stack_folder $device $corner]

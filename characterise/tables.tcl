@@ -246,12 +246,7 @@ proc noise_table {noise dc device corner temperature length vsb points} {
 # One device and corner: DC deck, noise decks, tables
 proc characterise {device corner} {
     global devices temperatures root
-    if {![dict exists $devices $device]} {
-        error "unknown device $device; the devices are [join [dict keys $devices] {, }]"
-    }
-    if {$corner ni $::corners} {
-        error "unknown corner $corner; the corners are [join $::corners {, }]"
-    }
+    check_device_corner $device $corner
     set folder [file join $root build tables run ${device}_$corner]
     set target [table_folder $device $corner]
     file delete -force $folder $target

@@ -423,7 +423,7 @@ proc sizer::run {limits_path {config_path ""}} {
     }
     set cmfb [cmfb::trim $kit $targets $cmfb $spec $needs $lines]
     set results [common_mode $kit $targets $spec $results $classes $nodes $cmfb $lines]
-    set results [imbalances $kit $targets $spec $results $classes $nodes $cmfb $lines]
+    set results [imbalances $kit $targets $spec $results $nodes $cmfb $lines]
     puts [format "sizer: output nodes out of balance by %s; each bound is the common mode's allowed start times the CMFB's transconductance with the step held" \
         [join [lmap {name result} $results {format "%+.2f uA (bound %.2f, start %.1f mV) at %s" [expr {[dict get $result imbalance] * 1e6}] \
             [expr {[dict get $result imbalance_bound] * 1e6}] [expr {[dict get $result start_limit] * 1e3}] $name}] ", "]]
@@ -480,16 +480,17 @@ proc sizer::start_limit {targets spec tau} {
 # Signed current left over at each output node with both outputs at vcm:
 # what a source gives less what its sink takes beyond the pair's half of
 # the tail, each from the bias voltage that sets it, the sink's controlled
-# fingers at the CMFB's gate there. Positive where the sources give more.
+# fingers at the CMFB's gate there. The controlled fingers' need is the
+# one that common_mode solved the balance for. Positive where the sources give more.
 # Its bound at a corner is the start limit times the CMFB's held
 # transconductance.
-proc sizer::imbalances {kit targets spec results classes nodes cmfb lines} {
+proc sizer::imbalances {kit targets spec results nodes cmfb lines} {
     set vcm [dict get $nodes vcm]
     dict for {name result} $results {
         set corner [corner $spec $name]
         set limit [start_limit $targets $spec [expr {[dict get $result cm_held_tau_ns] * 1e-9}]]
         dict set results $name start_limit $limit
-        set needed [controlled_needed $kit $classes $nodes $cmfb $result $corner]
+        set needed [dict get $result controlled_needed]
         set given [cmfb::controlled $kit $targets $cmfb $corner $vcm $vcm $vcm \
             [dict get $result nodes folding] [dict get $lines $name]]
         dict set results $name imbalance [expr {$needed - $given}]
@@ -599,7 +600,8 @@ proc sizer::common_mode {kit targets spec results classes nodes cmfb lines} {
         lassign [cmfb::balance $kit $targets $cmfb $corner [dict get $nodes vcm] 0.0 $needed $folding $here] rest rest_gm
         lassign [cmfb::balance $kit $targets $cmfb $corner [dict get $nodes vcm] $half $needed $folding $here] held held_gm
         dict set results $name [dict merge $result [dict create cm_rest $rest cm_held $held \
-            cm_rest_gm $rest_gm cm_held_gm $held_gm cm_held_tau_ns [expr {$load_cap / $held_gm * 1e9}]]]
+            cm_rest_gm $rest_gm cm_held_gm $held_gm cm_held_tau_ns [expr {$load_cap / $held_gm * 1e9}] \
+            controlled_needed $needed]]
     }
     return $results
 }

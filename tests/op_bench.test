@@ -284,6 +284,20 @@ test op-main-current-missing {a block without one side's source is refused} -bod
     set message
 } -result {the block has no main source with its drain on zn}
 
+test op-groups-missing {a block whose controlled sinks sit on one side only is refused, named by group and drain} -body {
+    set op_block [list [op_device xdut.xt0 pfet_01v8_lvt tail vtail vdd vdd] \
+        [op_device xdut.xp0 pfet_01v8_lvt xp inp tail vdd] [op_device xdut.xn0 pfet_01v8_lvt xn inn tail vdd] \
+        [op_device xdut.xup0 pfet_01v8_lvt zp vsrc vdd vdd] [op_device xdut.xun0 pfet_01v8_lvt zn vsrc vdd vdd] \
+        [op_device xdut.xsp0 nfet_01v8_lvt xp vsink vss vss] [op_device xdut.xsn0 nfet_01v8_lvt xn vsink vss vss] \
+        [op_device xdut.xkp0 nfet_01v8_lvt xp vcmfb vss vss]]
+    set op_values {}
+    foreach op_item $op_block {
+        dict set op_values [dict get $op_item path] {id 1e-5}
+    }
+    catch {op::groups $op_block $op_values} message
+    set message
+} -result {the block has no main controlled with its drain on xn}
+
 # The bench at tt against a hand sum of the sizes' bias currents: the
 # reference, the PMOS master and every branch, over the tail and both
 # sources
