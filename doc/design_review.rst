@@ -256,7 +256,7 @@ The plan fixes neither the bias nor the CMFB circuit. The circuits chosen, descr
      - bias_gen draws 180 uA with the reference, 0.62 of the main branches, against about a tenth in the requirements.
      - medium
      - Scale the replicas down, or record the deviation.
-     - Partly fixed. The replicas are stacks read from their own tables, and bias_gen draws 0.114 of the main current at tt (42.0 of 367.3 uA in ``make size``; 0.1075 to 0.1188 over the locked corners in ``make op``). The sizer refuses a sizing above 0.13. Each branch's height is not yet chosen from its spread over the corners (S1 of the stacked-bias review), and bias_gen has 443 fingers against the 295 of commit 4681604, so ``plan:bias:tenth`` stays.
+     - Partly fixed. The replicas are stacks read from their own tables, and bias_gen draws 0.114 of the main current at tt (42.0 of 367.3 uA in ``make size``; 0.1075 to 0.1188 over the locked corners in ``make op``). The sizer refuses a sizing above 0.13. The sizer works out and prints each replica's spread over the corners at every stack height, but does not yet choose the height from it (S1 of the stacked-bias review, with three attempts), and bias_gen has 443 fingers against the 295 of commit 4681604, so ``plan:bias:tenth`` stays.
    * - R7
      - The proposal gave the mirror 19 fingers, the netlist 11.
      - low
@@ -343,7 +343,7 @@ After a copy of the design with stacked bias replicas missed settling at 6 of 8 
      - A count scales a branch by one factor at every corner, so it can centre a stack's spread over the corners but never remove it. Counts trimmed at ss_cold left the PMOS diode and follower lines 17 to 67 mV off at tt and fs_hot.
      - high
      - The sizer works out each branch's spread over the locked corners for each candidate height and takes the tallest height whose spread fits the bound, making up the rest of the cut with fewer copies.
-     - Not built yet; it is the next repair's (``plan:bias:tenth``). The sizer prints each line's current set against the sizing at every corner and its spread (``make size``: from 12.6% on bn_fold to 39.2% on bn_load of the committed design, most of it a drift that every branch fed through the same master shares), and the spread is not yet used to choose a height.
+     - Partly built. For each replica the sizer works out the spread of each stack height over the locked corners: a single stack of the height and a plain finger, each fed what it carries at the design corner with the biased device's gate voltage, and the range over the corners of that device's current on the stack's gate over its current on the finger's (``bias::height_spreads``; ``sizer-height-*``, one of them against ngspice at tt and ss_cold). ``make size`` prints, per replica, the spread of every height, the tallest within 7.5% of the current (the output-node bound's least share of a node's current in the sizing of commit e64dd1e) and the parts of the drawn replica past it. The PMOS diode replicas (vtail, bp_tail, bp_load) spread 6.8 to 8.6% at a height of 2 and 13.5 to 17.1% at 16, so only plain fingers or pairs fit; the other replicas spread at most 6.8% at any height. The sizer does not yet keep a replica to those heights. Three attempts, each ``make size`` on a copy of the sizer, with ``make booster`` and ``make op`` on the copy where it sized: (1) every replica kept to its heights within 7.5%: refused at 0.162 of the main current, and 0.160 with booster_n's fold fed as in (3); (2) among the stack sets within the replica tolerance at the least feed current, the one with the fewest fingers, no height bound: 351 fingers at 0.115, but ``make booster`` failed, booster_n's input at ss_cold 21.08 mV from its reference on the bias against the sizer's 22.09 mV; (3) as (2), with each booster's fold replica fed by a copy of the booster's own tail on its tail line, so that the fold follows the tail and the load: 0.108 with 450 fingers, ``make booster`` passed (booster_n at ss_cold 9.38 against 9.80 mV), and ``make op`` passed, with 0.102 to 0.113 over the locked corners and the largest imbalance 10.23 uA at fs_cold against a bound of 11.19 uA; ``make startup`` and ``signoff run`` were not run to their end on it, and its 450 fingers are more than the committed design's. ``plan:bias:tenth`` stays.
    * - S2
      - Each output node takes the source's, the tail's and the sink's errors together, so branches each within a per-branch bound add up to two or three times the error of one.
      - high

@@ -2,6 +2,7 @@
 
 namespace eval bias {
     variable cache [dict create]
+    variable chosen [dict create]
     variable last [dict create]
     variable processes {tt ss ff sf fs}
     variable temperatures {-40 27 85}
@@ -652,6 +653,9 @@ proc bias::match {kit device length corner vgs vds vsb units settings {feeds {}}
                 set best [list $feed $set $error $fingers $unit]
             }
         }
+        if {$best eq ""} {
+            continue
+        }
         if {abs([lindex $best 2]) <= $tolerance} {
             return [concat [lrange $best 0 2] $unit]
         }
@@ -659,7 +663,85 @@ proc bias::match {kit device length corner vgs vds vsb units settings {feeds {}}
             set closest $best
         }
     }
+    if {$closest eq ""} {
+        error "no stack set of $device at L = $length um is left to match"
+    }
     concat [lrange $closest 0 2] [lindex $closest 4]
+}
+
+# Spread of each stack height of a replica over the corners. A single
+# stack of the height and a plain finger are each run at the current that
+# they carry at the design corner with the target's gate voltage, as a
+# diode (VDS = VGS) or, for a high-swing replica, at the target's drain
+# voltage; at each corner the target's current at the stack's gate
+# voltage is taken over its current at the plain finger's. The spread is
+# the range of that ratio over the corners, which is 1 at the design
+# corner. Returns a list of height and spread, a plain finger as height 1
+# with no spread.
+proc bias::height_spreads {kit target kind corners design} {
+    set device [dict get $target device]
+    set length [dict get $target length]
+    set vds [dict get $target vds]
+    set main [device $device $length [dict get $target fingers] [dict get $target name]]
+    set vgs [dict get [booster::point $kit $target $design current [dict get $target current] $vds 0.0] vgs]
+    set gate_at [list apply {{kit class corner current kind vds} {
+        if {$kind eq "diode"} {
+            return [dict get [bias::diode $kit $class $corner $current] vgs]
+        }
+        bias::vgs_at $kit $class $corner $current $vds 0.0
+    }}]
+    set plain [device $device $length 1 "[dict get $target name] plain replica"]
+    set plain_current [id_at $kit $plain $design $vgs [expr {$kind eq "diode" ? $vgs : $vds}] 0.0]
+    set spreads [list 1 0.0]
+    foreach height [stack_counts $device $length 0.0] {
+        set stack [stacked $device $length [list $height] "[dict get $target name] replica of $height"]
+        set current [id_at $kit $stack $design $vgs [expr {$kind eq "diode" ? $vgs : $vds}] 0.0]
+        set ratios {}
+        foreach corner $corners {
+            set tall [{*}$gate_at $kit $stack $corner $current $kind $vds]
+            set short [{*}$gate_at $kit $plain $corner $plain_current $kind $vds]
+            lappend ratios [expr {[id_at $kit $main $corner $tall $vds 0.0] / [id_at $kit $main $corner $short $vds 0.0]}]
+        }
+        lappend spreads $height [expr {[tcl::mathfunc::max {*}$ratios] - [tcl::mathfunc::min {*}$ratios]}]
+    }
+    return $spreads
+}
+
+# Tallest height whose spread is within the bound, from a list of height
+# and spread
+proc bias::choose_height {spreads bound} {
+    if {![string is double -strict $bound] || $bound < 0} {
+        error "the height bound '$bound' is not a share of at least zero"
+    }
+    if {[llength $spreads] == 0 || [llength $spreads] % 2} {
+        error "the height spreads '$spreads' are not pairs of a height and a spread"
+    }
+    set tallest {}
+    foreach {height spread} $spreads {
+        if {![string is integer -strict $height] || $height < 1 || ![string is double -strict $spread] || $spread < 0} {
+            error "the height spreads '$spreads' hold a garbled pair '$height $spread'"
+        }
+        if {$spread <= $bound && ($tallest eq "" || $height > $tallest)} {
+            set tallest $height
+        }
+    }
+    if {$tallest eq ""} {
+        error [format "no height has a spread within %.1f%%" [expr {$bound * 100}]]
+    }
+    return $tallest
+}
+
+# Heights that a replica may use: those whose spread is within the bound,
+# which the tallest of them caps
+proc bias::allowed_heights {spreads bound} {
+    set tallest [choose_height $spreads $bound]
+    set allowed {}
+    foreach {height spread} $spreads {
+        if {$spread <= $bound && $height <= $tallest} {
+            lappend allowed $height
+        }
+    }
+    return $allowed
 }
 
 # Current of one feed unit of each kind at a corner and drain voltage: a
@@ -677,12 +759,27 @@ proc bias::unit_feeds {kit sizes side corner ngate vsg vds settings {units {}}} 
     return $result
 }
 
+# Spreads of a branch's replica heights over the settings' corners, the
+# tallest height within the height bound and the heights within it, kept
+# by branch name for the report. match does not yet keep a replica to
+# those heights: with every branch kept to them, a copy of the sizer
+# reached no bias below 0.16 of the main current.
+proc bias::record_heights {kit name target kind settings} {
+    variable chosen
+    set spreads [height_spreads $kit $target $kind [dict get $settings corners] [dict get $settings design]]
+    set bound [dict get $settings height_spread]
+    set allowed [allowed_heights $spreads $bound]
+    dict set chosen $name [dict create spreads $spreads tallest [choose_height $spreads $bound] allowed $allowed bound $bound]
+    return $allowed
+}
+
 # A diode branch for a target device at its own drain voltage
 proc bias::size_diode {kit sizes name target corner ngate vsg settings} {
     set side [expr {[string match nfet* [dict get $target device]] ? "n" : "p"}]
     set goal [booster::point $kit [dict replace $target name $name] $corner current [dict get $target current] \
         [dict get $target vds] [dict get $target vsb]]
     set vgs [dict get $goal vgs]
+    record_heights $kit $name [dict replace $target name $name] diode $settings
     set units [unit_feeds $kit $sizes $side $corner $ngate $vsg [expr {[dict get $corner vdd] - $vgs}] $settings]
     lassign [match $kit [dict get $target device] [dict get $target length] $corner $vgs $vgs 0.0 $units $settings] \
         feeds stacks - unit
@@ -715,6 +812,7 @@ proc bias::size_pair {kit sizes names target cascode settings needs {copy {}}} {
     set node [dict get $target vds]
     set device [dict get $target device]
     set length [dict get $target length]
+    record_heights $kit $swing_name [dict replace $target name $swing_name] swing $settings
     if {$copy eq ""} {
         set units [unit_feeds $kit $sizes $side $design $ngate $vsg [expr {$vdd - $vgs}] $settings]
         lassign [match $kit $device $length $design $vgs $node 0.0 $units $settings {} {} [dict get $settings replica_floor]] \
@@ -877,6 +975,7 @@ proc bias::design_main {kit targets spec classes nodes fixed_fingers} {
     set settings [dict get $targets bias]
     set design [sizer::corner $spec [dict get $targets design_corner]]
     dict set settings design $design
+    dict set settings corners [lmap name [dict keys [dict get $spec corners]] {sizer::corner $spec $name}]
     set margin [dict get $targets saturation_margin]
     lassign [dict get $settings pmaster] device length fingers feed unit
     set sizes [dict create \
@@ -936,6 +1035,7 @@ proc bias::design_boosters {kit targets spec sizes boosters results} {
     set design_name [dict get $targets design_corner]
     set design [sizer::corner $spec $design_name]
     dict set settings design $design
+    dict set settings corners [lmap name [dict keys [dict get $spec corners]] {sizer::corner $spec $name}]
     set margin [dict get $targets saturation_margin]
     set vdd [dict get $design vdd]
     lassign [masters $kit $sizes $design] ngate vsg

@@ -452,6 +452,16 @@ proc sizer::run {limits_path {config_path ""}} {
         }
     }
 
+    dict for {line row} $bias::chosen {
+        set class [dict get $bias branches $line class]
+        set parts [expr {[dict exists $class stacks] ? [dict get $class stacks] : 1}]
+        set past [lsort -integer -unique [lmap part $parts {expr {$part in [dict get $row allowed] ? [continue] : $part}}]]
+        puts [format "sizer: %s replica spread by height %s over the corners; the tallest within %.1f%% is %d; drawn as {%s}, %s" \
+            $line [join [lmap {height spread} [dict get $row spreads] {format "%d %.1f%%" $height [expr {$spread * 100}]}] ", "] \
+            [expr {[dict get $row bound] * 100}] [dict get $row tallest] [join $parts] \
+            [expr {$past eq "" ? "every part within" : "parts of [join $past {, }] past it"}]]
+    }
+
     check_imbalance $results
     check_boosters $targets $boosters $results
     check_booster_noise $targets $noise_target $results

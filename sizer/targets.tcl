@@ -138,8 +138,14 @@ dict set targets start_current 50e-6
 # feeds the sinks' replica; the follower and extra sink fingers of the
 # reference branches, the least follower current at any crossing as a
 # share of a sink finger's, and the millivolts they must leave on the
-# main and the booster nodes; and the most that the bias may draw against the main
-# amplifier's tail and sources at the design corner
+# main and the booster nodes; the most that the bias may draw against the main
+# amplifier's tail and sources at the design corner; and the most that a
+# replica's stack height may move the current that it sets against a
+# plain finger's over the locked corners, as a share of that current.
+# That bound is the output-node bound's least share of the current at a
+# node: 6.89 of 91.8 uA at its tightest corner in commit e64dd1e's
+# sizing (make size). The sizer prints each replica's heights against it
+# but does not yet keep a replica to them.
 dict set targets bias {
     reference 10e-6
     master {nfet_01v8_lvt 1.0 8}
@@ -156,6 +162,7 @@ dict set targets bias {
     node_guard 0.01
     booster_node_guard 0.005
     ratio_limit 0.13
+    height_spread 0.075
 }
 
 # CMFB: three matched native followers with at least 20 um2 of gate each,

@@ -301,6 +301,82 @@ test sizer-bias-ratio-committed {the committed bias, summed from its branch curr
     expr {[lindex [sizer::bias_ratio $sizes [dict get $targets bias ratio_limit]] 2] <= 0.13}
 } -result 1
 
+# Height of a replica: the tallest whose spread over the corners is within
+# the bound, against a bound of 7.5%
+test sizer-height-taller-past {a taller height 0.1% past the bound and a shorter 0.1% inside give the shorter, in either order} -body {
+    list [bias::choose_height {1 0.0 8 0.074 12 0.076} 0.075] [bias::choose_height {12 0.076 1 0.0 8 0.074} 0.075]
+} -result {8 8}
+
+test sizer-height-both-inside {with both heights inside the bound the taller is taken, in either order} -body {
+    list [bias::choose_height {1 0.0 8 0.074 12 0.0745} 0.075] [bias::choose_height {12 0.0745 8 0.074 1 0.0} 0.075]
+} -result {12 12}
+
+test sizer-height-allowed {a height past the bound is left out of the replica even below the tallest} -body {
+    bias::allowed_heights {1 0.0 4 0.094 8 0.078 16 0.045} 0.075
+} -result {1 16}
+
+test sizer-height-none {no height within the bound is refused} -body {
+    catch {bias::choose_height {4 0.094 8 0.078} 0.075} message
+    set message
+} -result {no height has a spread within 7.5%}
+
+test sizer-height-garbled {a garbled or missing spread is refused} -body {
+    list [catch {bias::choose_height {4 4%} 0.075}] [catch {bias::choose_height {4} 0.075}] \
+        [catch {bias::choose_height {} 0.075}] [catch {bias::choose_height {1 0.0} x}]
+} -result {1 1 1 1}
+
+# The spread of a stack height against a second simulation: the booster_n
+# tail's replica of one stack of 4 and of a plain finger, each a diode fed
+# by the current that it carries at tt at the tail's gate voltage, and a
+# finger of the tail on each diode's gate at the tail's drain voltage, run
+# in ngspice at tt and at ss_cold. The ratio of the two tail fingers'
+# currents moves between the corners by the spread that the sizer reads
+# from its tables for that height.
+source [file join $root tests cases second_simulation.tcl]
+proc sizer_height_deck {path corner temperature stack_current plain_current vds} {
+    global devices diffusion_length lib
+    set width [dict get $devices nfet_01v8_lvt width]
+    set area [format %.4g [expr {$width * $diffusion_length}]]
+    set perimeter [format %.4g [expr {$width + 2 * $diffusion_length}]]
+    set model "sky130_fd_pr__nfet_01v8_lvt w=$width l=1.0 ad=$area as=$area pd=$perimeter ps=$perimeter"
+    set lines [list "* height spread of a stack of 4 against a plain finger at $corner, $temperature C" \
+        ".lib $lib $corner" ".temp $temperature" "Vdd vdd 0 1.8" \
+        "Itall vdd tall $stack_current" "Xtall1 tall tall n1 0 $model" "Xtall2 n1 tall n2 0 $model" \
+        "Xtall3 n2 tall n3 0 $model" "Xtall4 n3 tall 0 0 $model" \
+        "Ishort vdd short $plain_current" "Xshort short short 0 0 $model" \
+        "Vd d 0 $vds" "Vmt d dt 0" "Xmt dt tall 0 0 $model" "Vms d ds 0" "Xms ds short 0 0 $model" \
+        ".control" "set filetype=ascii" "op" "let tall_id = vmt#branch" "let short_id = vms#branch" \
+        "settype notype tall_id short_id" "write op.raw tall_id short_id" "quit" ".endc" ".end"]
+    write_file $path "[join $lines \n]\n"
+}
+
+test sizer-height-spread-second {the spread of a stack of 4 under the booster_n tail agrees with ngspice within a fifth} -body {
+    source [file join $root design boost_ota.sizes]
+    set target [dict replace [dict get $sizes booster_n tail] name "booster_n tail"]
+    set spec [spec::read $sizer_limits]
+    set tt [sizer::corner $spec tt]
+    set cold [sizer::corner $spec ss_cold]
+    set looked [dict get [bias::height_spreads sky130 $target diode [list $tt $cold] $tt] 4]
+    set vds [dict get $target vds]
+    set vgs [dict get [booster::point sky130 $target $tt current [dict get $target current] $vds 0.0] vgs]
+    set stack_current [bias::id_at sky130 [bias::stacked nfet_01v8_lvt 1.0 {4}] $tt $vgs $vgs 0.0]
+    set plain_current [bias::id_at sky130 [bias::device nfet_01v8_lvt 1.0 1] $tt $vgs $vgs 0.0]
+    set ratios {}
+    foreach corner [list $tt $cold] {
+        set folder [file join $sizer_scratch height_[dict get $corner name]]
+        file mkdir $folder
+        write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\n"
+        sizer_height_deck [file join $folder height.spice] [dict get $corner process] [dict get $corner temp] \
+            $stack_current $plain_current $vds
+        second_run $folder height.spice
+        set raw [read_raw [file join $folder op.raw]]
+        lappend ratios [expr {[second_value $raw tall_id $folder] / [second_value $raw short_id $folder]}]
+    }
+    set simulated [expr {abs([lindex $ratios 1] / [lindex $ratios 0] - 1)}]
+    puts [format "tests: height 4 spread %.2f%% from the tables, %.2f%% in ngspice" [expr {$looked * 100}] [expr {$simulated * 100}]]
+    expr {$simulated > 0.005 && abs($looked / $simulated - 1) < 0.2}
+} -result 1
+
 # Output-node imbalance at two corners against a bound of 2 uA: value_a
 # at tt and value_b at ss_cold
 proc sizer_imbalance_results {value_a value_b} {

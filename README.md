@@ -233,7 +233,7 @@ The figures above are from `make booster` on the committed sizes (`tclsh benches
 | refn, vsrc | the same on the PMOS sources | booster_n's reference (vdd minus the drop) and the source gates |
 | bp_cas, bp_fold, bn_cas, bn_fold | the same on each booster's folds | each booster's cascode and fold gates |
 
-A cascode-gate branch has a follower whose gate is on the current source's gate, so its source sits one follower VGS from the rail. The follower's size is chosen so that this node keeps the current source's vdsat and 50 mV at every process and temperature, which makes the node track vdsat. A diode-connected cascode replica on that node gives the cascode gate. The high-swing branch is a replica of the current source held at that node by a cascode replica on that gate, and its gate is the bias of the current source. For the main sinks and sources the node is itself the booster's reference. Each replica is drawn as plain fingers and stacks of unit fingers in series (L = 1 um for the diodes and high-swing replicas), read from the stack tables of `characterise/stacks.tcl`, and matched to whole feed fingers at the density of the device that it biases at the design corner. The bias draws 42.0 uA with its reference at tt, 0.114 of the 367.3 uA in the tail and both sources, and the sizer refuses a sizing above 0.13 (`make size`). bias_gen has 443 fingers as `netlist/make.tcl` draws it, against 295 in commit 4681604. The report `build/sizing/report.md` lists every bias voltage and branch current at every corner, the current that each line sets in its device against the sizing, and the imbalance at each output node.
+A cascode-gate branch has a follower whose gate is on the current source's gate, so its source sits one follower VGS from the rail. The follower's size is chosen so that this node keeps the current source's vdsat and 50 mV at every process and temperature, which makes the node track vdsat. A diode-connected cascode replica on that node gives the cascode gate. The high-swing branch is a replica of the current source held at that node by a cascode replica on that gate, and its gate is the bias of the current source. For the main sinks and sources the node is itself the booster's reference. Each replica is drawn as plain fingers and stacks of unit fingers in series (L = 1 um for the diodes and high-swing replicas), read from the stack tables of `characterise/stacks.tcl`, and matched to whole feed fingers at the density of the device that it biases at the design corner. The bias draws 42.0 uA with its reference at tt, 0.114 of the 367.3 uA in the tail and both sources, and the sizer refuses a sizing above 0.13 (`make size`). bias_gen has 443 fingers as `netlist/make.tcl` draws it, against 295 in commit 4681604. For each replica the sizer also works out how far each stack height moves the current that the replica sets against a plain finger's over the locked corners, and prints the tallest height within 7.5% of that current and the drawn parts past it (`make size`): the PMOS diode replicas of vtail, bp_tail and bp_load are past it at every height above 2, and the sizer does not yet keep a replica to those heights (`plan:bias:tenth`). The report `build/sizing/report.md` lists every bias voltage and branch current at every corner, the current that each line sets in its device against the sizing, and the imbalance at each output node.
 
 The CMFB senses `outp`, `outn` and `vcm` with three matched nfet_03v3_nvt followers (5 fingers of 5 um, L = 0.905 um, 22.6 um2 of gate each), whose sinks are mirrors of the bias master. Two native pairs compare each output's follower with vcm's follower on PMOS diode loads A and B. An NMOS diode at the sinks' density drives four of the nine sink fingers on each side (`vcmfb`). It carries a standing current from the bias master, plus the current of A mirrored in and less the current of B mirrored and returned by an NMOS mirror. The pairs' tails and loads are 24 fingers, so that the pairs leave weak inversion far enough to sense the common mode while each output carries 0.2 V of the step, and the loads still keep the pairs' headroom where the natives shift least. Because A and B are mirrored alike and the standing current sets the balance, the mirror gain sets only the loop gain. The sizer predicts the common-mode loop near 76.8 MHz at tt, and the cmloop bench finds 43.3 MHz (`doc/boost_ota.rst`).
 
