@@ -184,6 +184,17 @@ proc op::stacked {sizes} {
     if {[dict exists $sizes bias_gen pmaster unit] && [dict get $sizes bias_gen pmaster unit] > 1} {
         dict set found xdut.xbias.xpf [lrepeat [dict get $sizes bias_gen pmaster feed] [dict get $sizes bias_gen pmaster unit]]
     }
+
+    # and each branch's feed from a master, likewise, where the branch
+    # gives a unit (a sink is plain fingers, and a copy is a class above)
+    if {[dict exists $sizes bias_gen order]} {
+        foreach name [dict get $sizes bias_gen order] {
+            set branch [dict get $sizes bias_gen $name]
+            if {[dict exists $branch unit] && [dict get $branch unit] > 1 && ![dict exists $branch copy]} {
+                dict set found xdut.xbias.x${name}f [lrepeat [dict get $branch feed] [dict get $branch unit]]
+            }
+        }
+    }
     return $found
 }
 

@@ -6,7 +6,7 @@ boost_ota on the schematic
 The design with the stacked bias
 --------------------------------
 
-The design in ``design/boost_ota.sizes`` has every bias replica drawn as stacks of unit fingers, read from the stack tables, and the PMOS master fed by four stacks of four fingers. Its vcm is 0.630 V. The figures below are from ``signoff run signoff/boost_ota.toml`` on its schematic (SIGNOFF OPEN, every binding row met on the schematic), run on four cores of the development machine while ``make op`` and ``make startup`` ran beside it.
+The design in ``design/boost_ota.sizes`` has every bias replica drawn as plain fingers and stacks of unit fingers, read from the stack tables, of heights whose spread over the corners fits each branch's bound, and the PMOS master fed by four stacks of four fingers. Each booster's fold line is fed by a copy of that booster's tail. bias_gen has 265 fingers and draws 0.127 of the main current at tt. Its vcm is 0.630 V. The figures below are from ``signoff run signoff/boost_ota.toml`` on its schematic (SIGNOFF OPEN, every binding row met on the schematic), run on four cores of the development machine while ``make op``, ``make startup`` and the test suite ran beside it.
 
 .. list-table:: Figures of the stacked-bias design on the schematic
    :header-rows: 1
@@ -21,79 +21,103 @@ The design in ``design/boost_ota.sizes`` has every bias replica drawn as stacks 
      - Common-mode loop margin (deg)
      - Common mode at 40 ns (mV)
    * - tt
-     - 84.55
-     - 113.04
-     - 86.646
-     - 23.31
-     - 10.5804
-     - 0.83238
-     - 66.786
-     - 0.045
+     - 84.526
+     - 116.63
+     - 86.454
+     - 22.64
+     - 10.3871
+     - 0.83905
+     - 66.439
+     - 0.063
    * - ss_cold
-     - 85.602
-     - 151.14
-     - 71.307
-     - 20.02
-     - 8.9427
-     - 0.70131
-     - 69.789
-     - 0.086
+     - 85.89
+     - 150.18
+     - 73.397
+     - 19.14
+     - 8.9423
+     - 0.71737
+     - 68.517
+     - 0.039
    * - ss_hot
-     - 81.407
-     - 98.582
-     - 85.656
-     - 28.87
-     - 12.3908
-     - 0.79681
-     - 74.113
-     - 0.369
+     - 81.339
+     - 102.36
+     - 85.495
+     - 27.73
+     - 12.1402
+     - 0.80958
+     - 73.69
+     - 0.349
    * - ff_hot
-     - 78.127
-     - 95.312
-     - 86.575
-     - 27.21
-     - 12.6056
-     - 0.89959
-     - 76.023
-     - 0.536
+     - 77.907
+     - 98.816
+     - 86.357
+     - 26.17
+     - 12.3231
+     - 0.9064
+     - 75.753
+     - 0.527
    * - ff_cold
-     - 87.019
-     - 145.8
-     - 87.186
-     - 18.68
-     - 8.2483
-     - 0.87937
-     - 58.734
-     - 0.069
+     - 86.851
+     - 148.26
+     - 87.012
+     - 18.39
+     - 8.156
+     - 0.87586
+     - 58.18
+     - 0.066
    * - sf_cold
-     - 86.013
-     - 138.23
-     - 83.956
-     - 17.88
-     - 8.9771
-     - 0.7089
-     - 70.589
-     - 0.076
+     - 86.181
+     - 138.87
+     - 85.094
+     - 17.15
+     - 9.0056
+     - 0.72683
+     - 69.099
+     - 0.015
    * - fs_hot
-     - 80.695
-     - 97.398
-     - 86.63
-     - 25.35
-     - 12.303
-     - 0.97265
-     - 67.909
-     - 0.043
+     - 80.128
+     - 100.9
+     - 86.307
+     - 24.44
+     - 11.9955
+     - 0.97114
+     - 67.807
+     - 0.070
    * - fs_cold
-     - 82.839
-     - 122.85
-     - 85.884
-     - 22.72
-     - 8.7638
-     - 0.78408
-     - 66.241
-     - 0.082
+     - 83.146
+     - 125.46
+     - 85.699
+     - 22.24
+     - 8.6677
+     - 0.79014
+     - 65.758
+     - 0.089
 
-The common mode at 40 ns is the rising step's, as the step bench prints it; at ss_cold it is 0.086 mV against 0.94 mV in the design of commit 853e0af. sizer_gm is 0.87% and sizer_gds 2.17% at tt. At tt the block draws 0.832 mA in the loop bench, whose supply leaves out the 10 uA reference, and the figure of merit f_u C_L / P is 113.04 MHz x 1 pF / (0.832 mA x 1.4 V) = 97.0 MHz pF/mW, against 81.6 in the design of commit 853e0af. The sizer splits the supply at tt, the reference included, into 0.367 mA for the tail and sources, 0.272 mA for the boosters, 0.161 mA for the CMFB and 0.042 mA for the bias (``make size``), 0.842 mA in all, which ``make op`` measures as 0.842 mA; ``make op`` measures the bias at 42.0 uA and the tail and sources at 366.9 uA. In the design of commit 853e0af, ``make op`` measured 0.978 mA in all, 206.5 uA for the bias and 370.7 uA for the tail and sources, which leaves 0.401 mA to the boosters and the CMFB together; the split between those two was not recorded then.
+The common mode at 40 ns is the step bench's printed figure; at ss_cold it is 0.039 mV, against 0.086 mV in the design of commit e64dd1e and 0.94 mV in the design of commit 853e0af. sizer_gm is 0.80% and sizer_gds 2.25% at tt. At tt the block draws 0.839 mA in the loop bench, whose supply leaves out the 10 uA reference, and the figure of merit f_u C_L / P is 116.63 MHz x 1 pF / (0.839 mA x 1.4 V) = 99.3 MHz pF/mW, against 97.0 in the design of commit e64dd1e (113.04 MHz at 0.832 mA) and 81.6 in the design of commit 853e0af.
+
+.. list-table:: Supply at tt, the 10 uA reference included, as the sizer splits it (``make size``)
+   :header-rows: 1
+
+   * - Part
+     - Commit e64dd1e (mA)
+     - This design (mA)
+   * - tail and both sources
+     - 0.367
+     - 0.376
+   * - boosters
+     - 0.272
+     - 0.263
+   * - CMFB
+     - 0.161
+     - 0.161
+   * - bias_gen with its reference
+     - 0.042
+     - 0.048
+   * - all
+     - 0.842
+     - 0.848
+
+``make op`` measures 0.849 mA in all at tt, the bias at 47.6 uA and the tail and sources at 375.6 uA (0.1267). In commit e64dd1e it measured 0.842 mA, 42.0 uA and 366.9 uA. In the design of commit 853e0af, ``make op`` measured 0.978 mA in all, 206.5 uA for the bias and 370.7 uA for the tail and sources, which leaves 0.401 mA to the boosters and the CMFB together; the split between those two was not recorded then.
 
 
 Loop bench

@@ -256,7 +256,7 @@ The plan fixes neither the bias nor the CMFB circuit. The circuits chosen, descr
      - bias_gen draws 180 uA with the reference, 0.62 of the main branches, against about a tenth in the requirements.
      - medium
      - Scale the replicas down, or record the deviation.
-     - Partly fixed. The replicas are stacks read from their own tables, and bias_gen draws 0.114 of the main current at tt (42.0 of 367.3 uA in ``make size``; 0.1075 to 0.1188 over the locked corners in ``make op``). The sizer refuses a sizing above 0.13. The sizer works out and prints each replica's spread over the corners at every stack height, but does not yet choose the height from it (S1 of the stacked-bias review, with three attempts), and bias_gen has 443 fingers against the 295 of commit 4681604, so ``plan:bias:tenth`` stays.
+     - Fixed. bias_gen draws 0.127 of the main current at tt (47.6 of 376.1 uA in ``make size``; 0.1267 at tt and 0.1218 to 0.1313 over the locked corners in ``make op``), and the sizer refuses a sizing above 0.13. Each replica is drawn of the stack heights whose spread over the corners fits its branch's bound (S1 of the stacked-bias review), and bias_gen has 265 fingers against the 295 of commit 4681604.
    * - R7
      - The proposal gave the mirror 19 fingers, the netlist 11.
      - low
@@ -343,17 +343,17 @@ After a copy of the design with stacked bias replicas missed settling at 6 of 8 
      - A count scales a branch by one factor at every corner, so it can centre a stack's spread over the corners but never remove it. Counts trimmed at ss_cold left the PMOS diode and follower lines 17 to 67 mV off at tt and fs_hot.
      - high
      - The sizer works out each branch's spread over the locked corners for each candidate height and takes the tallest height whose spread fits the bound, making up the rest of the cut with fewer copies.
-     - Partly built. For each replica the sizer works out the spread of each stack height over the locked corners: a single stack of the height and a plain finger, each fed what it carries at the design corner with the biased device's gate voltage, and the range over the corners of that device's current on the stack's gate over its current on the finger's (``bias::height_spreads``; ``sizer-height-*``, one of them against ngspice at tt and ss_cold). ``make size`` prints, per replica, the spread of every height, the tallest within 7.5% of the current (the output-node bound's least share of a node's current in the sizing of commit e64dd1e) and the parts of the drawn replica past it. The PMOS diode replicas (vtail, bp_tail, bp_load) spread 6.8 to 8.6% at a height of 2 and 13.5 to 17.1% at 16, so only plain fingers or pairs fit; the other replicas spread at most 6.8% at any height. The sizer does not yet keep a replica to those heights. Three attempts, each ``make size`` on a copy of the sizer, with ``make booster`` and ``make op`` on the copy where it sized: (1) every replica kept to its heights within 7.5%: refused at 0.162 of the main current, and 0.160 with booster_n's fold fed as in (3); (2) among the stack sets within the replica tolerance at the least feed current, the one with the fewest fingers, no height bound: 351 fingers at 0.115, but ``make booster`` failed, booster_n's input at ss_cold 21.08 mV from its reference on the bias against the sizer's 22.09 mV; (3) as (2), with each booster's fold replica fed by a copy of the booster's own tail on its tail line, so that the fold follows the tail and the load: 0.108 with 450 fingers, ``make booster`` passed (booster_n at ss_cold 9.38 against 9.80 mV), and ``make op`` passed, with 0.102 to 0.113 over the locked corners and the largest imbalance 10.23 uA at fs_cold against a bound of 11.19 uA; ``make startup`` and ``signoff run`` were not run to their end on it, and its 450 fingers are more than the committed design's. ``plan:bias:tenth`` stays.
+     - Built. For each replica the sizer works out the spread of each stack height over the locked corners: a single stack of the height and a plain finger, each fed what it carries at the design corner with the biased device's gate voltage, and the range over the corners of that device's current on the stack's gate over its current on the finger's (``bias::height_spreads``; ``sizer-height-*``, one of them against ngspice at tt and ss_cold). A replica may use only the heights within its branch's bound, and the tallest of them caps it (``bias::choose_height``). The main lines are bound to 7.5%, the least share of a node's current that the output-node bound gave in the sizing of commit e64dd1e; a booster's tail, load and fold lines to what moves the booster's input by 10 mV, as a share of the branch's current at the booster's output node (10.6 to 59%). The PMOS diode replicas spread 6.8 to 8.6% at a height of 2 and 13.5 to 17.1% at 16, so vtail may use heights up to 2 and bp_tail up to 4; every other replica spreads at most 6.8% at any height. Among the feed counts, units and sets within the replica tolerance the sizer takes the one of least cost, fingers plus the feed current over 0.12 uA (``sizer-pick-*``), in place of the least current. On the committed design this gives 0.127 of the main current at tt with 265 fingers (``make size``), and ``make op``, ``make startup`` and ``make booster`` pass and ``signoff run`` meets every binding row on the schematic. Attempts, each ``make size`` on a copy of the sizer: (1) every replica kept to 7.5%, least current first: refused at 0.162, because the PMOS diodes then need whole plain fingers at their device's density and the feeds came only in whole master fingers; (2) the fewest fingers within the tolerance and no height bound: 351 fingers at 0.115, but ``make booster`` failed, booster_n's input at ss_cold 21.08 mV from its reference on the bias against the sizer's 22.09 mV; (3) as (2), with each booster's fold replica fed by a copy of the booster's own tail: 0.108 with 450 fingers, ``make booster``, ``make op`` and ``make startup`` passed and ``signoff run`` met every binding row on the schematic; (4) heights bound per branch, NMOS feeds of stacks of 2 to 4 master fingers, plain sinks, and the cost above at 0.2, 0.15 and 0.12 uA a finger: 0.141 with 235 fingers, 0.129 with 254 and 0.127 with 265, the last of which is committed. Without the fold copies, the cost at 0.2 uA was refused (a sink 47 mV past vdsat at fs_hot) and at 0.4 uA gave 0.139 with 266 fingers.
    * - S2
      - Each output node takes the source's, the tail's and the sink's errors together, so branches each within a per-branch bound add up to two or three times the error of one.
      - high
      - The sizer bounds the signed imbalance at each output node at every locked corner, and the operating-point bench prints each main device group's current against the sizing and the node imbalance, and fails past the same bound.
-     - Built. ``sizer::check_imbalance`` refuses a sizing past its bound (``sizer-imbalance-*``), ``make op`` holds both outputs at vcm and fails past it (``op-imbalance-*``), and ``op-imbalance-kcl`` checks the held run's current against the sum of the source, pair and sink currents at tt. On the committed design the largest imbalance is 9.15 uA at fs_cold in ``make op`` against a bound of 11.14 uA, and the sizer's is within 1.5 uA of the run at every corner.
+     - Built. ``sizer::check_imbalance`` refuses a sizing past its bound (``sizer-imbalance-*``), ``make op`` holds both outputs at vcm and fails past it (``op-imbalance-*``), and ``op-imbalance-kcl`` checks the held run's current against the sum of the source, pair and sink currents at tt. On the committed design the largest imbalance against its bound is 6.07 uA at ff_hot in ``make op``, against a bound of 7.34 uA (the largest, 7.20 uA at fs_cold, has a bound of 11.19 uA), and the sizer's is within 1.5 uA of the run at every corner.
    * - S3
      - m= on the bias stacks would join the inner nodes of every copy, which drawn stacks keep apart, so LVS of bias_gen would fail, and sign-off's extracted netlist has every finger as its own device anyway.
      - high
      - The netlist is written as drawn, with repeated instances, and the sizer prints bias_gen's finger count as drawn.
-     - Built. ``netlist/make.tcl`` writes each stack finger by finger (``op-note-typed``), and the sizer prints the count (443 fingers on the committed design, in ``make size``). The next repair's bound of 295 fingers is not met yet.
+     - Built. ``netlist/make.tcl`` writes each stack finger by finger (``op-note-typed``), and the sizer prints the count (265 fingers on the committed design, in ``make size``, within the 295 of commit 4681604).
    * - S4
      - Stack tables at every height over the whole grid would cost about seven times the single-finger sweeps, against a stage budget of 6 minutes on 2 cores.
      - high
@@ -363,7 +363,7 @@ After a copy of the design with stacked bias replicas missed settling at 6 of 8 
      - A start-up bench that times each bias voltage against the same deck's operating point passes a bias that rests at zero current, because that operating point is zero too.
      - medium
      - The targets are the voltages that the sizer solved, each bias branch's current must reach at least half its sized value, and one case starts from the zero-current state at full supply.
-     - Built. ``make startup`` times each voltage against the sizer's, checks every branch's current at the end of the run, and runs from the zero-current state at ss_cold (``startup-*`` in ``tests/startup_bench.test``). On the committed design every run passes, the slowest line settles 0.50 us after the ramp (bc_sink, ss_cold), the zero-state run starts in 2.31 us, and every branch ends within 0.01 uA of its sized current.
+     - Built. ``make startup`` times each voltage against the sizer's, checks every branch's current at the end of the run, and runs from the zero-current state at ss_cold (``startup-*`` in ``tests/startup_bench.test``). On the committed design every run passes, the slowest line settles 0.41 us after the ramp (bc_sink, ss_cold), the zero-state run starts in 2.44 us (bp_tail), and every branch ends within 0.01 uA of its sized current.
 
 Random fault draws
 ------------------

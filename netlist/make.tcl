@@ -169,7 +169,8 @@ proc booster_netlist {sizes path name} {
 }
 
 # Feed or sink entry of a bias branch: count fingers of a master, each a
-# stack of unit fingers where the branch gives a unit
+# stack of unit fingers where the branch gives a unit (a sink is passed
+# without it, so that it is plain fingers)
 proc feed_entry {master branch count} {
     set unit [expr {[dict exists $branch unit] ? [dict get $branch unit] : 1}]
     if {![string is integer -strict $unit] || $unit < 1} {
@@ -232,7 +233,7 @@ proc bias_netlist {sizes path} {
                     [expr {$p ? $node : $rail}]]
                 lappend lines {*}[fingers ${tag}F [feed_entry [expr {$p ? $nfeed : $pfeed}] $branch [dict get $branch feed]] \
                     $gate [expr {$p ? "ibias" : "pgate"}] $far $far]
-                lappend lines {*}[fingers ${tag}S [feed_entry [expr {$p ? $pfeed : $nfeed}] $branch [dict get $branch sink]] \
+                lappend lines {*}[fingers ${tag}S [feed_entry [expr {$p ? $pfeed : $nfeed}] [dict remove $branch unit] [dict get $branch sink]] \
                     $node [expr {$p ? "pgate" : "ibias"}] $rail $rail]
             }
             nhs - phs {

@@ -212,11 +212,12 @@ proc bias::masters {kit sizes corner} {
 
 # Feed of a branch whose devices sit on rail side: an n branch (NMOS
 # devices on vss) is fed from vdd by a PMOS mirror, a p branch by an NMOS
-# mirror to vss
+# mirror to vss. A feed finger is a stack of the branch's unit of master
+# fingers; a cascode-gate branch's sink is plain fingers.
 proc bias::feeder {sizes branch key side ngate vsg} {
     set fingers [dict get $branch $key]
     set name "[dict get $branch name] $key"
-    set unit [expr {[dict exists $branch unit] ? [dict get $branch unit] : 1}]
+    set unit [expr {$key ne "sink" && [dict exists $branch unit] ? [dict get $branch unit] : 1}]
     if {$side eq "n"} {
         list [pfeed $sizes $fingers $name $unit] $vsg
     } else {
@@ -586,12 +587,15 @@ proc bias::stack_sets {device length vsb} {
 
 # Replica that carries whole feed units at one gate voltage, units being
 # given as a dict of unit stack count and the current of one unit. Every
-# feed count and unit is tried from the least current up, and the first
-# whose closest stack set lies within the tolerance is kept, the set with
-# the fewest fingers among equals; failing that, the closest of all.
+# feed count and unit is tried with every stack set, and among those
+# within the tolerance the one of least cost is kept: the fingers drawn
+# for the replica and its feed, and the feed current over the current
+# that the settings spend to draw one finger less; the closer of equals.
+# Failing any within it, the closest of all. heights, where given, are the
+# stack counts that a set may use, a plain finger always among them.
 # Returns the feed count, the stacks, the current error of the feed
 # against the replica and the unit.
-proc bias::match {kit device length corner vgs vds vsb units settings {feeds {}} {tolerance {}} {floor {}}} {
+proc bias::match {kit device length corner vgs vds vsb units settings {feeds {}} {tolerance {}} {floor {}} {heights {}}} {
     if {$tolerance eq ""} {
         set tolerance [dict get $settings replica_tolerance]
     }
@@ -611,6 +615,9 @@ proc bias::match {kit device length corner vgs vds vsb units settings {feeds {}}
     set probe [device $device $length 1 "$device replica"]
     set part_current [dict create]
     foreach count [concat 1 [stack_counts $device $length $vsb]] {
+        if {$heights ne "" && $count != 1 && $count ni $heights} {
+            continue
+        }
         if {$floor ne ""} {
             if {$count == 1} {
                 set vdsat [dict get [gmid::lookup $kit $device [dict get $corner process] [dict get $corner temp] $length \
@@ -628,10 +635,10 @@ proc bias::match {kit device length corner vgs vds vsb units settings {feeds {}}
     if {[dict size $part_current] == 0} {
         error [format "no replica of %s at L = %s um keeps %.0f mV past vdsat at VDS = %.3f V" $device $length [expr {$floor * 1e3}] $vds]
     }
-    set closest {}
+    set price [dict get $settings finger_current]
+    set rows {}
     foreach trial [lsort -real -index 0 $trials] {
         lassign $trial given feed unit
-        set best {}
         foreach set [stack_sets $device $length $vsb] {
             set usable 1
             foreach count $set {
@@ -647,26 +654,48 @@ proc bias::match {kit device length corner vgs vds vsb units settings {feeds {}}
                 set current [expr {$current + [dict get $part_current $count]}]
             }
             set error [expr {$given / $current - 1}]
-            set fingers [tcl::mathop::+ {*}$set]
-            if {$best eq "" || abs($error) < abs([lindex $best 2]) - 1e-4
-                    || (abs($error) < abs([lindex $best 2]) + 1e-4 && $fingers < [lindex $best 3])} {
-                set best [list $feed $set $error $fingers $unit]
-            }
-        }
-        if {$best eq ""} {
-            continue
-        }
-        if {abs([lindex $best 2]) <= $tolerance} {
-            return [concat [lrange $best 0 2] $unit]
-        }
-        if {$closest eq "" || abs([lindex $best 2]) < abs([lindex $closest 2])} {
-            set closest $best
+            set fingers [expr {[tcl::mathop::+ {*}$set] + $feed * $unit}]
+            lappend rows [list $feed $set $error $fingers $unit [expr {$fingers + $given / $price}]]
         }
     }
-    if {$closest eq ""} {
+    if {[llength $rows] == 0} {
         error "no stack set of $device at L = $length um is left to match"
     }
-    concat [lrange $closest 0 2] [lindex $closest 4]
+    set chosen [pick $rows $tolerance]
+    concat [lrange $chosen 0 2] [lindex $chosen 4]
+}
+
+# The row of least cost among those whose current error is within the
+# tolerance, the closer of equal costs; failing any within it, the
+# closest of all, the cheaper of equally close. A row is the feed count,
+# the stack set, the current error, the fingers, the unit and the cost.
+proc bias::pick {rows tolerance} {
+    if {![string is double -strict $tolerance] || $tolerance < 0} {
+        error "the replica tolerance '$tolerance' is not a share of at least zero"
+    }
+    if {[llength $rows] == 0} {
+        error "no replica is left to pick from"
+    }
+    set closest {}
+    set cheapest {}
+    foreach row $rows {
+        if {[llength $row] != 6} {
+            error "the replica row '$row' is not a feed, set, error, fingers, unit and cost"
+        }
+        lassign $row - - error - - cost
+        if {![string is double -strict $error] || ![string is double -strict $cost]} {
+            error "the replica row '$row' has a garbled error or cost"
+        }
+        if {$closest eq "" || abs($error) < abs([lindex $closest 2]) - 1e-4
+                || (abs($error) < abs([lindex $closest 2]) + 1e-4 && $cost < [lindex $closest 5])} {
+            set closest $row
+        }
+        if {abs($error) <= $tolerance && ($cheapest eq "" || $cost < [lindex $cheapest 5] - 1e-9
+                || (abs($cost - [lindex $cheapest 5]) <= 1e-9 && abs($error) < abs([lindex $cheapest 2])))} {
+            set cheapest $row
+        }
+    }
+    expr {$cheapest ne "" ? $cheapest : $closest}
 }
 
 # Spread of each stack height of a replica over the corners. A single
@@ -749,7 +778,7 @@ proc bias::allowed_heights {spreads bound} {
 # branch. Returns a dict of unit stack count and current.
 proc bias::unit_feeds {kit sizes side corner ngate vsg vds settings {units {}}} {
     if {$units eq ""} {
-        set units [dict get $settings feed_units]
+        set units [dict get $settings feed_units $side]
     }
     set result [dict create]
     foreach unit $units {
@@ -759,15 +788,16 @@ proc bias::unit_feeds {kit sizes side corner ngate vsg vds settings {units {}}} 
     return $result
 }
 
-# Spreads of a branch's replica heights over the settings' corners, the
-# tallest height within the height bound and the heights within it, kept
-# by branch name for the report. match does not yet keep a replica to
-# those heights: with every branch kept to them, a copy of the sizer
-# reached no bias below 0.16 of the main current.
-proc bias::record_heights {kit name target kind settings} {
+# Heights that a branch's replica may use: those whose spread over the
+# settings' corners is within the branch's bound, the main lines' share of
+# the output-node bound unless the settings give the branch its own. The
+# spreads, the tallest height within the bound and the heights within it
+# are kept by branch name for the report.
+proc bias::heights {kit name target kind settings} {
     variable chosen
     set spreads [height_spreads $kit $target $kind [dict get $settings corners] [dict get $settings design]]
-    set bound [dict get $settings height_spread]
+    set bound [expr {[dict exists $settings height_bounds $name] ? [dict get $settings height_bounds $name] \
+        : [dict get $settings height_spread]}]
     set allowed [allowed_heights $spreads $bound]
     dict set chosen $name [dict create spreads $spreads tallest [choose_height $spreads $bound] allowed $allowed bound $bound]
     return $allowed
@@ -779,10 +809,10 @@ proc bias::size_diode {kit sizes name target corner ngate vsg settings} {
     set goal [booster::point $kit [dict replace $target name $name] $corner current [dict get $target current] \
         [dict get $target vds] [dict get $target vsb]]
     set vgs [dict get $goal vgs]
-    record_heights $kit $name [dict replace $target name $name] diode $settings
+    set heights [heights $kit $name [dict replace $target name $name] diode $settings]
     set units [unit_feeds $kit $sizes $side $corner $ngate $vsg [expr {[dict get $corner vdd] - $vgs}] $settings]
-    lassign [match $kit [dict get $target device] [dict get $target length] $corner $vgs $vgs 0.0 $units $settings] \
-        feeds stacks - unit
+    lassign [match $kit [dict get $target device] [dict get $target length] $corner $vgs $vgs 0.0 $units $settings \
+        {} {} {} $heights] feeds stacks - unit
     dict create kind ${side}diode class [stacked [dict get $target device] [dict get $target length] $stacks] feed $feeds unit $unit
 }
 
@@ -812,14 +842,14 @@ proc bias::size_pair {kit sizes names target cascode settings needs {copy {}}} {
     set node [dict get $target vds]
     set device [dict get $target device]
     set length [dict get $target length]
-    record_heights $kit $swing_name [dict replace $target name $swing_name] swing $settings
+    set heights [heights $kit $swing_name [dict replace $target name $swing_name] swing $settings]
     if {$copy eq ""} {
         set units [unit_feeds $kit $sizes $side $design $ngate $vsg [expr {$vdd - $vgs}] $settings]
-        lassign [match $kit $device $length $design $vgs $node 0.0 $units $settings {} {} [dict get $settings replica_floor]] \
-            feeds stacks - unit
+        lassign [match $kit $device $length $design $vgs $node 0.0 $units $settings {} {} [dict get $settings replica_floor] \
+            $heights] feeds stacks - unit
         set swing_current [expr {$feeds * [dict get $units $unit]}]
     } else {
-        lassign [size_copy $kit $copy $device $length $design $vgs $node $settings] copy_class stacks swing_current
+        lassign [size_copy $kit $copy $device $length $design $vgs $node $settings $heights] copy_class stacks swing_current
         set feeds 1
         set unit 1
     }
@@ -862,13 +892,13 @@ proc bias::size_pair {kit sizes names target cascode settings needs {copy {}}} {
     # of process, temperature and supply, with a few millivolts to spare
     # for the checks that read the node at its own drain voltage, tried on
     # the pair alone, the hot crossings first, because vdsat is largest
-    # there. The sink is a mirror of the other master, whose fingers carry
-    # another current, so it takes as many fingers as carry the replica's
-    # feed and the extra ones for the follower.
+    # there. The sink is plain fingers of the other master, whose fingers
+    # carry another current, so it takes as many fingers as carry the
+    # replica's feed and the extra ones for the follower.
     set crossings [lsort -command {apply {{a b} {expr {[dict get $b temp] - [dict get $a temp]}}}} [booster::crossings]]
     set far [expr {$side eq "n" ? "p" : "n"}]
     set feed_unit [dict get [unit_feeds $kit $sizes $side $design $ngate $vsg [expr {$vdd - $node - $vgs}] $settings $gate_unit] $gate_unit]
-    set sink_unit [dict get [unit_feeds $kit $sizes $far $design $ngate $vsg $node $settings $gate_unit] $gate_unit]
+    set sink_unit [dict get [unit_feeds $kit $sizes $far $design $ngate $vsg $node $settings 1] 1]
     set carried [expr {int(ceil($gate_feeds * $feed_unit / $sink_unit - 1e-9))}]
     foreach extra [dict get $settings sink_fingers] {
         foreach fingers [dict get $settings follower_fingers] {
@@ -878,8 +908,13 @@ proc bias::size_pair {kit sizes names target cascode settings needs {copy {}}} {
                 set trial [dict replace $sizes branches [dict create $gate_name $gate $swing_name $swing] \
                     order [list $gate_name $swing_name]]
             } else {
-                set trial [dict replace $sizes branches [dict merge [dict get $sizes branches] \
-                    [dict create $gate_name $gate $swing_name $swing]] order [concat [dict get $sizes order] $gate_name $swing_name]]
+                set needed [lines_needed $sizes [dict get $copy line]]
+                set kept [dict create]
+                foreach name $needed {
+                    dict set kept $name [dict get $sizes branches $name]
+                }
+                set trial [dict replace $sizes branches [dict merge $kept [dict create $gate_name $gate $swing_name $swing]] \
+                    order [concat $needed $gate_name $swing_name]]
             }
             set least Inf
             set thinnest Inf
@@ -906,16 +941,46 @@ proc bias::size_pair {kit sizes names target cascode settings needs {copy {}}} {
     error "no follower and sink of $gate_name keep its node in saturation at every crossing"
 }
 
+# The bias lines that a line needs to be solved, itself included: the
+# lines that its branch follows, takes its cascode gate from or copies,
+# and theirs, in the order of the sizes
+proc bias::lines_needed {sizes line} {
+    set found [dict create]
+    set pending [list $line]
+    while {[llength $pending] > 0} {
+        set pending [lassign $pending name]
+        if {[dict exists $found $name]} {
+            continue
+        }
+        if {![dict exists $sizes branches $name]} {
+            error "the bias has no line $name to solve"
+        }
+        dict set found $name 1
+        set branch [dict get $sizes branches $name]
+        foreach key {input cascode_gate} {
+            if {[dict exists $branch $key]} {
+                lappend pending [dict get $branch $key]
+            }
+        }
+        if {[dict exists $branch copy line]} {
+            lappend pending [dict get $branch copy line]
+        }
+    }
+    lmap name [dict get $sizes order] {expr {[dict exists $found $name] ? $name : [continue]}}
+}
+
 # Feed of a high-swing branch taken from another bias line instead of a
 # master: a copy of the device on that line at its density, drawn as
 # plain fingers and stacks, which makes the branch follow that device's
-# current over process and temperature. The copies are tried from the
-# least current up within the targets' window, and the first whose
-# closest replica lies within the tolerance is kept, else the closest.
+# current over process and temperature. Every copy within the targets'
+# current window is tried with the replica that match gives it, and of
+# those within the tolerance the one of least cost is kept (the fingers
+# of the copy and the replica, and the current over the current spent to
+# draw one finger less), else the closest.
 # copy gives the line, the device it biases (with its current, VDS and
 # finger count) and the gate voltage of that device. Returns the copy's
 # class, the replica's stacks and the branch current.
-proc bias::size_copy {kit copy device length corner vgs node settings} {
+proc bias::size_copy {kit copy device length corner vgs node settings {heights {}}} {
     set source [dict get $copy device]
     set vdd [dict get $corner vdd]
     set probe [bias::device [dict get $source device] [dict get $source length] 1 "copy"]
@@ -929,12 +994,14 @@ proc bias::size_copy {kit copy device length corner vgs node settings} {
         }
     }
     set closest {}
+    set cheapest {}
     foreach trial [lsort -real -index 0 $trials] {
         lassign $trial current set
         lassign [match $kit $device $length $corner $vgs $node 0.0 [dict create 1 $current] $settings 1 {} \
-            [dict get $settings replica_floor]] - stacks error
-        if {abs($error) <= [dict get $settings replica_tolerance]} {
-            return [list [stacked [dict get $source device] [dict get $source length] $set] $stacks $current]
+            [dict get $settings replica_floor] $heights] - stacks error
+        set cost [expr {[tcl::mathop::+ {*}$set] + [tcl::mathop::+ {*}$stacks] + $current / [dict get $settings finger_current]}]
+        if {abs($error) <= [dict get $settings replica_tolerance] && ($cheapest eq "" || $cost < [lindex $cheapest 0])} {
+            set cheapest [list $cost $set $stacks $current]
         }
         if {$closest eq "" || abs($error) < abs([lindex $closest 0])} {
             set closest [list $error $set $stacks $current]
@@ -942,6 +1009,10 @@ proc bias::size_copy {kit copy device length corner vgs node settings} {
     }
     if {$closest eq ""} {
         error "no copy of the [dict get $copy line] device carries a current within the copy window"
+    }
+    if {$cheapest ne ""} {
+        lassign $cheapest - set stacks current
+        return [list [stacked [dict get $source device] [dict get $source length] $set] $stacks $current]
     }
     lassign $closest - set stacks current
     list [stacked [dict get $source device] [dict get $source length] $set] $stacks $current
@@ -1026,7 +1097,13 @@ proc bias::design_main {kit targets spec classes nodes fixed_fingers} {
 # Booster part of the bias: each booster's tail and loads from diodes, and
 # its folds with the cascode gate whose replica runs at the booster
 # cascode's density, so that the folding nodes sit where the branch's node
-# does. A tail sits at a drain voltage above its gate voltage, which a
+# does. The folds' high-swing replica is fed by a copy of the booster's
+# own tail on its tail line rather than by a master, so that the fold
+# current follows the tail and the load over the corners: the tail and
+# the load are fed from one master and the fold from the other, and in
+# commit e64dd1e's sizing booster_n's tail and load lines spread 34% and
+# 39% over the corners against 14% on its fold line, which moved its
+# input by up to 17 mV to balance its output node. A tail sits at a drain voltage above its gate voltage, which a
 # high-swing replica cannot reach, so the tails are long to keep their
 # current near the diode's.
 proc bias::design_boosters {kit targets spec sizes boosters results} {
@@ -1043,6 +1120,15 @@ proc bias::design_boosters {kit targets spec sizes boosters results} {
         set op [dict get $results $design_name boosters $booster]
         set sizes_b [dict get $boosters $booster]
 
+        # Each branch's height bound: what moves this booster's input by
+        # the shift that the targets allow, as a share of the branch's
+        # current at the booster's output node (the input's share of the
+        # tail, the load, the fold)
+        set gm [dict get $op points input gm]
+        foreach role {tail load fold} at {input load fold} {
+            dict set settings height_bounds ${prefix}_$role \
+                [expr {[dict get $targets booster_shift] * $gm / [dict get $op points $at current]}]
+        }
         foreach role {tail load} {
             set point [dict get $op points $role]
             set target [dict replace [dict get $sizes_b $role] current [dict get $point current] vds [dict get $point vds] vsb 0.0]
@@ -1053,8 +1139,11 @@ proc bias::design_boosters {kit targets spec sizes boosters results} {
             vds [dict get $op points cascode vds] vsb [dict get $op points cascode vsb]]
         set fold [dict replace [dict get $sizes_b fold] name "$booster fold" current [dict get $op points fold current] \
             vds [dict get $op points fold vds]]
+        set tail_gate [dict get [booster::point $kit [dict replace [dict get $sizes_b tail] name "$booster tail"] $design \
+            current [dict get $op points tail current] [dict get $op points tail vds] 0.0] vgs]
+        set copy [dict create line ${prefix}_tail device [dict get $sizes_b tail] gate $tail_gate]
         set sizes [size_pair $kit $sizes [list ${prefix}_cas ${prefix}_fold] $fold $cascode $settings \
-            [list bias::saturation $kit $fold $margin [dict get $op points fold vds]]]
+            [list bias::saturation $kit $fold $margin [dict get $op points fold vds]] $copy]
     }
     return $sizes
 }

@@ -73,6 +73,13 @@ dict set targets wiring_cap 5e-15
 dict set targets gain_margin_db 3.0
 dict set targets booster_bias_margin 1.03
 
+# The most that the spread of a booster bias branch's replica height may
+# move the booster's input, and with it the main node that the booster
+# holds: the main nodes' guard of 10 mV. A branch's height bound is this
+# times the booster input's gm over the branch's current at the booster's
+# output node.
+dict set targets booster_shift 0.01
+
 # Bias lines: the most that a line may move the output common mode at
 # the settling row's limit after the hold edge, and the first and largest
 # bypass capacitor, in unit fingers
@@ -131,11 +138,15 @@ dict set targets start_current 50e-6
 # much with its drain voltage as one finger does, and that drain follows
 # vdd, so every NMOS branch fed through the PMOS master drifts less
 # against the PMOS branches over the corners); the most feed fingers of a
-# branch and the stack counts a feed finger may be; how close a replica's
+# branch and the stack counts a feed finger may be, by the side of the
+# branch that it feeds (stacks of NMOS master fingers feed the PMOS
+# branches in finer steps of current, and PMOS feeds stay plain, because
+# PMOS stacks spread more over the corners), and the feed current that
+# the sizer spends to draw one finger less; how close a replica's
 # current must come to its feed's, and a high-swing cascode replica's,
 # which only holds a drain; the least margin of a high-swing replica's
 # outer finger at the design corner; the current window of a copy that
-# feeds the sinks' replica; the follower and extra sink fingers of the
+# feeds a high-swing replica (the sinks' and each booster fold's); the follower and extra sink fingers of the
 # reference branches, the least follower current at any crossing as a
 # share of a sink finger's, and the millivolts they must leave on the
 # main and the booster nodes; the most that the bias may draw against the main
@@ -144,14 +155,15 @@ dict set targets start_current 50e-6
 # plain finger's over the locked corners, as a share of that current.
 # That bound is the output-node bound's least share of the current at a
 # node: 6.89 of 91.8 uA at its tightest corner in commit e64dd1e's
-# sizing (make size). The sizer prints each replica's heights against it
-# but does not yet keep a replica to them.
+# sizing (make size). A replica is drawn of the heights within it only.
+# A booster's branches have a bound of their own, booster_shift above.
 dict set targets bias {
     reference 10e-6
     master {nfet_01v8_lvt 1.0 8}
     pmaster {pfet_01v8_lvt 1.0 2 4 4}
     feed_limit 6
-    feed_units {1}
+    feed_units {n {1} p {1 2 3 4}}
+    finger_current 0.12e-6
     replica_tolerance 0.02
     holding_tolerance 0.3
     replica_floor 0.0

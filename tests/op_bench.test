@@ -162,6 +162,19 @@ test op-stacked-pmaster-feed {the PMOS master's feed is a stack of its unit, and
     list [dict get [op::stacked $op_unit] xdut.xbias.xpf] [dict exists [op::stacked $op_plain] xdut.xbias.xpf]
 } -result {{3 3} 0}
 
+test op-stacked-branch-feed {a branch's feed is a stack of its unit, a copy's feed the copy's stacks, and a sink and a feed without a unit plain} -body {
+    set op_branches [dict create order {vtail vsink bn_cas bp_tail} \
+        vtail {kind pdiode feed 2 unit 3 current 1e-6 class {device pfet_01v8_lvt length 1.0 stacks {1}}} \
+        vsink {kind nhs feed 1 unit 2 current 1e-6 copy {line vsrc class {device pfet_01v8_lvt length 1.0 stacks {4}}} \
+            class {device nfet_01v8_lvt length 1.0 stacks {8}}} \
+        bn_cas {kind pcas feed 3 unit 4 sink 5 current 1e-6 class {device pfet_01v8_lvt length 0.35 stacks {1}}} \
+        bp_tail {kind pdiode feed 2 current 1e-6 class {device pfet_01v8_lvt length 1.0 stacks {1}}}]
+    set op_found [op::stacked [dict create bias_gen $op_branches]]
+    list [dict get $op_found xdut.xbias.xvtailf] [dict get $op_found xdut.xbias.xbn_casf] \
+        [dict exists $op_found xdut.xbias.xbn_cass] [dict get $op_found xdut.xbias.xvsinkf] \
+        [dict exists $op_found xdut.xbias.xbp_tailf]
+} -result {{3 3} {4 4 4} 0 4 0}
+
 test op-note-degeneration {the CMFB's degeneration fingers are noted, and a device like them off vdd is judged} -body {
     list [op_note xdut.xcmfb.xg10_s0] [op_note xdut.xcmfb.xg20_s3] \
         [op::unplaced $op_stacked [op_device xdut.xcmfb.xg10_s0 nfet_01v8_lvt xcmfb.t1a bc_sink xcmfb.g10_0 vss]]

@@ -325,6 +325,50 @@ test sizer-height-garbled {a garbled or missing spread is refused} -body {
         [catch {bias::choose_height {} 0.075}] [catch {bias::choose_height {1 0.0} x}]
 } -result {1 1 1 1}
 
+# Replica choice: of the rows within the 2% tolerance the one of least
+# cost, else the closest
+test sizer-pick-cheaper-past {a cheaper replica 0.01% past the tolerance and a dearer one 0.01% inside give the dearer, in either order} -body {
+    set cheap {1 {16} 0.0201 17 1 25.0}
+    set dear {3 {4} -0.0199 7 1 40.0}
+    list [lindex [bias::pick [list $cheap $dear] 0.02] 5] [lindex [bias::pick [list $dear $cheap] 0.02] 5]
+} -result {40.0 40.0}
+
+test sizer-pick-both-inside {with both replicas inside the tolerance the cheaper is taken, in either order} -body {
+    set cheap {1 {16} 0.0199 17 1 25.0}
+    set dear {3 {4} -0.001 7 1 40.0}
+    list [lindex [bias::pick [list $cheap $dear] 0.02] 5] [lindex [bias::pick [list $dear $cheap] 0.02] 5]
+} -result {25.0 25.0}
+
+test sizer-pick-none-inside {with no replica inside the tolerance the closest is taken, in either order} -body {
+    set near {1 {16} 0.03 17 1 25.0}
+    set far {3 {4} -0.05 7 1 20.0}
+    list [lindex [bias::pick [list $near $far] 0.02] 2] [lindex [bias::pick [list $far $near] 0.02] 2]
+} -result {0.03 0.03}
+
+test sizer-pick-garbled {no row, a short row, a garbled cost and a garbled tolerance are refused} -body {
+    list [catch {bias::pick {} 0.02}] [catch {bias::pick {{1 {16} 0.01 17 1}} 0.02}] \
+        [catch {bias::pick {{1 {16} 0.01 17 1 cheap}} 0.02}] [catch {bias::pick {{1 {16} 0.01 17 1 25.0}} 2%}]
+} -result {1 1 1 1}
+
+# A branch's own height bound from the settings, else the main lines'
+test sizer-height-own-bound {a branch with its own bound is held to it, and one without to the main lines' share} -body {
+    source [file join $root design boost_ota.sizes]
+    set target [dict replace [dict get $sizes booster_n tail] name "booster_n tail"]
+    set spec [spec::read $sizer_limits]
+    set tt [sizer::corner $spec tt]
+    set cold [sizer::corner $spec ss_cold]
+    set settings [dict create corners [list $tt $cold] design $tt height_spread 0.001 height_bounds {own 1.0}]
+    list [bias::heights sky130 own $target diode $settings] [bias::heights sky130 other $target diode $settings]
+} -result {{1 2 3 4 6 8 12 16} 1}
+
+# Lines that a copied line needs solved with it
+test sizer-lines-needed {a copied line brings the lines it follows and copies, in the sizes' order, and a missing line is refused} -body {
+    set sizes [dict create order {vtail refn vsrc bn_tail bn_fold} branches [dict create \
+        vtail {kind pdiode} refn {kind pcas input vsrc} vsrc {kind phs cascode_gate refn} \
+        bn_tail {kind ndiode} bn_fold {kind phs cascode_gate bn_cas copy {line vsrc}}]]
+    list [bias::lines_needed $sizes vsrc] [bias::lines_needed $sizes bn_tail] [catch {bias::lines_needed $sizes bn_fold}]
+} -result {{refn vsrc} bn_tail 1}
+
 # The spread of a stack height against a second simulation: the booster_n
 # tail's replica of one stack of 4 and of a plain finger, each a diode fed
 # by the current that it carries at tt at the tail's gate voltage, and a

@@ -203,7 +203,7 @@ bias_gen makes the references and biases. The sizer sizes each booster in these 
 
 Because no loop gain acts on the ratio of the booster's currents, the input nodes sit at `ref` only as well as the bias sets those currents. The report gives the input-node shift for 1% more fold, tail and load current at every corner, about 1.2 to 2.1 mV per 1% of fold current. The sizer reads the currents that the bias delivers at each corner, moves the booster's input nodes to where those currents balance, and predicts the main amplifier with its nodes moved as far.
 
-The committed sizing gives booster_p 24.93 uA in each input device at the design corner and a 7.5 um square Cc (117.0 fF at tt), and booster_n 34.41 uA and a 15.0 um square Cc (459.0 fF). Over the corners the boosters predict 38.3 to 43.6 dB (booster_p) and 37.9 to 44.2 dB (booster_n), w_aux at 3.58 to 5.47 and 1.98 to 2.68 times beta w_u, 6.17 to 7.64 and 9.06 to 13.16 times below the upper edge, local loop crossovers at 2.71 and 1.46 times beta w_u at the least, and 68.3 and 70.6 deg of local loop margin at the least (`make size`).
+The committed sizing gives booster_p 23.19 uA in each input device at the design corner and a 7.5 um square Cc (117.0 fF at tt), and booster_n 34.40 uA and a 15.0 um square Cc (459.0 fF). Over the corners the boosters predict 38.8 to 43.6 dB (booster_p) and 37.0 to 43.5 dB (booster_n), w_aux at 3.62 to 4.86 and 1.79 to 2.70 times beta w_u, 6.96 to 7.80 and 8.66 to 14.95 times below the upper edge, local loop crossovers at 2.73 and 1.33 times beta w_u at the least, and 67.6 and 71.4 deg of local loop margin at the least (`make size`).
 
 ### Booster bench
 
@@ -213,18 +213,18 @@ Each corner runs twice. On the gate voltages that bias_gen gives, the run fails 
 
 | Booster | Corner | DC gain | Predicted | w_aux (MHz) | Predicted | Loop crossover (MHz) | Predicted | Loop margin (deg) | Input common mode, design currents (mV) | Input common mode on the bias (mV) | Predicted |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| booster_p | tt | 130.8 | 131.1 | 263.7 | 264.7 | 207.7 | 196.7 | 69.7 | -0.03 | 2.64 | 2.66 |
-| booster_p | ss_cold | 94.3 | 100.3 | 241.6 | 247.4 | 195.3 | 186.9 | 70.7 | -0.06 | 13.20 | 13.85 |
-| booster_n | tt | 128.1 | 127.4 | 129.3 | 133.9 | 100.5 | 99.1 | 72.8 | -0.03 | 0.96 | 1.07 |
-| booster_n | ss_cold | 157.5 | 160.3 | 129.2 | 137.0 | 97.8 | 100.7 | 73.4 | -0.01 | 17.20 | 17.95 |
+| booster_p | tt | 127.3 | 128.2 | 246.6 | 247.3 | 195.0 | 184.1 | 70.1 | -0.08 | 5.65 | 5.90 |
+| booster_p | ss_cold | 102.2 | 106.6 | 244.9 | 251.9 | 197.9 | 190.0 | 69.9 | -0.09 | 9.93 | 10.50 |
+| booster_n | tt | 121.9 | 121.3 | 126.8 | 131.2 | 98.5 | 97.2 | 73.1 | -0.06 | 1.08 | 1.20 |
+| booster_n | ss_cold | 146.0 | 146.5 | 118.7 | 124.5 | 91.8 | 92.6 | 74.4 | 0.02 | 6.00 | 6.33 |
 
-The sizer's figures include 5 fF of wiring on each booster node, which the schematic bench does not have, so its predicted crossovers read a few percent low. Over all eight corners the sizer puts the input nodes up to 16.6 mV (booster_p, fs_cold) and 17.95 mV (booster_n, ss_cold) from their references, where the bias's current ratios differ most from the design. The stacked replicas of the bias move these shifts about three times further than the plain replicas of commit 4681604 did, and the bench's 1 mV on the bias is then about 5% of the shift: with the PMOS master fed by a single finger booster_n missed it at ss_cold (24.44 mV predicted, 23.43 mV run, 1.00 mV apart as printed, in the CI run of commit 8c06fc9), and with the feed drawn as stacks of four fingers it keeps 0.25 mV.
+The sizer's figures include 5 fF of wiring on each booster node, which the schematic bench does not have, so its predicted crossovers read a few percent low. Over all eight corners the sizer puts the input nodes up to 15.49 mV (booster_p, ff_cold) and 6.60 mV (booster_n, fs_cold) from their references, where the bias's current ratios differ most from the design. The bench's 1 mV on the bias is about 5% of the shift: with the PMOS master fed by a single finger booster_n missed it at ss_cold (24.44 mV predicted, 23.43 mV run, 1.00 mV apart as printed, in the CI run of commit 8c06fc9), and with its fold line fed from the NMOS master, as in commit e64dd1e, it kept 0.75 mV at 17.95 mV. Each booster's fold line is now fed by a copy of its own tail, which follows the tail and the load lines over the corners, and booster_n's largest shift fell from 17.95 to 6.60 mV.
 
 The figures above are from `make booster` on the committed sizes (`tclsh benches/booster.tcl`, 4 s). The bench's main devices come from `netlist/main_devices.spice`, which `netlist/make.tcl` types from the sizes file as one cell for each class.
 
 ## Bias and CMFB
 
-`bias_gen` makes every bias of the block from the 10 uA reference that is sunk at the `ibias` pin. An NMOS master diode (8 fingers, L = 1 um) takes the reference, and a PMOS master diode (2 fingers) is fed from it by four stacks of four master fingers. A single feed finger's drain follows vdd, and its current then moved by 16% over the locked corners against 6.5% for the stacks, which every NMOS branch fed through the PMOS master carried against the PMOS branches. Every branch is fed by a mirror of one master, an NMOS mirror for a branch of PMOS devices and a PMOS mirror for a branch of NMOS devices, so the bias has no self-biased loop and needs no start-up path.
+`bias_gen` makes every bias of the block from the 10 uA reference that is sunk at the `ibias` pin. An NMOS master diode (8 fingers, L = 1 um) takes the reference, and a PMOS master diode (2 fingers) is fed from it by four stacks of four master fingers. A single feed finger's drain follows vdd, and its current then moved by 16% over the locked corners against 6.5% for the stacks, which every NMOS branch fed through the PMOS master carried against the PMOS branches. Every branch is fed by a mirror of one master, an NMOS mirror for a branch of PMOS devices and a PMOS mirror for a branch of NMOS devices, so the bias has no self-biased loop and needs no start-up path. An NMOS feed finger may be a stack of 2 to 4 master fingers, which gives the PMOS branches finer steps of current; PMOS feeds are plain, and so is the sink of every cascode-gate branch. Two kinds of high-swing branch take their feed from another line instead: vsink's replica from a copy of a source on vsrc, so that the fixed sinks follow the sources, and each booster's fold replica (bp_fold, bn_fold) from a copy of that booster's own tail on its tail line, so that the fold follows the tail and the load. Fed from the other master, booster_n's fold line spread 14% over the corners against 34% and 39% on its tail and load lines in commit e64dd1e, and its input sat 17.2 mV from its reference at ss_cold in `make booster`; fed from its tail it sits 6.0 mV from it.
 
 | Output | Kind | Sets |
 |---|---|---|
@@ -233,7 +233,7 @@ The figures above are from `make booster` on the committed sizes (`tclsh benches
 | refn, vsrc | the same on the PMOS sources | booster_n's reference (vdd minus the drop) and the source gates |
 | bp_cas, bp_fold, bn_cas, bn_fold | the same on each booster's folds | each booster's cascode and fold gates |
 
-A cascode-gate branch has a follower whose gate is on the current source's gate, so its source sits one follower VGS from the rail. The follower's size is chosen so that this node keeps the current source's vdsat and 50 mV at every process and temperature, which makes the node track vdsat. A diode-connected cascode replica on that node gives the cascode gate. The high-swing branch is a replica of the current source held at that node by a cascode replica on that gate, and its gate is the bias of the current source. For the main sinks and sources the node is itself the booster's reference. Each replica is drawn as plain fingers and stacks of unit fingers in series (L = 1 um for the diodes and high-swing replicas), read from the stack tables of `characterise/stacks.tcl`, and matched to whole feed fingers at the density of the device that it biases at the design corner. The bias draws 42.0 uA with its reference at tt, 0.114 of the 367.3 uA in the tail and both sources, and the sizer refuses a sizing above 0.13 (`make size`). bias_gen has 443 fingers as `netlist/make.tcl` draws it, against 295 in commit 4681604. For each replica the sizer also works out how far each stack height moves the current that the replica sets against a plain finger's over the locked corners, and prints the tallest height within 7.5% of that current and the drawn parts past it (`make size`): the PMOS diode replicas of vtail, bp_tail and bp_load are past it at every height above 2, and the sizer does not yet keep a replica to those heights (`plan:bias:tenth`). The report `build/sizing/report.md` lists every bias voltage and branch current at every corner, the current that each line sets in its device against the sizing, and the imbalance at each output node.
+A cascode-gate branch has a follower whose gate is on the current source's gate, so its source sits one follower VGS from the rail. The follower's size is chosen so that this node keeps the current source's vdsat and 50 mV at every process and temperature, which makes the node track vdsat. A diode-connected cascode replica on that node gives the cascode gate. The high-swing branch is a replica of the current source held at that node by a cascode replica on that gate, and its gate is the bias of the current source. For the main sinks and sources the node is itself the booster's reference. Each replica is drawn as plain fingers and stacks of unit fingers in series (L = 1 um for the diodes and high-swing replicas), read from the stack tables of `characterise/stacks.tcl`, and matched to whole feed fingers at the density of the device that it biases at the design corner. A replica may only use stack heights whose spread fits its branch's bound. For each replica the sizer works out how far each height moves the current that the replica sets against a plain finger's over the locked corners: a single stack of the height and a plain finger, each fed what it carries at the design corner with the biased device's gate voltage, and the range over the corners of the biased device's current on the stack's gate over its current on the finger's. The main lines (vtail, vsrc, vsink, bc_sink) are bound to 7.5%, the least share of a node's current that the output-node bound gave in commit e64dd1e; a booster's tail, load and fold lines to what moves that booster's input by 10 mV, the main nodes' guard, as a share of the branch's current at the booster's output node (14.2% for bp_tail, 42% for bp_load, 10.6% for bp_fold, and 13.8 to 59% for booster_n's). The PMOS diode stacks spread most, 6.8 to 8.6% at a height of 2 and up to 17.1% at 16, so vtail may use heights of 1 and 2 and bp_tail up to 4; the NMOS and high-swing stacks spread at most 6.8% at any height. Among the feed counts, units and stack sets within the replica tolerance the sizer takes the one of least cost: the fingers of the replica and its feed, and the feed current over 0.12 uA, the current that it spends to draw one finger less. `make size` prints each replica's spread by height, the tallest within its bound and the drawn set. The bias draws 47.6 uA with its reference at tt, 0.127 of the 376.1 uA in the tail and both sources, and the sizer refuses a sizing above 0.13. bias_gen has 265 fingers as `netlist/make.tcl` draws it, against 295 in commit 4681604 and 443 in commit e64dd1e. The report `build/sizing/report.md` lists every bias voltage and branch current at every corner, the current that each line sets in its device against the sizing, and the imbalance at each output node.
 
 The CMFB senses `outp`, `outn` and `vcm` with three matched nfet_03v3_nvt followers (5 fingers of 5 um, L = 0.905 um, 22.6 um2 of gate each), whose sinks are mirrors of the bias master. Two native pairs compare each output's follower with vcm's follower on PMOS diode loads A and B. An NMOS diode at the sinks' density drives four of the nine sink fingers on each side (`vcmfb`). It carries a standing current from the bias master, plus the current of A mirrored in and less the current of B mirrored and returned by an NMOS mirror. The pairs' tails and loads are 24 fingers, so that the pairs leave weak inversion far enough to sense the common mode while each output carries 0.2 V of the step, and the loads still keep the pairs' headroom where the natives shift least. Because A and B are mirrored alike and the standing current sets the balance, the mirror gain sets only the loop gain. The sizer predicts the common-mode loop near 76.8 MHz at tt, and the cmloop bench finds 43.3 MHz (`doc/boost_ota.rst`).
 
@@ -265,7 +265,7 @@ Before it sizes the CMFB, and again with the boosters in place, `sizer/cmfb.tcl`
 
 The bench `sizer` is run by signoff (`tclsh benches/sizer.tcl`, with the deck `benches/sizer.spice`). The deck holds the block in the hold phase of the S/H: each output drives Cs through its on transmission gate back to the opposite input, which also carries Cp, and each output carries CL. A 1 GOhm path through a level shift puts each input at its output's voltage less vcm - input_cm, so the pair sits at the sizer's input common mode. The script flattens the netlist that signoff gives it and finds each device class by its model and terminal nets, because net names survive extraction and device names do not. It adds a print line for every device of every class, solves the operating point, and prints the gm and gds of each side of each class against the sizes file, with the worst class as `gm_error_pct` and `gds_error_pct`. A class that the netlist does not hold, a side whose width differs from the sizes, a missing or garbled value and an ngspice error each stop the bench.
 
-At tt on the schematic (`signoff run signoff/boost_ota.toml`), the worst gm is 1.52% off (booster_n's input devices) and the worst gds 9.09% (booster_n's folds, whose drain sits further from vdd than the sizer puts it). Every other class is within 4%.
+At tt on the schematic (`signoff run signoff/boost_ota.toml`), the worst gm is 0.80% off (booster_n's input devices) and the worst gds 2.25% (booster_p's folds). Every other class is within 1.9%.
 
 ## Loop and noise benches
 
@@ -286,13 +286,13 @@ On the design in `design/boost_ota.sizes` (`signoff run signoff/boost_ota.toml`)
 
 | Row | Worst | Corner | Predicted there |
 |---|---|---|---|
-| dc_gain | 77.00 dB | ff_hot | 78.1 dB |
-| unity_gain_frequency | 95.63 MHz | ff_hot | 98.4 MHz |
-| phase_margin | 71.50 deg | ss_cold | 67.8 deg |
-| settling | 27.13 ns | ss_hot | 28.2 ns |
-| input_noise | 12.46 nV/rtHz | ff_hot | 12.66 nV/rtHz |
-| supply_current | 1.103 mA | fs_hot | 1.114 mA, with the reference |
-| cm_phase_margin | 55.47 deg | ff_cold | |
+| dc_gain | 77.91 dB | ff_hot | 79.2 dB |
+| unity_gain_frequency | 98.82 MHz | ff_hot | 100.6 MHz |
+| phase_margin | 73.40 deg | ss_cold | 68.7 deg |
+| settling | 27.73 ns | ss_hot | 27.0 ns |
+| input_noise | 12.32 nV/rtHz | ff_hot | 12.50 nV/rtHz |
+| supply_current | 0.971 mA | fs_hot | 0.966 mA, with the reference |
+| cm_phase_margin | 58.18 deg | ff_cold | |
 
 ## Step and common-mode loop benches
 
@@ -329,18 +329,18 @@ Each corner then prints the current of every main device group (the tail, each s
 
 | Corner | Least VDS - Vdsat (mV) | Device | Supply (mA) | Predicted (mA) | Output common mode (V) | Bias (uA) | Main (uA) | Ratio | Imbalance (uA) | Sizer's (uA) | Bound (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 71.5 | booster_p fold | 0.842 | 0.842 | 0.631 | 42.01 | 366.9 | 0.1145 | +0.42 | +0.69 | 10.71 |
-| ss_cold | 63.2 | booster_p fold | 0.711 | 0.724 | 0.644 | 38.68 | 328.2 | 0.1178 | +5.44 | +5.56 | 8.99 |
-| ss_hot | 57.4 | fixed sink | 0.807 | 0.809 | 0.621 | 41.84 | 352.2 | 0.1188 | -2.59 | -2.74 | 6.89 |
-| ff_hot | 54.1 | fixed sink | 0.910 | 0.903 | 0.612 | 43.76 | 378.1 | 0.1158 | -5.32 | -4.70 | 7.30 |
-| ff_cold | 77.1 | booster_p fold | 0.889 | 0.885 | 0.640 | 42.07 | 391.5 | 0.1075 | +7.29 | +7.79 | 14.59 |
-| sf_cold | 62.1 | booster_p fold | 0.719 | 0.732 | 0.638 | 38.77 | 326.8 | 0.1186 | +3.16 | +3.34 | 8.62 |
-| fs_hot | 57.5 | controlled sink | 0.983 | 0.968 | 0.612 | 44.90 | 398.0 | 0.1128 | -8.03 | -6.56 | 11.31 |
-| fs_cold | 65.4 | PMOS source | 0.794 | 0.799 | 0.648 | 40.64 | 360.0 | 0.1129 | +9.15 | +9.13 | 11.14 |
+| tt | 70.5 | booster_p fold | 0.849 | 0.848 | 0.628 | 47.60 | 375.6 | 0.1267 | -0.71 | -0.41 | 10.73 |
+| ss_cold | 62.9 | booster_p fold | 0.727 | 0.739 | 0.630 | 44.12 | 338.5 | 0.1303 | +0.10 | +0.31 | 8.88 |
+| ss_hot | 64.5 | fixed sink | 0.820 | 0.822 | 0.615 | 47.36 | 365.2 | 0.1297 | -4.29 | -4.41 | 7.01 |
+| ff_hot | 66.5 | fixed sink | 0.916 | 0.910 | 0.610 | 49.33 | 388.6 | 0.1269 | -6.07 | -5.44 | 7.34 |
+| ff_cold | 76.6 | booster_p fold | 0.886 | 0.881 | 0.638 | 47.76 | 392.0 | 0.1218 | +5.40 | +5.95 | 14.67 |
+| sf_cold | 61.7 | booster_p fold | 0.737 | 0.749 | 0.621 | 44.34 | 337.6 | 0.1313 | -3.62 | -3.34 | 8.69 |
+| fs_hot | 56.2 | bn_fold replica, outer finger | 0.981 | 0.966 | 0.614 | 50.47 | 405.1 | 0.1246 | -7.10 | -5.60 | 11.34 |
+| fs_cold | 70.9 | booster_p fold | 0.800 | 0.804 | 0.644 | 46.01 | 366.3 | 0.1256 | +7.20 | +7.26 | 11.19 |
 
-The figures are from `tclsh benches/op.tcl` on the committed sizes and netlists, and every device placed in saturation keeps the margin. Both outputs of a corner are out of balance alike, because the circuit is symmetric. The sizer's imbalance is within 1.5 uA of the run at every corner, closest at the cold corners, and the largest, 9.15 uA at fs_cold, is 82% of its bound.
+The figures are from `tclsh benches/op.tcl` on the committed sizes and netlists, and every device placed in saturation keeps the margin. Both outputs of a corner are out of balance alike, because the circuit is symmetric. The sizer's imbalance is within 1.5 uA of the run at every corner, and the largest against its bound is 6.07 uA at ff_hot, 83% of its 7.34 uA. The ratio is gated by the sizer at tt, where it is 0.1267; at ss_cold and sf_cold, where the main branches draw least, it is 0.1303 and 0.1313.
 
-The supply here is all that the bench draws from vdd, the 10 uA reference included, as the sizer counts it. With both outputs at rest their common mode sits from 18 mV below to 18 mV above vcm (0.630 V) over the corners, against the 10 mV of the CMFB error row, which is measured over the differential output range and stays pending until the CMFB bench is built.
+The supply here is all that the bench draws from vdd, the 10 uA reference included, as the sizer counts it. With both outputs at rest their common mode sits from 20 mV below to 14 mV above vcm (0.630 V) over the corners, against the 10 mV of the CMFB error row, which is measured over the differential output range and stays pending until the CMFB bench is built.
 
 `make startup` ramps vdd from 0 in 1 us, with the reference applied throughout, at every locked corner of `signoff/boost_ota.limits.toml` and at fs_cold of `signoff/boost_ota.toml`, for 10 us. The same deck is first solved at DC with vdd at full supply, and that solution is the final value of every node that the sizer does not solve. One more run starts at ss_cold, the slowest corner to start, from the zero-current state at full supply: every NMOS bias line and the master's gate at 0 V and every PMOS line and the PMOS master's gate at vdd, by an .ic line and uic (`benches/startup_zero.spice`). The runs go two at a time, each in its own folder under `build/startup/` with one ngspice thread, and the results are printed in the order of the corners.
 
@@ -350,18 +350,18 @@ The bench ends with the slowest bias voltage of each run, ranked by the time fro
 
 | Run | Slowest bias voltage | After the ramp (us) | From the start (us) | Target (V) |
 |---|---|---|---|---|
-| tt | refp | 0.280 | 1.280 | 0.2326 |
-| ss_cold | bc_sink | 0.501 | 1.501 | 0.5477 |
-| ss_hot | bc_sink | 0.344 | 1.344 | 0.4693 |
-| ff_hot | refp | 0.191 | 1.191 | 0.2611 |
-| ff_cold | refp | 0.233 | 1.233 | 0.2044 |
-| sf_cold | bc_sink | 0.480 | 1.480 | 0.4949 |
-| fs_hot | refp | 0.191 | 1.191 | 0.2700 |
-| fs_cold | bc_sink | 0.317 | 1.317 | 0.5597 |
-| zero state, ss_cold | refp | 2.314 | 2.314 | 0.1932 |
+| tt | bc_sink | 0.178 | 1.178 | 0.4848 |
+| ss_cold | bc_sink | 0.412 | 1.412 | 0.5479 |
+| ss_hot | bc_sink | 0.232 | 1.232 | 0.4694 |
+| ff_hot | bc_sink | 0.053 | 1.053 | 0.4284 |
+| ff_cold | bc_sink | 0.143 | 1.143 | 0.5100 |
+| sf_cold | bc_sink | 0.391 | 1.391 | 0.4950 |
+| fs_hot | bc_sink | 0.028 | 1.028 | 0.4857 |
+| fs_cold | bc_sink | 0.233 | 1.233 | 0.5599 |
+| zero state, ss_cold | bp_tail | 2.436 | 2.436 | 0.5390 |
 
 The stage prints its time as `stage startup` in the CI log, on two cores.
 
 ## Tests
 
-The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux, `tests/loop_bench.test` checks the crossing search in both sweep directions, the phase margin either side of 55 deg and the reading of the AC results, and compares the loop bench at tt with the servo run and beta with the capacitances of the operating point, `tests/step_bench.test` checks the settling measure on synthetic steps that leave the band 1 ns either side of 40 ns, settle 0.5 mV off the ideal value or keep their common mode 0.9 and 1.1 mV away, picks the slower of unequal steps in either order, and compares the static error at tt with 1/(beta A) of the loop bench, `tests/cmloop_bench.test` checks margins of 44 and 46 deg, the worst loop in either order and the opening of the loops in the netlist, `tests/noise_bench.test` checks the reading of the raw spectra, the grouping by class and the noise gain, and compares the pair's thermal part at tt with 4kT gamma / gm and the noise gain with 1/beta, and `tests/sizer_bench.test` checks the sizer bench's worst-class pick, its limit, its class finding and its reading of ngspice, and compares the NMOS cascodes' gm, gds and vdsat from the bench with the tables at the same operating point. `tests/startup_bench.test` times synthetic waveforms, written to `build/tests/startup/`, that come within 1% of their target 7.95 and 8.05 us after the ramp (and after 0 us from the zero-current state), leave the band and come back 8.44 us after it, end outside it, never leave 0 V, end at 0 V or settle at 0 V against a sizer's target of 0.6 V, checks branch currents at 49% and 51% of their sized value in either order, a branch missing or garbled, the sum of a branch's counted fingers and the zero-current initial conditions, and it picks the slowest of unequal nodes in either order, refuses a missing, garbled or backward waveform file and one that lacks a bias voltage, checks the end values 0.9% and 1.1% from DC, finds the bias voltages in the netlist and runs two small decks at once. `tests/op_bench.test` checks the op bench's margin 1 mV either side of 50 mV, an output-node imbalance 1% either side of its bound with the sources high at one node and the sinks high at the other, a garbled bound or imbalance, the PMOS master's stacked feed, its least pick in either order, its refusal of a missing or garbled bias current and its notes on a hand-typed bias_gen with stacked replicas and bypass capacitors, which `netlist/make.tcl` must type alike, against judged devices of similar names, and it compares the bias ratio at tt with a hand sum of the bias currents in the sizes file and each held output's current at tt with the sum of the source, pair and sink currents of the same run. `tests/sizer.test` also checks the CMFB's sink floor 10 mV either side of 0.15 V, the output-node imbalance 1% either side of its bound with the sources or the sinks high at either of two corners, a missing or garbled imbalance, and the common mode's start limit against 1 mV e^(40/12) / 2 = 14.02 mV by hand, held to half the CMFB's balance reach at a short time constant. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
+The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux, `tests/loop_bench.test` checks the crossing search in both sweep directions, the phase margin either side of 55 deg and the reading of the AC results, and compares the loop bench at tt with the servo run and beta with the capacitances of the operating point, `tests/step_bench.test` checks the settling measure on synthetic steps that leave the band 1 ns either side of 40 ns, settle 0.5 mV off the ideal value or keep their common mode 0.9 and 1.1 mV away, picks the slower of unequal steps in either order, and compares the static error at tt with 1/(beta A) of the loop bench, `tests/cmloop_bench.test` checks margins of 44 and 46 deg, the worst loop in either order and the opening of the loops in the netlist, `tests/noise_bench.test` checks the reading of the raw spectra, the grouping by class and the noise gain, and compares the pair's thermal part at tt with 4kT gamma / gm and the noise gain with 1/beta, and `tests/sizer_bench.test` checks the sizer bench's worst-class pick, its limit, its class finding and its reading of ngspice, and compares the NMOS cascodes' gm, gds and vdsat from the bench with the tables at the same operating point. `tests/startup_bench.test` times synthetic waveforms, written to `build/tests/startup/`, that come within 1% of their target 7.95 and 8.05 us after the ramp (and after 0 us from the zero-current state), leave the band and come back 8.44 us after it, end outside it, never leave 0 V, end at 0 V or settle at 0 V against a sizer's target of 0.6 V, checks branch currents at 49% and 51% of their sized value in either order, a branch missing or garbled, the sum of a branch's counted fingers and the zero-current initial conditions, and it picks the slowest of unequal nodes in either order, refuses a missing, garbled or backward waveform file and one that lacks a bias voltage, checks the end values 0.9% and 1.1% from DC, finds the bias voltages in the netlist and runs two small decks at once. `tests/op_bench.test` checks the op bench's margin 1 mV either side of 50 mV, an output-node imbalance 1% either side of its bound with the sources high at one node and the sinks high at the other, a garbled bound or imbalance, the PMOS master's stacked feed, its least pick in either order, its refusal of a missing or garbled bias current and its notes on a hand-typed bias_gen with stacked replicas and bypass capacitors, which `netlist/make.tcl` must type alike, against judged devices of similar names, and it compares the bias ratio at tt with a hand sum of the bias currents in the sizes file and each held output's current at tt with the sum of the source, pair and sink currents of the same run. `tests/sizer.test` also checks the CMFB's sink floor 10 mV either side of 0.15 V, the output-node imbalance 1% either side of its bound with the sources or the sinks high at either of two corners, a missing or garbled imbalance, and the common mode's start limit against 1 mV e^(40/12) / 2 = 14.02 mV by hand, held to half the CMFB's balance reach at a short time constant. It checks the height choice with a taller height 0.1% past the bound and a shorter one 0.1% inside in either order, both inside, a height past the bound below the tallest, none inside and garbled spreads, a branch's own bound against the main lines' share, and the replica pick with a cheaper replica 0.01% past the tolerance against a dearer one inside in either order, both inside, none inside and garbled rows; and it compares the spread of a stack of 4 under booster_n's tail at tt and ss_cold with an ngspice run of the same stack, plain finger and tail fingers. `tests/op_bench.test` also checks that a branch's feed is typed as a stack of its unit, a copy's feed as the copy's stacks, and a sink as plain fingers. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
