@@ -761,12 +761,12 @@ proc bias::choose_height {spreads bound} {
 }
 
 # Heights that a replica may use: those whose spread is within the bound,
-# which the tallest of them caps
+# refused as choose_height refuses
 proc bias::allowed_heights {spreads bound} {
-    set tallest [choose_height $spreads $bound]
+    choose_height $spreads $bound
     set allowed {}
     foreach {height spread} $spreads {
-        if {$spread <= $bound && $height <= $tallest} {
+        if {$spread <= $bound} {
             lappend allowed $height
         }
     }
@@ -799,7 +799,7 @@ proc bias::heights {kit name target kind settings} {
     set bound [expr {[dict exists $settings height_bounds $name] ? [dict get $settings height_bounds $name] \
         : [dict get $settings height_spread]}]
     set allowed [allowed_heights $spreads $bound]
-    dict set chosen $name [dict create spreads $spreads tallest [choose_height $spreads $bound] allowed $allowed bound $bound]
+    dict set chosen $name [dict create spreads $spreads tallest [tcl::mathfunc::max {*}$allowed] allowed $allowed bound $bound]
     return $allowed
 }
 
@@ -993,28 +993,21 @@ proc bias::size_copy {kit copy device length corner vgs node settings {heights {
             lappend trials [list $current $set]
         }
     }
-    set closest {}
-    set cheapest {}
+    if {[llength $trials] == 0} {
+        error "no copy of the [dict get $copy line] device carries a current within the copy window"
+    }
+    # one row for pick for each copy: the copy's set in place of the feed
+    # count, the replica's stacks in place of the set, and its current in
+    # place of the unit
+    set rows {}
     foreach trial [lsort -real -index 0 $trials] {
         lassign $trial current set
         lassign [match $kit $device $length $corner $vgs $node 0.0 [dict create 1 $current] $settings 1 {} \
             [dict get $settings replica_floor] $heights] - stacks error
-        set cost [expr {[tcl::mathop::+ {*}$set] + [tcl::mathop::+ {*}$stacks] + $current / [dict get $settings finger_current]}]
-        if {abs($error) <= [dict get $settings replica_tolerance] && ($cheapest eq "" || $cost < [lindex $cheapest 0])} {
-            set cheapest [list $cost $set $stacks $current]
-        }
-        if {$closest eq "" || abs($error) < abs([lindex $closest 0])} {
-            set closest [list $error $set $stacks $current]
-        }
+        set fingers [expr {[tcl::mathop::+ {*}$set] + [tcl::mathop::+ {*}$stacks]}]
+        lappend rows [list $set $stacks $error $fingers $current [expr {$fingers + $current / [dict get $settings finger_current]}]]
     }
-    if {$closest eq ""} {
-        error "no copy of the [dict get $copy line] device carries a current within the copy window"
-    }
-    if {$cheapest ne ""} {
-        lassign $cheapest - set stacks current
-        return [list [stacked [dict get $source device] [dict get $source length] $set] $stacks $current]
-    }
-    lassign $closest - set stacks current
+    lassign [pick $rows [dict get $settings replica_tolerance]] set stacks - - current
     list [stacked [dict get $source device] [dict get $source length] $set] $stacks $current
 }
 
@@ -1040,13 +1033,20 @@ proc bias::nodes {kit sizes corner nodes} {
     return $nodes
 }
 
+# The targets' bias settings with the design corner and every corner of
+# the limits, over which the replicas' heights spread
+proc bias::settings {targets spec} {
+    set settings [dict get $targets bias]
+    dict set settings design [sizer::corner $spec [dict get $targets design_corner]]
+    dict set settings corners [lmap name [dict keys [dict get $spec corners]] {sizer::corner $spec $name}]
+    return $settings
+}
+
 # Main part of the bias: the masters, the tail, the fixed part of the
 # sinks and their reference, and the sources and theirs
 proc bias::design_main {kit targets spec classes nodes fixed_fingers} {
-    set settings [dict get $targets bias]
-    set design [sizer::corner $spec [dict get $targets design_corner]]
-    dict set settings design $design
-    dict set settings corners [lmap name [dict keys [dict get $spec corners]] {sizer::corner $spec $name}]
+    set settings [settings $targets $spec]
+    set design [dict get $settings design]
     set margin [dict get $targets saturation_margin]
     lassign [dict get $settings pmaster] device length fingers feed unit
     set sizes [dict create \
@@ -1103,16 +1103,15 @@ proc bias::design_main {kit targets spec classes nodes fixed_fingers} {
 # the load are fed from one master and the fold from the other, and in
 # commit e64dd1e's sizing booster_n's tail and load lines spread 34% and
 # 39% over the corners against 14% on its fold line, which moved its
-# input by up to 17 mV to balance its output node. A tail sits at a drain voltage above its gate voltage, which a
-# high-swing replica cannot reach, so the tails are long to keep their
-# current near the diode's.
+# input by up to 17 mV to balance its output node. A tail sits at a
+# drain voltage above its gate voltage, which a high-swing replica
+# cannot reach, so the tails are long to keep their current near the
+# diode's.
 proc bias::design_boosters {kit targets spec sizes boosters results} {
-    set settings [dict get $targets bias]
+    set settings [settings $targets $spec]
     dict set settings node_guard [dict get $settings booster_node_guard]
     set design_name [dict get $targets design_corner]
-    set design [sizer::corner $spec $design_name]
-    dict set settings design $design
-    dict set settings corners [lmap name [dict keys [dict get $spec corners]] {sizer::corner $spec $name}]
+    set design [dict get $settings design]
     set margin [dict get $targets saturation_margin]
     set vdd [dict get $design vdd]
     lassign [masters $kit $sizes $design] ngate vsg

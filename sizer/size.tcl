@@ -290,6 +290,7 @@ proc sizer::check_slew {targets results} {
 # The whole sizing: budget, switches, main amplifier
 proc sizer::run {limits_path {config_path ""}} {
     global targets
+    set bias::chosen [dict create]
     set kit [dict get $targets kit]
     set spec [spec::read $limits_path]
     if {$config_path ne ""} {

@@ -146,11 +146,12 @@ dict set targets start_current 50e-6
 # current must come to its feed's, and a high-swing cascode replica's,
 # which only holds a drain; the least margin of a high-swing replica's
 # outer finger at the design corner; the current window of a copy that
-# feeds a high-swing replica (the sinks' and each booster fold's); the follower and extra sink fingers of the
-# reference branches, the least follower current at any crossing as a
-# share of a sink finger's, and the millivolts they must leave on the
-# main and the booster nodes; the most that the bias may draw against the main
-# amplifier's tail and sources at the design corner; and the most that a
+# feeds a high-swing replica (the sinks' and each booster fold's); the
+# follower and extra sink fingers of the reference branches, the least
+# follower current at any crossing as a share of a sink finger's, and the
+# millivolts they must leave on the main and the booster nodes; the most
+# that the bias may draw against the main amplifier's tail and sources at
+# the design corner; and the most that a
 # replica's stack height may move the current that it sets against a
 # plain finger's over the locked corners, as a share of that current.
 # That bound is the output-node bound's least share of the current at a
