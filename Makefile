@@ -67,12 +67,15 @@ op: $(SIZING) $(NETLIST_STAMP)
 startup: $(SIZING) $(NETLIST_STAMP)
 	@SECONDS=0; tclsh benches/startup.tcl && echo "stage startup: $${SECONDS} s"
 
-# Guard rings and dummies of the built pair, and the tap pieces
+# Guard rings and dummies of the built pair, the tap pieces, and the
+# symmetry of the pair's extracted wiring capacitance
 check: layout
 	@SECONDS=0; \
 	$(PYTHON_EXE) layout/check_layout.py pair build/gds/input_pair.gds && \
 	$(PYTHON_EXE) layout/check_layout.py segment build/gds/guard_segment_n.gds guard_segment_n vdd && \
 	$(PYTHON_EXE) layout/check_layout.py segment build/gds/guard_segment_p.gds guard_segment_p vss && \
+	signoff extract $(CONFIG) input_pair && \
+	$(PYTHON_EXE) layout/check_symmetry.py build/extracted/input_pair.spice && \
 	echo "stage check: $${SECONDS} s"
 
 # gm/ID and stack tables, one ngspice run of each kind a device and

@@ -370,8 +370,9 @@ proc operating::deck_parameters {sizes} {
         dict set values ${name}_length [dict get $switch length]
         dict set values ${name}_fingers [dict get $switch fingers]
         dict set values ${name}_finger $finger
-        dict set values ${name}_area [format %.4g [expr {$finger * $::diffusion_length}]]
-        dict set values ${name}_perimeter [format %.4g [expr {$finger + 2 * $::diffusion_length}]]
+        lassign [junction $finger] area perimeter
+        dict set values ${name}_area $area
+        dict set values ${name}_perimeter $perimeter
     }
     return $values
 }

@@ -31,11 +31,9 @@ proc stack_list {device} {
 
 # Instance line of one finger of a stack, its body on the given node
 proc stack_finger {name drain gate source body device length} {
-    global devices diffusion_length
+    global devices
     set width [dict get $devices $device width]
-    set area [format %.4g [expr {$width * $diffusion_length}]]
-    set perimeter [format %.4g [expr {$width + 2 * $diffusion_length}]]
-    return "X$name $drain $gate $source $body sky130_fd_pr__$device w=$width l=$length ad=$area as=$area pd=$perimeter ps=$perimeter"
+    return "X$name $drain $gate $source $body sky130_fd_pr__$device w=$width l=$length [junction_parameters $width]"
 }
 
 # Node between finger j and the one below it; finger 1 is the top

@@ -18,11 +18,9 @@ proc sweep {start stop step} {
 # Instance line of one unit finger; a p device has its terminals at negative
 # voltages, so every sweep below is mirrored for it
 proc instance {name drain gate body device length} {
-    global devices diffusion_length
+    global devices
     set width [dict get $devices $device width]
-    set area [format %.4g [expr {$width * $diffusion_length}]]
-    set perimeter [format %.4g [expr {$width + 2 * $diffusion_length}]]
-    return "X$name $drain $gate 0 $body sky130_fd_pr__$device w=$width l=$length ad=$area as=$area pd=$perimeter ps=$perimeter"
+    return "X$name $drain $gate 0 $body sky130_fd_pr__$device w=$width l=$length [junction_parameters $width]"
 }
 
 # Operating-point vector of an instance

@@ -63,6 +63,24 @@ set corners {tt ss ff sf fs}
 set temperatures {-40 27 85}
 set diffusion_length 0.29
 
+# Source and drain of one finger as its leaf cell draws it. A finger has
+# diffusion_length of diffusion beyond each side of its gate and shares it
+# with no other finger. The kit's models have permod = 1, so a perimeter
+# includes the edge along the gate: pd = ps = 2 (W + diffusion_length), as
+# Magic extracts it. Every device of the netlists and every table sweep takes
+# its junctions from here.
+proc ::junction {width} {
+    set area [format %.4g [expr {$width * $::diffusion_length}]]
+    set perimeter [format %.4g [expr {2 * ($width + $::diffusion_length)}]]
+    list $area $perimeter
+}
+
+# Junction parameters of an instance line
+proc ::junction_parameters {width} {
+    lassign [::junction $width] area perimeter
+    return "ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
 # Sweep grid of the tables
 set vgs_stop 1.5
 set vgs_step 0.01

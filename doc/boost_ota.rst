@@ -3,10 +3,192 @@ boost_ota on the schematic
 
 ``boost_ota`` is measured in the hold phase of the flip-around S/H that it drives. The network is ``benches/hold_network.spice``: Cs = 0.5 pF per side from the sizes file, Cp so that beta is 0.5 with the pair's gate and the open reset gates at tt, 1 pF on each output, and the sized transmission gates held on between each output and its Cs. vcm is the sizer's 0.640 V and the 10 uA reference comes from an ideal source outside the block. The first section gives the figures of the design in ``design/boost_ota.sizes``. Every figure in the sections after it comes from ``signoff run signoff/boost_ota.toml`` on the schematic of the design of commit 853e0af, which commit 4681604 kept, with the predictions of ``make size`` on the same sizes, unless a section names another run. That design had plain bias replicas drawing 0.557 of the main current at tt, and vcm at 0.640 V.
 
-The design with the stacked bias
---------------------------------
+The design with junctions as drawn
+----------------------------------
 
-The design in ``design/boost_ota.sizes`` has every bias replica drawn as plain fingers and stacks of unit fingers, read from the stack tables, of heights whose spread over the corners fits each branch's bound, and the PMOS master fed by four stacks of four fingers. Each booster's fold line is fed by a copy of that booster's tail. bias_gen has 265 fingers and draws 0.127 of the main current at tt. Its vcm is 0.630 V. The figures below are from ``signoff run signoff/boost_ota.toml`` on its schematic (SIGNOFF OPEN, every binding row met on the schematic), run on four cores of the development machine while ``make op``, ``make startup`` and the test suite ran beside it.
+Every finger of the tables and of the netlists now carries the junctions of the drawn finger, the full perimeter of 0.29 um of diffusion on each side of its gate (pd = ps = 10.58 um for a 5 um finger), and the input pair carries them too. The tables before took half that perimeter and the pair none. A 5 um pfet_01v8_lvt finger at tt, off, with 0.9 V across it, has 0.86 fF of drain capacitance with no junction, 1.74 fF with the old perimeter and 2.11 fF with the full one, and the tables agree with a direct AC run within 0.1% (``tests/junction.test``). The sizer was run again on the new tables. The pair keeps 32 fingers a side at L = 0.35 um and 91.5 uA a side, against 95.5 uA, and bias_gen has 286 fingers and draws 0.127 of the main current at tt (46.7 uA against 368.1 uA). vcm stays at 0.630 V.
+
+The pair was routed again so that its two sides are the same under a half turn. In its extraction every matched pair of wiring capacitances is equal, and each drain sees 24.5 fF of wiring to the tail, against 47.9 fF (dp) and 55.5 fF (dn) before. The figures of the block are of the schematic, which does not hold this wiring yet.
+
+.. list-table:: Figures on the schematic (``signoff run signoff/boost_ota.toml`` on four cores of the development machine, SIGNOFF OPEN, every binding row met on the schematic)
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - f_u (MHz)
+     - Phase margin (deg)
+     - Settling (ns)
+     - Noise (nV/rtHz)
+     - Supply (mA)
+     - Common-mode loop margin (deg)
+     - Common mode at 40 ns (mV)
+   * - tt
+     - 84.383
+     - 110.68
+     - 86.445
+     - 23.82
+     - 10.7697
+     - 0.81577
+     - 60.621
+     - 0.067
+   * - ss_cold
+     - 85.973
+     - 150.65
+     - 71.311
+     - 20.33
+     - 9.0255
+     - 0.706
+     - 63.809
+     - 0.052
+   * - ss_hot
+     - 81.466
+     - 98.054
+     - 85.338
+     - 29.44
+     - 12.4687
+     - 0.79179
+     - 69.863
+     - 0.255
+   * - ff_hot
+     - 77.81
+     - 94.321
+     - 86.335
+     - 28.21
+     - 12.7749
+     - 0.88003
+     - 71.573
+     - 0.396
+   * - ff_cold
+     - 86.789
+     - 139.2
+     - 87.083
+     - 19.45
+     - 8.5229
+     - 0.84679
+     - 50.643
+     - 0.039
+   * - sf_cold
+     - 86.233
+     - 137.86
+     - 84.095
+     - 17.99
+     - 9.0447
+     - 0.71626
+     - 64.653
+     - 0.039
+   * - fs_hot
+     - 79.686
+     - 94.627
+     - 86.437
+     - 26.29
+     - 12.6089
+     - 0.93536
+     - 61.644
+     - 0.071
+   * - fs_cold
+     - 83.156
+     - 119.98
+     - 85.713
+     - 23.1
+     - 8.9365
+     - 0.76976
+     - 59.639
+     - 0.082
+
+sizer_gm is 0.91% and sizer_gds 3.67% at tt. The figure of merit f_u C_L / P at tt is 110.68 MHz x 1 pF / (0.816 mA x 1.4 V) = 96.9 MHz pF/mW, against 99.3 before. ``make op`` measures bias_gen at 46.7 uA with its reference and the tail and sources at 367.6 uA (0.1271) at tt.
+
+The tables below set the design of commit 173dcb0 (its CI run on a clean clone, ``make size`` and ``signoff run`` on two cores) beside this one (``tclsh sizer/size.tcl`` and the ``signoff run`` above). The worst corner of each row is the one where this design is worst. Every binding row is still met. The extra junction lowers w_p2 by 9%, and f_u at tt falls by 5% with 4% less pair current, which costs 0.8 to 2.0 ns of settling. The CMFB loop loses 3.8 to 7.5 deg of margin at the corners, at about the same crossing (58.75 MHz at ff_cold against 56.33 MHz), so the extra junction moves one of that loop's higher poles down. The sizer does not predict this margin.
+
+.. list-table:: The sizer's predictions before and after
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - Worst before
+     - Worst after
+   * - w_p2 / 2 pi (MHz), least at ss_hot
+     - 1835
+     - 1672
+     - 1486
+     - 1347
+   * - booster_p w_aux / beta w_u, least at ss_cold
+     - 4.24
+     - 4.22
+     - 3.62
+     - 3.49
+   * - booster_p w_p2 / w_aux, least at ff_hot
+     - 7.42
+     - 7.17
+     - 6.96
+     - 6.77
+   * - booster_n w_aux / beta w_u, least at ss_cold
+     - 2.25
+     - 2.37
+     - 1.79
+     - 1.84
+   * - booster_n w_p2 / w_aux, least at ff_hot
+     - 11.08
+     - 10.54
+     - 8.66
+     - 8.53
+   * - f_u (MHz), least at ff_hot
+     - 116.7
+     - 110.4
+     - 100.6
+     - 95.7
+   * - phase margin (deg), least at ss_cold
+     - 87.0
+     - 87.0
+     - 68.7
+     - 68.4
+   * - settling (ns), most at ss_hot
+     - 22.9
+     - 24.0
+     - 27.0
+     - 28.0
+
+.. list-table:: The loop and step benches before and after
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - Worst before
+     - Worst after
+   * - f_u (MHz), least at ff_hot
+     - 116.63
+     - 110.68
+     - 98.816
+     - 94.321
+   * - phase margin (deg), least at ss_cold
+     - 86.454
+     - 86.445
+     - 73.397
+     - 71.311
+   * - DC gain (dB), least at ff_hot
+     - 84.526
+     - 84.383
+     - 77.907
+     - 77.81
+   * - settling (ns), most at ss_hot
+     - 22.64
+     - 23.82
+     - 27.73
+     - 29.44
+   * - CMFB loop margin (deg), least at ff_cold
+     - 66.439
+     - 60.621
+     - 58.18
+     - 50.643
+
+The design of commit 173dcb0
+----------------------------
+
+Its stacked bias
+~~~~~~~~~~~~~~~~
+
+The design of commit 173dcb0 had every bias replica drawn as plain fingers and stacks of unit fingers, read from the stack tables, of heights whose spread over the corners fits each branch's bound, and the PMOS master fed by four stacks of four fingers. Each booster's fold line was fed by a copy of that booster's tail. bias_gen had 265 fingers and drew 0.127 of the main current at tt. Its vcm is 0.630 V. The figures below are from ``signoff run signoff/boost_ota.toml`` on its schematic (SIGNOFF OPEN, every binding row met on the schematic), run on four cores of the development machine while ``make op``, ``make startup`` and the test suite ran beside it.
 
 .. list-table:: Figures of the stacked-bias design on the schematic
    :header-rows: 1

@@ -1,8 +1,10 @@
 # input_pair, common-centroid pfet_01v8_lvt pair
 
 # Letter of an active finger. Row 1 repeats ABBA and row 2 its complement,
-# so for any even count both devices share one centroid. Device A has its
-# gate on inp and drain on dp, device B its gate on inn and drain on dn.
+# so for any even count both devices share one centroid. When the count is a
+# multiple of 4, row 2 also reads as row 1 turned over with the letters
+# swapped. Device A has its gate on inp and drain on dp, device B its gate on
+# inn and drain on dn.
 proc pair_letter {row position} {
     set letter [expr {($position % 4) in {0 3} ? "A" : "B"}]
     if {$row == 2} {
@@ -16,28 +18,47 @@ proc on_grid {value} {
     expr {round($value * 200.0) / 200.0}
 }
 
-# Metal1 stub with a via1 on a metal2 bus centred at bus_y
+# Twice the cell's centre, set by make_input_pair for the twin helpers
+set turn_x 0.0
+set turn_y 0.0
+
+# Paint a rectangle and its twin turned 180 degrees about the cell's centre
+proc twin_rect {layer x1 y1 x2 y2} {
+    global turn_x turn_y
+    rect $layer [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+    rect $layer [on_grid [expr {$turn_x - $x2}]] [on_grid [expr {$turn_y - $y2}]] \
+        [on_grid [expr {$turn_x - $x1}]] [on_grid [expr {$turn_y - $y1}]]
+}
+
+# Place an instance and its turned twin
+proc twin_place {cell x y} {
+    global turn_x turn_y
+    place $cell $x $y
+    place $cell [on_grid [expr {$turn_x - $x}]] [on_grid [expr {$turn_y - $y}]] 180
+}
+
+# Metal1 stub with a via1 on a metal2 bus centred at bus_y, and its twin
 proc bus_stub {x_middle from_y bus_y} {
     set x1 [expr {$x_middle - 0.13}]
     set x2 [expr {$x_middle + 0.13}]
     if {$bus_y > $from_y} {
-        rect m1 $x1 $from_y $x2 [expr {$bus_y + 0.19}]
+        twin_rect m1 $x1 $from_y $x2 [expr {$bus_y + 0.19}]
     } else {
-        rect m1 $x1 [expr {$bus_y - 0.19}] $x2 $from_y
+        twin_rect m1 $x1 [expr {$bus_y - 0.19}] $x2 $from_y
     }
-    rect via1 $x1 [expr {$bus_y - 0.13}] $x2 [expr {$bus_y + 0.13}]
+    twin_rect via1 $x1 [expr {$bus_y - 0.13}] $x2 [expr {$bus_y + 0.13}]
 }
 
-# Horizontal metal2 bus
+# Horizontal metal2 bus and its twin
 proc bus {x1 x2 y} {
-    rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    twin_rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
-# Vertical metal3 strap with a via2 on each bus it joins
+# Vertical metal3 strap with a via2 on each bus it joins, and its twin
 proc strap {x_middle y_low y_high bus_ys} {
-    rect m3 [expr {$x_middle - 0.3}] [expr {$y_low - 0.3}] [expr {$x_middle + 0.3}] [expr {$y_high + 0.3}]
+    twin_rect m3 [expr {$x_middle - 0.3}] [expr {$y_low - 0.3}] [expr {$x_middle + 0.3}] [expr {$y_high + 0.3}]
     foreach y $bus_ys {
-        rect via2 [expr {$x_middle - 0.14}] [expr {$y - 0.14}] [expr {$x_middle + 0.14}] [expr {$y + 0.14}]
+        twin_rect via2 [expr {$x_middle - 0.14}] [expr {$y - 0.14}] [expr {$x_middle + 0.14}] [expr {$y + 0.14}]
     }
 }
 
@@ -69,10 +90,14 @@ proc guard_ring {kind x1 y1 x2 y2} {
     list $left $bottom $right $top
 }
 
+
+# Draw row 1 with its buses and half the straps. Every shape is painted twice,
+# the second time turned 180 degrees about the cell's centre, which makes row 2
+# and its routing with dp and dn, inp and inn exchanged.
 proc make_input_pair {width length fingers} {
-    global guard_width
-    if {$fingers < 2 || $fingers % 2} {
-        error "input_pair: fingers per side must be even and at least 2, got $fingers"
+    global guard_width turn_x turn_y
+    if {$fingers < 4 || $fingers % 4} {
+        error "input_pair: fingers per side must be a multiple of 4 for the turned-over row 2, got $fingers"
     }
     load input_pair
     select top cell
@@ -80,20 +105,29 @@ proc make_input_pair {width length fingers} {
     set g [finger_geometry $width $length]
     set pitch [dict get $g pitch]
     set gate_x [dict get $g gate_middle]
-    set source_x [expr {([dict get $g source_left] + [dict get $g source_right]) / 2.0}]
-    set drain_x [expr {([dict get $g drain_left] + [dict get $g drain_right]) / 2.0}]
+    set left_x [expr {([dict get $g source_left] + [dict get $g source_right]) / 2.0}]
+    set right_x [expr {([dict get $g drain_left] + [dict get $g drain_right]) / 2.0}]
     set slots [expr {$fingers + 2}]
+    set row_right [expr {($slots - 1) * $pitch + [dict get $g diff_right]}]
 
-    # rows and bus heights
+    # rows and bus heights of the upper half
     set row1 0.0
-    set row2 -4.0
-    set inp_upper -1.0
-    set inn_middle -1.8
-    set inp_lower -2.6
-    set top_bus [dict create dp [expr {$width + 0.8}] dn [expr {$width + 1.6}] tail [expr {$width + 2.4}]]
-    set bottom_bus [dict create dp [expr {$row2 - $width - 0.8}] dn [expr {$row2 - $width - 1.6}] tail [expr {$row2 - $width - 2.4}]]
+    set inp_bus -1.0
+    set inn_bus -1.8
+    set row2 [expr {2 * $inn_bus - 0.8}]
+    set tail_bus [expr {$width + 0.7}]
+    set dp_bus [expr {$width + 1.9}]
+    set dn_bus [expr {$width + 2.7}]
+    set turn_x $row_right
+    set turn_y $row2
 
-    # fingers and their stubs
+    # Place the row 1 fingers and the dummies of both rows. The finger is
+    # symmetric about its gate, so rather than mirror every other finger its
+    # drain is taken from the left column at even positions. Neighbours then
+    # face source to source, or drain to a drain of the same net. The dummy's
+    # metal is symmetric too, so v is its turned twin.
+    set stubs [dict create tail {} dp {} dn {} inp {} inn {}]
+    set top [expr {$row1 + $width}]
     for {set slot 0} {$slot < $slots} {incr slot} {
         set x [expr {$slot * $pitch}]
         if {$slot == 0 || $slot == $slots - 1} {
@@ -101,55 +135,74 @@ proc make_input_pair {width length fingers} {
             place dummy_unit $x $row2 v
             continue
         }
-        foreach row {1 2} {
-            set letter [pair_letter $row [expr {$slot - 1}]]
-            set drain_net [expr {$letter eq "A" ? "dp" : "dn"}]
-            if {$row == 1} {
-                place pair_unit $x $row1
-                set gate_bus [expr {$letter eq "A" ? $inp_upper : $inn_middle}]
-                bus_stub [expr {$x + $gate_x}] [expr {$row1 - 0.22}] $gate_bus
-                bus_stub [expr {$x + $source_x}] [expr {$row1 + $width}] [dict get $top_bus tail]
-                bus_stub [expr {$x + $drain_x}] [expr {$row1 + $width}] [dict get $top_bus $drain_net]
-            } else {
-                place pair_unit $x $row2 v
-                set gate_bus [expr {$letter eq "A" ? $inp_lower : $inn_middle}]
-                bus_stub [expr {$x + $gate_x}] [expr {$row2 + 0.22}] $gate_bus
-                bus_stub [expr {$x + $source_x}] [expr {$row2 - $width}] [dict get $bottom_bus tail]
-                bus_stub [expr {$x + $drain_x}] [expr {$row2 - $width}] [dict get $bottom_bus $drain_net]
-            }
+        set position [expr {$slot - 1}]
+        set letter [pair_letter 1 $position]
+        twin_place pair_unit $x $row1
+        set gate_net [expr {$letter eq "A" ? "inp" : "inn"}]
+        set drain_net [expr {$letter eq "A" ? "dp" : "dn"}]
+        dict lappend stubs $gate_net [expr {$x + $gate_x}]
+
+        # Take the end fingers' outer drains up on their own
+        if {$position == 0} {
+            dict lappend stubs $drain_net [expr {$x + $left_x}]
+        }
+        set right_net [expr {$position % 2 ? $drain_net : "tail"}]
+        if {$position == $fingers - 1} {
+            dict lappend stubs $right_net [expr {$x + $right_x}]
+            continue
+        }
+
+        # Bridge the right column to the next finger's left column, which is
+        # on the same net, and take one stub up from the middle. This halves
+        # the drain stubs that cross the tail bus and widens the space between
+        # drain and tail stubs.
+        set next [expr {$x + $pitch + $left_x}]
+        twin_rect m1 [expr {$x + $right_x - 0.13}] $top [expr {$next + 0.13}] [expr {$top + 0.3}]
+        dict lappend stubs $right_net [expr {($x + $right_x + $next) / 2.0}]
+    }
+
+    # Draw the stubs up to the buses and down to the gate buses
+    set bus_y [dict create tail $tail_bus dp $dp_bus dn $dn_bus inp $inp_bus inn $inn_bus]
+    dict for {net places} $stubs {
+        set from [expr {$net in {inp inn} ? $row1 - 0.22 : $top}]
+        foreach stub_x $places {
+            bus_stub $stub_x $from [dict get $bus_y $net]
         }
     }
 
-    # strap positions outside the dummies
-    set row_right [expr {($slots - 1) * $pitch + [dict get $g diff_right]}]
+    # straps outside the dummies, mirrored on the right by the twins
+    set inn_x -2.2
     set tail_x -1.0
-    set dp_x -2.2
-    set dn_x [expr {$row_right + 1.0}]
-    set inp_x [expr {$row_right + 2.2}]
-    set first [expr {$pitch}]
-    set last [expr {$fingers * $pitch + [dict get $g diff_right]}]
+    set dp_x -3.4
+    set inp_x [expr {$turn_x - $inn_x}]
+    set tail_right_x [expr {$turn_x - $tail_x}]
+    set dn_x [expr {$turn_x - $dp_x}]
 
-    # buses
-    foreach buses [list $top_bus $bottom_bus] {
-        bus [expr {$dp_x - 0.3}] $last [dict get $buses dp]
-        bus [expr {$tail_x - 0.3}] $last [dict get $buses tail]
-        bus $first [expr {$dn_x + 0.3}] [dict get $buses dn]
-    }
-    bus $first [expr {$inp_x + 0.3}] $inp_upper
-    bus $first [expr {$inp_x + 0.3}] $inp_lower
-    bus $first $last $inn_middle
+    # Draw the buses of row 1. Each runs 0.23 past its last via1, which is
+    # the via's 0.13 half width and room for metal2's end enclosure.
+    set dp_end [expr {[tcl::mathfunc::max {*}[dict get $stubs dp]] + 0.23}]
+    set dn_start [expr {[tcl::mathfunc::min {*}[dict get $stubs dn]] - 0.23}]
+    set inp_start [expr {[tcl::mathfunc::min {*}[dict get $stubs inp]] - 0.23}]
+    set inn_end [expr {[tcl::mathfunc::max {*}[dict get $stubs inn]] + 0.23}]
+    bus [expr {$tail_x - 0.3}] [expr {$tail_right_x + 0.3}] $tail_bus
+    bus [expr {$dp_x - 0.3}] $dp_end $dp_bus
+    bus $dn_start [expr {$dn_x + 0.3}] $dn_bus
+    bus $inp_start [expr {$inp_x + 0.3}] $inp_bus
+    bus [expr {$inn_x - 0.3}] $inn_end $inn_bus
 
     # straps joining the two rows
-    strap $dp_x [dict get $bottom_bus dp] [dict get $top_bus dp] [list [dict get $bottom_bus dp] [dict get $top_bus dp]]
-    strap $tail_x [dict get $bottom_bus tail] [dict get $top_bus tail] [list [dict get $bottom_bus tail] [dict get $top_bus tail]]
-    strap $dn_x [dict get $bottom_bus dn] [dict get $top_bus dn] [list [dict get $bottom_bus dn] [dict get $top_bus dn]]
-    strap $inp_x $inp_lower $inp_upper [list $inp_lower $inp_upper]
+    set twin_dn_bus [expr {$turn_y - $dn_bus}]
+    set twin_tail_bus [expr {$turn_y - $tail_bus}]
+    set twin_inn_bus [expr {$turn_y - $inn_bus}]
+    strap $dp_x $twin_dn_bus $dp_bus [list $twin_dn_bus $dp_bus]
+    strap $tail_right_x $twin_tail_bus $tail_bus [list $twin_tail_bus $tail_bus]
+    strap $inp_x $twin_inn_bus $inp_bus [list $twin_inn_bus $inp_bus]
 
     # guard rings, n-well inside and substrate outside
     set content_left [expr {$dp_x - 0.6}]
-    set content_right [expr {$inp_x + 0.6}]
-    set content_bottom [expr {[dict get $bottom_bus tail] - 0.5}]
-    set content_top [expr {[dict get $top_bus tail] + 0.5}]
+    set content_right [expr {$dn_x + 0.6}]
+    set content_top [expr {$dn_bus + 0.5}]
+    set content_bottom [expr {$turn_y - $content_top}]
     set margin 0.7
     lassign [guard_ring n [expr {$content_left - $margin}] [expr {$content_bottom - $margin}] \
         [expr {$content_right + $margin}] [expr {$content_top + $margin}]] nl nb nr nt
@@ -174,11 +227,12 @@ proc make_input_pair {width length fingers} {
     set middle_x [expr {($nl + $nr) / 2.0}]
     rect m1 [expr {$middle_x - 0.5}] [expr {$nt - $guard_width}] [expr {$middle_x + 0.5}] $nt
     rect m1 [expr {$middle_x - 0.5}] [expr {$pt - $guard_width}] [expr {$middle_x + 0.5}] $pt
-    pin inp m3 $inp_x [expr {($inp_upper + $inp_lower) / 2.0}] 1
-    pin inn m2 [expr {$first + 0.2}] $inn_middle 2
-    pin dp m3 $dp_x 0.0 3
-    pin dn m3 $dn_x 0.0 4
-    pin tail m3 $tail_x 0.0 5
+    set gates_y [expr {$turn_y / 2.0}]
+    pin inp m3 $inp_x $gates_y 1
+    pin inn m3 $inn_x $gates_y 2
+    pin dp m3 $dp_x $gates_y 3
+    pin dn m3 $dn_x $gates_y 4
+    pin tail m3 $tail_x $gates_y 5
     pin vdd m1 $middle_x $tag_y 6
     pin vss m1 $middle_x $vss_y 7
     save input_pair

@@ -108,9 +108,7 @@ proc cc_entry {sizes path name} {
 proc fingers {prefix entry drain gate source body} {
     set device [dict get $entry device]
     set unit [dict get $::devices $device width]
-    set area [format %.4g [expr {$unit * $::diffusion_length}]]
-    set perimeter [format %.4g [expr {$unit + 2 * $::diffusion_length}]]
-    set size "w=$unit l=[dict get $entry length] ad=$area as=$area pd=$perimeter ps=$perimeter"
+    set size "w=$unit l=[dict get $entry length] [junction_parameters $unit]"
     set lines {}
     if {![dict exists $entry stacks]} {
         for {set i 0} {$i < [dict get $entry fingers]} {incr i} {
@@ -367,7 +365,7 @@ if {[catch {
     # drops them as shorted devices.
     set lines [list "* input_pair" $header ".subckt input_pair inp inn dp dn tail vdd vss"]
     set device sky130_fd_pr__pfet_01v8_lvt
-    set size "W=$finger_width L=$finger_length"
+    set size "w=$finger_width l=$finger_length [junction_parameters $finger_width]"
     for {set i 0} {$i < $fingers_per_side} {incr i} {
         lappend lines "XA$i dp inp tail vdd $device $size"
     }

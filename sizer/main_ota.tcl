@@ -40,15 +40,14 @@ proc ota::width_for {kit class corner current vds vsb} {
     expr {$current / [dict get $point id_w]}
 }
 
-# Round a width up to whole unit fingers, an even count for the pair so
-# that its two rows stay a common centroid
-proc ota::fingers {device width {even 0}} {
+# Round a width up to whole unit fingers, and up to a multiple of a count.
+# The pair takes a multiple of 4, so that each of its rows is a palindrome
+# of ABBA and the drawn pair is the same under a half turn with its sides
+# exchanged.
+proc ota::fingers {device width {multiple 1}} {
     set unit [dict get $::devices $device width]
     set count [expr {max(1, int(ceil($width / $unit - 1e-9)))}]
-    if {$even && $count % 2} {
-        incr count
-    }
-    return $count
+    expr {$multiple * int(ceil(double($count) / $multiple))}
 }
 
 # Currents of every class from the current of one input device

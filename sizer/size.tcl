@@ -58,7 +58,7 @@ proc sizer::size_classes {kit targets corner nodes pair_current} {
 proc sizer::snap {classes} {
     dict for {name class} $classes {
         set device [dict get $class device]
-        set count [ota::fingers $device [dict get $class width] [expr {$name eq "pair"}]]
+        set count [ota::fingers $device [dict get $class width] [expr {$name eq "pair" ? 4 : 1}]]
         dict set classes $name fingers $count
         dict set classes $name width [expr {$count * [dict get $::devices $device width]}]
     }

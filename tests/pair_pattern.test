@@ -41,4 +41,7 @@ test pitch {a 0.35 um finger sits on a 1.25 um pitch} -body {
 } -result 1.25
 test odd-fingers {an odd finger count is refused before anything is drawn} -body {
     list [catch {make_input_pair 5.0 0.35 23} message] $message
-} -result {1 {input_pair: fingers per side must be even and at least 2, got 23}}
+} -result {1 {input_pair: fingers per side must be a multiple of 4 for the turned-over row 2, got 23}}
+test even-fingers {an even count that is no multiple of 4 is refused} -body {
+    list [catch {make_input_pair 5.0 0.35 22} message] $message
+} -result {1 {input_pair: fingers per side must be a multiple of 4 for the turned-over row 2, got 22}}

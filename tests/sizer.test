@@ -639,3 +639,10 @@ test lines-committed-limit {the committed bias keeps every line's effect on the 
     }
     set over
 } -result {}
+
+# Finger rounding, the pair to a multiple of 4
+puts "tests: finger rounding"
+test sizer-fingers-multiple {widths round up to whole fingers, and the pair to a multiple of 4} -body {
+    list [ota::fingers pfet_01v8_lvt 80.0] [ota::fingers pfet_01v8_lvt 80.1] \
+        [ota::fingers pfet_01v8_lvt 80.0 4] [ota::fingers pfet_01v8_lvt 80.1 4] [ota::fingers pfet_01v8_lvt 60.1 4]
+} -result {16 17 16 20 16}

@@ -38,11 +38,9 @@ proc second_points {path} {
 # Each instance has its own sources, and its drain current is copied into
 # the shared noiseless 1 Ohm load, as in the characteriser.
 proc second_write_deck {path device corner temperature points} {
-    global devices diffusion_length lib noise_frequency
+    global devices lib noise_frequency
     set width [dict get $devices $device width]
     set sign [expr {[dict get $devices $device polarity] eq "p" ? -1 : 1}]
-    set area [format %.4g [expr {$width * $diffusion_length}]]
-    set perimeter [format %.4g [expr {$width + 2 * $diffusion_length}]]
     set lines [list "* second simulation of $device at $corner, $temperature C" ".lib $lib $corner" \
         ".temp $temperature" "Vin in 0 0 ac 1" "Rin in 0 1" "Rout out 0 1 noisy=0"]
     set index 0
@@ -54,7 +52,7 @@ proc second_write_deck {path device corner temperature points} {
             "Vd$index d$index 0 [expr {$sign * $vds}]" \
             "Vb$index b$index 0 [expr {-$sign * $vsb}]" \
             "Vs$index d$index x$index 0" \
-            "X$index x$index g$index 0 b$index sky130_fd_pr__$device w=$width l=$length ad=$area as=$area pd=$perimeter ps=$perimeter" \
+            "X$index x$index g$index 0 b$index sky130_fd_pr__$device w=$width l=$length [junction_parameters $width]" \
             "F$index out 0 Vs$index 1"
     }
 

@@ -47,11 +47,9 @@ proc stack_points {path} {
 # source, node 0 (above it for the pfet), and its current through a 0 V
 # source at the top drain.
 proc stack_write_deck {path device corner temperature points} {
-    global devices diffusion_length lib
+    global devices lib
     set width [dict get $devices $device width]
     set sign [expr {[dict get $devices $device polarity] eq "p" ? -1 : 1}]
-    set area [format %.4g [expr {$width * $diffusion_length}]]
-    set perimeter [format %.4g [expr {$width + 2 * $diffusion_length}]]
     set lines [list "* stacks of $device at $corner, $temperature C" ".lib $lib $corner" ".temp $temperature"]
     set index 0
     foreach point $points {
@@ -66,7 +64,7 @@ proc stack_write_deck {path device corner temperature points} {
             for {set finger 1} {$finger <= $fingers} {incr finger} {
                 set drain [expr {$finger == 1 ? "t$name" : "n${name}_[expr {$finger - 1}]"}]
                 set source [expr {$finger == $fingers ? "0" : "n${name}_$finger"}]
-                lappend lines "X${name}_$finger $drain g$name $source b$name sky130_fd_pr__$device w=$width l=$length ad=$area as=$area pd=$perimeter ps=$perimeter"
+                lappend lines "X${name}_$finger $drain g$name $source b$name sky130_fd_pr__$device w=$width l=$length [junction_parameters $width]"
             }
         }
     }

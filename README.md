@@ -36,7 +36,7 @@ The steps can also be run one at a time.
 |---|---|
 | `make layout` | GDS of every cell in `build/gds/`, painted by `layout/make.tcl` |
 | `make netlist` | schematic netlists in `netlist/`, typed by `netlist/make.tcl` from `design/boost_ota.sizes` |
-| `make check` | the guard ring and dummy check of the input pair, and the tap piece check |
+| `make check` | the guard ring and dummy check of the input pair, the tap piece check, and the symmetry of the pair's extracted wiring |
 | `make tables` | gm/ID, noise and mismatch tables of every device in `build/tables/sky130/` |
 | `make size` | `design/boost_ota.sizes`, `build/sizing/report.md` and `build/sizing/corners.tcl`, written by `sizer/size.tcl` |
 | `make booster` | each booster alone on its cascodes at tt and at its tightest corner, against the sizer (`benches/booster.tcl`) |
@@ -50,7 +50,7 @@ Every step prints its wall time as a `stage NAME: N s` line.
 
 ## Input pair
 
-The input pair is a pfet_01v8_lvt differential pair in two rows. Row 1 repeats ABBA and row 2 repeats BAAB, so the two devices share one centroid for any even finger count. Device A has its gate on `inp` and its drain on `dp`, and device B has its gate on `inn` and its drain on `dn`. A tied-off dummy finger ends every row. An n+ guard ring in the n-well ties the well to `vdd`, and a p+ substrate ring outside it ties to `vss`.
+The input pair is a pfet_01v8_lvt differential pair in two rows. Row 1 repeats ABBA and row 2 repeats BAAB, so the two devices share one centroid. The finger count per side must be a multiple of 4, so that each row is a palindrome and the whole cell, routing included, maps onto itself under a half turn about its centre with `dp` and `dn`, and `inp` and `inn`, exchanged. Row 2 and its routing are drawn as exactly that rotation of row 1, so every matched net sees the same wiring capacitance. Device A has its gate on `inp` and its drain on `dp`, and device B has its gate on `inn` and its drain on `dn`. Neighbouring fingers face source to source or drain to a drain of the same side, never a drain to another finger's source, and each facing pair of columns leaves by one metal1 stub. The tail bus lies nearest each row and the drain buses beyond it, so only drain stubs cross the tail. A tied-off dummy finger ends every row. An n+ guard ring in the n-well ties the well to `vdd`, and a p+ substrate ring outside it ties to `vss`.
 
 | Port | Layer | Description |
 |---|---|---|
@@ -60,7 +60,7 @@ The input pair is a pfet_01v8_lvt differential pair in two rows. Row 1 repeats A
 | vdd | metal1 | n-well ring, the body of both devices |
 | vss | metal1 | substrate ring |
 
-The finger is 5 um wide and 0.35 um long, on a 1.25 um pitch. The length and the finger count per side come from `design/boost_ota.sizes`, which the sizer writes. At 32 fingers per side (160 um) `make layout` draws the pair with its rings in 54.0 um by 26.8 um, and `signoff run signoff/boost_ota.toml` reports a bounding box of 1468.5 um2 (input_pair.area_um2), which includes the implants around the outer ring.
+The finger is 5 um wide and 0.35 um long, on a 1.25 um pitch. The length and the finger count per side come from `design/boost_ota.sizes`, which the sizer writes. At 32 fingers per side (160 um) `make layout` draws the pair with its rings in 58.0 um by 28.8 um, and `signoff run signoff/boost_ota.toml` reports a bounding box of 1693.3 um2 (input_pair.area_um2), which includes the implants around the outer ring. The symmetric routing needs a third strap on each side and four gate buses, which the routing of commit 173dcb0 (1468.5 um2) did without.
 
 | Leaf cell | File | Contents |
 |---|---|---|
@@ -73,6 +73,8 @@ A lone pair_unit or dummy_unit has an n-well without a tap, which Magic's full r
 ## Layout check
 
 Extraction cannot see a guard ring with a gap, nor a row that lost its end dummy, because LVS drops shorted dummies. `layout/check_layout.py pair` reads the built GDS with KLayout, extracts every p-channel device with its nets, and fails when a row does not end in a dummy at both sides (a dummy has gate, source and drain on one net), when an end dummy's net is not the net of the n-well ring (vdd), when the n+ taps do not form a closed ring around every device, or when the p+ taps do not form a closed ring around the n-well ring. `layout/check_layout.py segment` requires a tap piece to hold one net with its port label and no device. This stands in for LVS on the tap pieces, whose empty schematics signoff's LVS refuses. The check exits with 1 when it finds a fault and with 2 when it cannot read its input.
+
+`layout/check_symmetry.py` reads the pair's extraction (`signoff extract signoff/boost_ota.toml input_pair`, which `make check` runs first) and compares the wiring capacitance of each net of one side with that of its twin: `dp` and `dn` against `tail`, `vdd` and `vss`, `inp` and `inn` against the same three, `dp` to `inp` against `dn` to `inn`, and `dp` to `inn` against `dn` to `inp`. A pair more than 2% apart fails, and so does a pair with one value missing. On the pair of 32 fingers a side every pair matches exactly, and the drain-to-tail wiring is 24.5 fF on each side, against 47.9 and 55.5 fF in the routing of commit 173dcb0. About 18.8 fF of the 24.5 fF lies between the fingers' own source and drain columns (0.589 fF a finger in Magic's extraction of one pair_unit).
 
 Three planted faults in `tests/faults/` prove that the check sees what extraction cannot: `guard_ring_removed` leaves one segment out of the n-well ring, `dummy_removed` leaves out the left dummy of the first row, and `dummy_floating` removes the metal1 tie of the left dummy of the second row to the n-well ring, so that the dummy floats. `signoff run` applies each to a copy and requires `make check` to fail.
 
@@ -87,6 +89,8 @@ The sizer reads every device from gm/ID tables, which ngspice sweeps from the SK
 | nfet_03v3_nvt | 5 um | 0.5, 0.7, 0.8, 0.905 um | 0, 0.2, 0.4, 0.7, 0.9, 1.1 V | 0, 0.4, 1.1 V |
 
 Every device is swept at the corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, with VGS from 0 V (-0.5 V for nfet_03v3_nvt) to 1.5 V in 10 mV steps and VDS from 10 mV to 0.4 V in 10 mV steps and on to 1.5 V in 50 mV steps. The noise tables step VGS by 0.1 V and hold VDS of 0.01, 0.05, 0.1, 0.2, 0.3, 0.5, 0.9 and 1.5 V. Voltages are magnitudes, so a p-channel device is described with positive values. The pfet tables go out to 1.2 V of body bias because the input pair's well is tied to vdd, and the native tables to 1.1 V because a CMFB follower on the highest output has its source about that far above vss. The models of nfet_03v3_nvt end just below L = 0.908 um, so its longest length on the 5 nm grid is 0.905 um.
+
+Every finger of the tables and of the netlists carries the junctions of the drawn finger, which has 0.29 um of diffusion beyond each side of its gate and shares it with no other finger: ad = as = 0.29 W and pd = ps = 2 (W + 0.29 um), since the models have permod = 1 and count the edge along the gate. `junction` in `design/devices.tcl` is the one rule, and the pair's junctions in `netlist/input_pair.spice` equal those that `signoff extract` writes for the drawn pair (`tests/junction.test`). A 5 um pfet_01v8_lvt finger at tt, off, with 0.9 V across it, has 0.86 fF of drain capacitance with no junction, 1.74 fF with the half perimeter that the tables used before and 2.11 fF with the full one.
 
 The bias replicas are stacks of unit fingers in series, with their gates joined and the body of every finger on the stack's bottom source. The lower fingers of a stack sit a few mV apart, below the first VDS point of the tables, so each stack is swept as a device of its own. It is drawn with the unit width, length and diffusion of the tables, swept on the same grid at VSB = 0 only, and written to `build/tables/sky130/DEVICE/stacks/CORNER/` (`stack_t27_l1.000_k8.txt.gz`). The stack jobs alone took 203 s with two at once and take 80 MB.
 
@@ -116,19 +120,19 @@ gm_id             12.000  1/V        transconductance efficiency
 gds_id            0.9945  1/V        output conductance per current
 gm_gds              12.1  V/V        intrinsic gain
 gmb_id             2.350  1/V        body transconductance per current
-gm_cgg             10.69  Grad/s     gm/Cgg
-ft                 1.702  GHz        transit frequency, gm/(2 pi Cgg)
-cgg_w              1.084  fF/um      gate capacitance per width
-cgs_w             0.5534  fF/um      gate-source capacitance per width
-cgd_w          0.0002158  fF/um      gate-drain capacitance per width
-cdd_w              0.376  fF/um      drain capacitance per width, with junction
+gm_cgg             10.31  Grad/s     gm/Cgg
+ft                 1.641  GHz        transit frequency, gm/(2 pi Cgg)
+cgg_w              1.124  fF/um      gate capacitance per width
+cgs_w             0.5734  fF/um      gate-source capacitance per width
+cgd_w            0.02022  fF/um      gate-drain capacitance per width
+cdd_w             0.4761  fF/um      drain capacitance per width, with junction
 vth               0.3361  V          threshold voltage
 vdsat             0.1101  V          saturation voltage
-thermal_w     1.3787e-25  A^2/Hz/um  thermal drain noise per width
-flicker_w     8.5629e-26  A^2/Hz/um  flicker drain noise per width at 1 MHz
-vn_thermal         32.05  nV/rtHz    thermal gate noise of 1 um of width
-vn_flicker         25.26  nV/rtHz    flicker gate noise of 1 um of width at 1 MHz
-avt                9.807  mV um      threshold mismatch constant A_VT
+thermal_w     1.3809e-25  A^2/Hz/um  thermal drain noise per width
+flicker_w     8.5408e-26  A^2/Hz/um  flicker drain noise per width at 1 MHz
+vn_thermal         32.07  nV/rtHz    thermal gate noise of 1 um of width
+vn_flicker         25.22  nV/rtHz    flicker gate noise of 1 um of width at 1 MHz
+avt                9.369  mV um      threshold mismatch constant A_VT
 Voltages are magnitudes. Divide vn_thermal and vn_flicker by sqrt(W/um) for a device W um wide.
 ```
 
@@ -170,7 +174,7 @@ The plots need gnuplot with the pngcairo or png terminal. `sizer/plots.tcl` stop
 
 1. The settling budget after "A Low-Power Low-Voltage High-Performance Fully Differential OTA in 65-nm CMOS Process", section III.A, takes the static error 1/(beta A) at the gain row's limit, leaves the rest of the 0.1% to linear settling in the time left after 5 ns of slewing and 2 ns for the clock edge, and gives the least unity-gain frequency. The sizer designs for the larger of that and the unity-gain row, times the margin in the targets.
 2. The hold switches are transmission gates sized at ss, -40 C, 1.3 V over outputs from 0.35 to 0.9 V, so that their pole into Cs (1 - beta) is at least five times beta w_u at the weakest level. Their on-resistance is the chord over the first 10 mV. The gate's own terminal on Cs lowers that pole, and at the weakest level no width brings it to five times beta w_u, so the sizer reports the pole with the terminal counted (149 MHz, 2.7 times beta w_u at the design target). At every corner the predictions read the on gate at vcm, whose two terminals both load the output, and the open reset gate, whose drain capacitance adds to the input side.
-3. The main amplifier's widths follow from the gm/ID targets at the design corner (tt). The pair current is then scaled until the slowest corner meets the f_u target and the noisiest meets the noise target less the boosters' share (20% of its power), because the boosters are sized later. The noise counts the pair, sinks and sources, and each booster's input noise driving the conductance and capacitance of the nodes that it holds. Every device is read at its own VDS and VSB, the folding and cascode source nodes are placed so that the sinks and sources stay saturated at every corner, and vcm is put at the middle of the narrowest output range. Cp is chosen so that beta is 0.5 with the pair's gate and the open reset switch. Every width is rounded up to whole unit fingers (an even count for the pair).
+3. The main amplifier's widths follow from the gm/ID targets at the design corner (tt). The pair current is then scaled until the slowest corner meets the f_u target and the noisiest meets the noise target less the boosters' share (20% of its power), because the boosters are sized later. The noise counts the pair, sinks and sources, and each booster's input noise driving the conductance and capacitance of the nodes that it holds. Every device is read at its own VDS and VSB, the folding and cascode source nodes are placed so that the sinks and sources stay saturated at every corner, and vcm is put at the middle of the narrowest output range. Cp is chosen so that beta is 0.5 with the pair's gate and the open reset switch. Every width is rounded up to whole unit fingers (a multiple of 4 for the pair, so that the drawn pair is point-symmetric).
 4. The CMFB is checked over the output range and sized, and the bias is designed for the main amplifier, as described under Bias and CMFB below. From here on, the bias sets the nodes and currents of every corner.
 5. The boosters are sized on the main amplifier's predictions, as described under Boosters below, and the booster part of the bias is designed for them.
 6. The figures are predicted again at every corner with both boosters and the bias in place, and the CMFB stack is checked again over the output range that the amplifier then has. A binding row that misses at any corner, a gain less than 3 dB over its row, a device that leaves saturation, a booster outside its window or its loop margin, slewing and booster recovery longer than the 5 ns allowance, an output node out of balance past its bound, or a bias that draws more than 0.13 of the tail and sources at tt stops the sizer with a message that names the row or booster, the corner and the figure, and no file is written.
@@ -233,7 +237,7 @@ The figures above are from `make booster` on the committed sizes (`tclsh benches
 | refn, vsrc | the same on the PMOS sources | booster_n's reference (vdd minus the drop) and the source gates |
 | bp_cas, bp_fold, bn_cas, bn_fold | the same on each booster's folds | each booster's cascode and fold gates |
 
-A cascode-gate branch has a follower whose gate is on the current source's gate, so its source sits one follower VGS from the rail. The follower's size is chosen so that this node keeps the current source's vdsat and 50 mV at every process and temperature, which makes the node track vdsat. A diode-connected cascode replica on that node gives the cascode gate. The high-swing branch is a replica of the current source held at that node by a cascode replica on that gate, and its gate is the bias of the current source. For the main sinks and sources the node is itself the booster's reference. Each replica is drawn as plain fingers and stacks of unit fingers in series (L = 1 um for the diodes and high-swing replicas), read from the stack tables of `characterise/stacks.tcl`, and matched to whole feed fingers at the density of the device that it biases at the design corner. A replica may only use stack heights whose spread fits its branch's bound. For each replica the sizer works out how far each height moves the current that the replica sets against a plain finger's over the locked corners: a single stack of the height and a plain finger, each fed what it carries at the design corner with the biased device's gate voltage, and the range over the corners of the biased device's current on the stack's gate over its current on the finger's. The main lines (vtail, vsrc, vsink, bc_sink) are bound to 7.5%, the least share of a node's current that the output-node bound gave in commit e64dd1e; a booster's tail, load and fold lines to what moves that booster's input by 10 mV, the main nodes' guard, as a share of the branch's current at the booster's output node (14.2% for bp_tail, 42% for bp_load, 10.6% for bp_fold, and 13.8 to 59% for booster_n's). The PMOS diode stacks spread most, 6.8 to 8.6% at a height of 2 and up to 17.1% at 16, so vtail may use heights of 1 and 2 and bp_tail up to 4; the NMOS and high-swing stacks spread at most 6.8% at any height. Among the feed counts, units and stack sets within the replica tolerance the sizer takes the one of least cost: the fingers of the replica and its feed, and the feed current over 0.12 uA, the current that it spends to draw one finger less. `make size` prints each replica's spread by height, the tallest within its bound and the drawn set. The bias draws 47.6 uA with its reference at tt, 0.127 of the 376.1 uA in the tail and both sources, and the sizer refuses a sizing above 0.13. bias_gen has 265 fingers as `netlist/make.tcl` draws it, against 295 in commit 4681604 and 443 in commit e64dd1e. The report `build/sizing/report.md` lists every bias voltage and branch current at every corner, the current that each line sets in its device against the sizing, and the imbalance at each output node.
+A cascode-gate branch has a follower whose gate is on the current source's gate, so its source sits one follower VGS from the rail. The follower's size is chosen so that this node keeps the current source's vdsat and 50 mV at every process and temperature, which makes the node track vdsat. A diode-connected cascode replica on that node gives the cascode gate. The high-swing branch is a replica of the current source held at that node by a cascode replica on that gate, and its gate is the bias of the current source. For the main sinks and sources the node is itself the booster's reference. Each replica is drawn as plain fingers and stacks of unit fingers in series (L = 1 um for the diodes and high-swing replicas), read from the stack tables of `characterise/stacks.tcl`, and matched to whole feed fingers at the density of the device that it biases at the design corner. A replica may only use stack heights whose spread fits its branch's bound. For each replica the sizer works out how far each height moves the current that the replica sets against a plain finger's over the locked corners: a single stack of the height and a plain finger, each fed what it carries at the design corner with the biased device's gate voltage, and the range over the corners of the biased device's current on the stack's gate over its current on the finger's. The main lines (vtail, vsrc, vsink, bc_sink) are bound to 7.5%, the least share of a node's current that the output-node bound gave in commit e64dd1e; a booster's tail, load and fold lines to what moves that booster's input by 10 mV, the main nodes' guard, as a share of the branch's current at the booster's output node (14.2% for bp_tail, 42% for bp_load, 10.6% for bp_fold, and 13.8 to 59% for booster_n's). The PMOS diode stacks spread most, 6.8 to 8.6% at a height of 2 and up to 17.1% at 16, so vtail may use heights of 1 and 2 and bp_tail up to 4; the NMOS and high-swing stacks spread at most 6.8% at any height. Among the feed counts, units and stack sets within the replica tolerance the sizer takes the one of least cost: the fingers of the replica and its feed, and the feed current over 0.12 uA, the current that it spends to draw one finger less. `make size` prints each replica's spread by height, the tallest within its bound and the drawn set. The bias draws 46.7 uA with its reference at tt, 0.127 of the 368.1 uA in the tail and both sources, and the sizer refuses a sizing above 0.13. bias_gen has 286 fingers as `netlist/make.tcl` draws it, against 265 in commit 173dcb0, whose tables took half the junction perimeter, 295 in commit 4681604 and 443 in commit e64dd1e. The report `build/sizing/report.md` lists every bias voltage and branch current at every corner, the current that each line sets in its device against the sizing, and the imbalance at each output node.
 
 The CMFB senses `outp`, `outn` and `vcm` with three matched nfet_03v3_nvt followers (5 fingers of 5 um, L = 0.905 um, 22.6 um2 of gate each), whose sinks are mirrors of the bias master. Two native pairs compare each output's follower with vcm's follower on PMOS diode loads A and B. An NMOS diode at the sinks' density drives four of the nine sink fingers on each side (`vcmfb`). It carries a standing current from the bias master, plus the current of A mirrored in and less the current of B mirrored and returned by an NMOS mirror. The pairs' tails and loads are 24 fingers, so that the pairs leave weak inversion far enough to sense the common mode while each output carries 0.2 V of the step, and the loads still keep the pairs' headroom where the natives shift least. Because A and B are mirrored alike and the standing current sets the balance, the mirror gain sets only the loop gain. The sizer predicts the common-mode loop near 76.8 MHz at tt, and the cmloop bench finds 43.3 MHz (`doc/boost_ota.rst`).
 
