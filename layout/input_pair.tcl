@@ -90,7 +90,6 @@ proc guard_ring {kind x1 y1 x2 y2} {
     list $left $bottom $right $top
 }
 
-
 # Draw row 1 with its buses and half the straps. Every shape is painted twice,
 # the second time turned 180 degrees about the cell's centre, which makes row 2
 # and its routing with dp and dn, inp and inn exchanged.

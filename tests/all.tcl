@@ -26,6 +26,18 @@ proc run {args} {
     list $status $output
 }
 
+# Extract a drawn cell with signoff, which reads its paths from the
+# project's root
+proc extract_cell {cell} {
+    set here [pwd]
+    cd $::root
+    try {
+        return [run signoff extract signoff/boost_ota.toml $cell]
+    } finally {
+        cd $here
+    }
+}
+
 # Read the listed misses
 set misses [dict create]
 set channel [open [file join $root tests misses]]

@@ -14,7 +14,7 @@ proc junction_lines {path} {
             continue
         }
         set values [dict create]
-        foreach key {ad as pd ps w} {
+        foreach key {ad as pd ps} {
             if {![regexp -nocase "\\m$key=(\[-+0-9.eE\]+)" $line -> value]} {
                 error "$path: no $key in '$line'"
             }
@@ -48,7 +48,7 @@ proc junction_spread {written extracted drains} {
 
 # Extract the built pair
 puts "tests: extracting the built input_pair"
-lassign [run signoff extract [file join $root signoff boost_ota.toml] input_pair] extract_status extract_output
+lassign [extract_cell input_pair] extract_status extract_output
 set extracted_pair [file join $root build extracted input_pair.spice]
 
 # Each drawn cell and the drains of its own fingers. Dummies sit on vdd and

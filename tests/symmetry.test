@@ -77,13 +77,7 @@ test symmetry-missing {a missing netlist fails} -body {
 # the built pair, extracted afresh
 test symmetry-built {the extraction of the built pair passes} -body {
     puts "tests: extracting input_pair"
-    set here [pwd]
-    cd $root
-    try {
-        lassign [run signoff extract signoff/boost_ota.toml input_pair] status output
-    } finally {
-        cd $here
-    }
+    lassign [extract_cell input_pair] status output
     if {$status != 0} {
         error "signoff extract failed: $output"
     }

@@ -368,4 +368,4 @@ The stage prints its time as `stage startup` in the CI log, on two cores.
 
 ## Tests
 
-The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux, `tests/loop_bench.test` checks the crossing search in both sweep directions, the phase margin either side of 55 deg and the reading of the AC results, and compares the loop bench at tt with the servo run and beta with the capacitances of the operating point, `tests/step_bench.test` checks the settling measure on synthetic steps that leave the band 1 ns either side of 40 ns, settle 0.5 mV off the ideal value or keep their common mode 0.9 and 1.1 mV away, picks the slower of unequal steps in either order, and compares the static error at tt with 1/(beta A) of the loop bench, `tests/cmloop_bench.test` checks margins of 44 and 46 deg, the worst loop in either order and the opening of the loops in the netlist, `tests/noise_bench.test` checks the reading of the raw spectra, the grouping by class and the noise gain, and compares the pair's thermal part at tt with 4kT gamma / gm and the noise gain with 1/beta, and `tests/sizer_bench.test` checks the sizer bench's worst-class pick, its limit, its class finding and its reading of ngspice, and compares the NMOS cascodes' gm, gds and vdsat from the bench with the tables at the same operating point. `tests/startup_bench.test` times synthetic waveforms, written to `build/tests/startup/`, that come within 1% of their target 7.95 and 8.05 us after the ramp (and after 0 us from the zero-current state), leave the band and come back 8.44 us after it, end outside it, never leave 0 V, end at 0 V or settle at 0 V against a sizer's target of 0.6 V, checks branch currents at 49% and 51% of their sized value in either order, a branch missing or garbled, the sum of a branch's counted fingers and the zero-current initial conditions, and it picks the slowest of unequal nodes in either order, refuses a missing, garbled or backward waveform file and one that lacks a bias voltage, checks the end values 0.9% and 1.1% from DC, finds the bias voltages in the netlist and runs two small decks at once. `tests/op_bench.test` checks the op bench's margin 1 mV either side of 50 mV, an output-node imbalance 1% either side of its bound with the sources high at one node and the sinks high at the other, a garbled bound or imbalance, the PMOS master's stacked feed, its least pick in either order, its refusal of a missing or garbled bias current and its notes on a hand-typed bias_gen with stacked replicas and bypass capacitors, which `netlist/make.tcl` must type alike, against judged devices of similar names, and it compares the bias ratio at tt with a hand sum of the bias currents in the sizes file and each held output's current at tt with the sum of the source, pair and sink currents of the same run. `tests/sizer.test` also checks the CMFB's sink floor 10 mV either side of 0.15 V, the output-node imbalance 1% either side of its bound with the sources or the sinks high at either of two corners, a missing or garbled imbalance, and the common mode's start limit against 1 mV e^(40/12) / 2 = 14.02 mV by hand, held to half the CMFB's balance reach at a short time constant. It checks the height choice with a taller height 0.1% past the bound and a shorter one 0.1% inside in either order, both inside, a height past the bound below the tallest, none inside and garbled spreads, a branch's own bound against the main lines' share, and the replica pick with a cheaper replica 0.01% past the tolerance against a dearer one inside in either order, both inside, none inside and garbled rows; and it compares the spread of a stack of 4 under booster_n's tail at tt and ss_cold with an ngspice run of the same stack, plain finger and tail fingers. `tests/op_bench.test` also checks that a branch's feed is typed as a stack of its unit, a copy's feed as the copy's stacks, and a sink as plain fingers. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
+The suite in `tests/` runs with `make unit`. `tests/second_simulation.test` compares the lookup with direct ngspice operating points and .noise runs of the same devices at the points in `tests/cases/gmid_points.txt`, at tt 27 C and ss -40 C, `tests/sizer.test` compares the budget, the pair's thermal noise and the hold switch with hand calculations and a direct run, `tests/sizer_boosters.test` checks each booster refusal just either side of its edge and runs the booster bench at tt as the second simulation of A_aux and w_aux, `tests/loop_bench.test` checks the crossing search in both sweep directions, the phase margin either side of 55 deg and the reading of the AC results, and compares the loop bench at tt with the servo run and beta with the capacitances of the operating point, `tests/step_bench.test` checks the settling measure on synthetic steps that leave the band 1 ns either side of 40 ns, settle 0.5 mV off the ideal value or keep their common mode 0.9 and 1.1 mV away, picks the slower of unequal steps in either order, and compares the static error at tt with 1/(beta A) of the loop bench, `tests/cmloop_bench.test` checks margins of 44 and 46 deg, the worst loop in either order and the opening of the loops in the netlist, `tests/noise_bench.test` checks the reading of the raw spectra, the grouping by class and the noise gain, and compares the pair's thermal part at tt with 4kT gamma / gm and the noise gain with 1/beta, and `tests/sizer_bench.test` checks the sizer bench's worst-class pick, its limit, its class finding and its reading of ngspice, and compares the NMOS cascodes' gm, gds and vdsat from the bench with the tables at the same operating point. `tests/startup_bench.test` times synthetic waveforms, written to `build/tests/startup/`, that come within 1% of their target 7.95 and 8.05 us after the ramp (and after 0 us from the zero-current state), leave the band and come back 8.44 us after it, end outside it, never leave 0 V, end at 0 V or settle at 0 V against a sizer's target of 0.6 V, checks branch currents at 49% and 51% of their sized value in either order, a branch missing or garbled, the sum of a branch's counted fingers and the zero-current initial conditions, and it picks the slowest of unequal nodes in either order, refuses a missing, garbled or backward waveform file and one that lacks a bias voltage, checks the end values 0.9% and 1.1% from DC, finds the bias voltages in the netlist and runs two small decks at once. `tests/op_bench.test` checks the op bench's margin 1 mV either side of 50 mV, an output-node imbalance 1% either side of its bound with the sources high at one node and the sinks high at the other, a garbled bound or imbalance, the PMOS master's stacked feed, its least pick in either order, its refusal of a missing or garbled bias current and its notes on a hand-typed bias_gen with stacked replicas and bypass capacitors, which `netlist/make.tcl` must type alike, against judged devices of similar names, and it compares the bias ratio at tt with a hand sum of the bias currents in the sizes file and each held output's current at tt with the sum of the source, pair and sink currents of the same run. `tests/sizer.test` also checks the CMFB's sink floor 10 mV either side of 0.15 V, the output-node imbalance 1% either side of its bound with the sources or the sinks high at either of two corners, a missing or garbled imbalance, and the common mode's start limit against 1 mV e^(40/12) / 2 = 14.02 mV by hand, held to half the CMFB's balance reach at a short time constant. It checks the height choice with a taller height 0.1% past the bound and a shorter one 0.1% inside in either order, both inside, a height past the bound below the tallest, none inside and garbled spreads, a branch's own bound against the main lines' share, and the replica pick with a cheaper replica 0.01% past the tolerance against a dearer one inside in either order, both inside, none inside and garbled rows; and it compares the spread of a stack of 4 under booster_n's tail at tt and ss_cold with an ngspice run of the same stack, plain finger and tail fingers. `tests/op_bench.test` also checks that a branch's feed is typed as a stack of its unit, a copy's feed as the copy's stacks, and a sink as plain fingers. `tests/junction.test` compares the pair's ad, as, pd and ps in `netlist/input_pair.spice` with those that `signoff extract` writes for the built pair, within 1%, and the tables' drain capacitance of one finger with a direct AC run at three biases, within 5%. `tests/symmetry.test` runs the symmetry check on netlists with a matched pair 2.1% and 1.9% apart, either side the larger, for the drains and for the gates, on a pair absent on both sides or on one, a netlist without dn, a garbled, negative or short capacitor line and a missing file, and on the built pair's extraction. `tests/pair_pattern.test` refuses a pair of 23 or 22 fingers a side, and `tests/sizer.test` rounds widths to whole fingers and the pair to a multiple of 4. `tests/cases/make_cases.py` derives its layout cases from the built pair (rings with a slot of one 5 nm grid step, missing or untied dummies at either end, a floating dummy at each end of each row, a dummy tied to vss, storage order reversed, a mirrored copy, and unreadable files). A test that fails and stays in the suite as a known miss is listed in `tests/misses` with its reason, and the suite passes only when every failure is listed there.
